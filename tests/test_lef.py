@@ -1,0 +1,217 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import klayout.db as db
+
+from upd import lef
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
+NETLIST = os.path.join(CASES, "lef_probe.spice")
+TEMPLATE = os.path.join(CASES, "lef_template.yaml")
+
+BOUNDARY = (189, 4)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_LABEL = (8, 25)
+METAL2 = (10, 0)
+
+# probe cell in nm, VSS pin with a stub and VDD pin on the rail only
+SIGNAL_PINS = {"A": [(310, 1520, 625, 1850)], "X": [(855, 610, 1085, 3175)]}
+SIGNAL_METAL = SIGNAL_PINS["A"] + SIGNAL_PINS["X"]
+STUB_METAL = [(330, -220, 590, 1210), (330, 2235, 590, 4000)]
+LABELS = {"VSS": (720, 0), "VDD": (720, 3780), "A": (470, 1685), "X": (970, 1900), "DYN": (750, 2650)}
+DYN_METAL = (650, 2400, 800, 2900)
+LOOSE_METAL = (1200, 1000, 1330, 1400)
+METAL2_SHAPE = (100, 2600, 300, 3000)
+
+
+def rail_metal(width=1440):
+    return [(0, -220, width, 220), (0, 3560, width, 4000)]
+
+
+def probe_pins(width=1440):
+    vss, vdd = rail_metal(width)
+    return dict(SIGNAL_PINS, VSS=[vss, STUB_METAL[0]], VDD=[vdd])
+
+
+def probe_metal(width=1440):
+    return rail_metal(width) + STUB_METAL + SIGNAL_METAL + [DYN_METAL, LOOSE_METAL]
+
+
+def build_gds(path, boundary=(0, 0, 1440, 3780), labels=None, pins=None, rail_width=1440):
+    labels = LABELS if labels is None else labels
+    pins = probe_pins(rail_width) if pins is None else pins
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(os.path.splitext(os.path.basename(path))[0])
+
+    def draw(layer, box):
+        cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
+
+    draw(BOUNDARY, boundary)
+    for box in probe_metal(rail_width):
+        draw(METAL1, box)
+    for boxes in pins.values():
+        for box in boxes:
+            draw(METAL1_PIN, box)
+    for text, (x, y) in labels.items():
+        cell.shapes(layout.layer(*METAL1_LABEL)).insert(db.Text(text, db.Trans(db.Point(x, y))))
+    draw(METAL2, METAL2_SHAPE)
+    layout.write(path)
+    return path
+
+
+def parse_lef(text):
+    pins = {}
+    obs = {}
+    pin = rects = None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "PIN":
+            pin = pins[words[1]] = {"rects": [], "words": []}
+            rects = pin["rects"]
+        elif words[0] == "OBS":
+            pin = None
+        elif words[0] == "LAYER" and pin is None:
+            rects = obs.setdefault(words[1], [])
+        elif words[0] == "RECT":
+            rects.append(tuple(round(float(word) * 1000) for word in words[1:5]))
+        elif pin is not None and words[0] in ("DIRECTION", "USE", "SHAPE"):
+            pin["words"].append(" ".join(words[:2]))
+    return pins, obs
+
+
+def region(boxes):
+    result = db.Region()
+    for box in boxes:
+        result.insert(db.Box(*box))
+    return result
+
+
+def area(boxes):
+    return sum((right - left) * (top - bottom) for left, bottom, right, top in boxes)
+
+
+class LefTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.out = os.path.join(self.folder.name, "lef_probe.lef")
+
+    def gds(self, **changes):
+        return build_gds(os.path.join(self.folder.name, "lef_probe.gds"), **changes)
+
+    def write(self, gds, netlist=NETLIST):
+        lef.write_lef(gds, netlist, TEMPLATE, self.out)
+        with open(self.out, encoding="utf-8") as handle:
+            return handle.read()
+
+    def assert_fails(self, gds, netlist=NETLIST, *words):
+        with open(self.out, "w", encoding="utf-8") as handle:
+            handle.write("stale\n")
+        with self.assertRaises(lef.LefError) as caught:
+            lef.write_lef(gds, netlist, TEMPLATE, self.out)
+        for word in words:
+            self.assertIn(word, str(caught.exception))
+        self.assertFalse(os.path.exists(self.out))
+        self.assertEqual([name for name in os.listdir(self.folder.name) if name.endswith(".tmp")], [])
+        return str(caught.exception)
+
+    def test_pins_follow_netlist_ports(self):
+        pins, obs = parse_lef(self.write(self.gds()))
+        self.assertEqual(list(pins), ["X", "A", "VDD", "VSS"])
+        self.assertNotIn("DYN", pins)
+        self.assertTrue((region([DYN_METAL]) - region(obs["Metal1"])).is_empty())
+        self.assertEqual(pins["X"]["words"], ["DIRECTION OUTPUT", "USE SIGNAL"])
+        self.assertEqual(pins["A"]["words"], ["DIRECTION INPUT", "USE SIGNAL"])
+        self.assertEqual(pins["VDD"]["words"], ["DIRECTION INOUT", "USE POWER", "SHAPE ABUTMENT"])
+        self.assertEqual(pins["VSS"]["words"], ["DIRECTION INOUT", "USE GROUND", "SHAPE ABUTMENT"])
+        self.assertEqual(obs["Metal2"], [METAL2_SHAPE])
+
+    def test_obs_and_pins_cover_metal1_exactly(self):
+        pins, obs = parse_lef(self.write(self.gds()))
+        boxes = obs["Metal1"] + [box for pin in pins.values() for box in pin["rects"]]
+        metal1 = region(probe_metal()).merged()
+        self.assertEqual(area(boxes), metal1.area())
+        self.assertTrue((region(boxes) ^ metal1).is_empty())
+        drawn = probe_pins()
+        self.assertTrue((region(obs["Metal1"]) & region(drawn["VDD"] + drawn["VSS"])).is_empty())
+        self.assertEqual(area(pins["VSS"]["rects"]), region(drawn["VSS"]).merged().area())
+
+    def test_header_and_repeatability(self):
+        gds = self.gds()
+        text = self.write(gds)
+        lines = text.splitlines()
+        self.assertEqual(lines[0], f"# generated by python3 -m upd.lef from {os.path.relpath(gds)}")
+        self.assertEqual(lines[1:4], ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;'])
+        for line in ("  FOREIGN lef_probe 0 0 ;", "  SIZE 1.44 BY 3.78 ;", "  SITE CoreSite ;",
+                     "        RECT 0.31 1.52 0.625 1.85 ;", "        RECT 0 -0.22 1.44 0.22 ;"):
+            self.assertIn(line, lines)
+        self.assertEqual(lines[-1], "END LIBRARY")
+        self.assertEqual(self.write(gds), text)
+
+    def test_port_without_label_fails(self):
+        labels = {name: point for name, point in LABELS.items() if name != "X"}
+        self.assert_fails(self.gds(labels=labels), NETLIST, "lef_probe", "port X has no label")
+
+    def test_label_on_no_pin_shape_fails(self):
+        labels = dict(LABELS, A=(470, 1300))
+        self.assert_fails(self.gds(labels=labels), NETLIST, "lef_probe", "port A", "on no pin shape")
+
+    def test_pin_shape_under_no_label_fails(self):
+        pins = dict(probe_pins(), DYN=[DYN_METAL])
+        self.assert_fails(self.gds(pins=pins), NETLIST, "under no port label")
+
+    def test_missing_gds_fails(self):
+        self.assert_fails(os.path.join(self.folder.name, "lef_probe.gds"), NETLIST, "no such file")
+
+    def test_missing_netlist_fails(self):
+        self.assert_fails(self.gds(), os.path.join(self.folder.name, "lef_probe.spice"), "no such file")
+
+    def test_garbled_netlist_fails(self):
+        netlist = os.path.join(self.folder.name, "lef_probe.spice")
+        with open(netlist, "w", encoding="utf-8") as handle:
+            handle.write("** lef_probe\n*.PININFO X:O A:I VDD:B VSS:B\nXMN0 DYN A VSS VSS sg13_lv_nmos\n.ends\n")
+        self.assert_fails(self.gds(), netlist, "no .subckt line for lef_probe")
+
+    def test_pininfo_short_of_a_port_fails(self):
+        netlist = os.path.join(self.folder.name, "lef_probe.spice")
+        with open(netlist, "w", encoding="utf-8") as handle:
+            handle.write(".subckt lef_probe X A VDD VSS\n*.PININFO X:O A:I VDD:B\n.ends\n")
+        self.assert_fails(self.gds(), netlist, "does not list port VSS")
+
+    def test_boundary_off_site_grid_fails(self):
+        self.assert_fails(self.gds(boundary=(0, 0, 1441, 3780)), NETLIST, "not a whole number of 0.48 sites")
+        self.assert_fails(self.gds(boundary=(0, 0, 1500, 3780)), NETLIST, "boundary width 1.5")
+
+    def test_boundary_two_sites_wider_passes(self):
+        pins, _ = parse_lef(self.write(self.gds(boundary=(0, 0, 1920, 3780), rail_width=1920)))
+        self.assertIn((0, 3560, 1920, 4000), pins["VDD"]["rects"])
+
+    def test_rail_pin_short_of_the_rail_fails(self):
+        pins = dict(probe_pins(), VDD=[(0, 3560, 1439, 4000)])
+        self.assert_fails(self.gds(pins=pins), NETLIST, "pin shape of VDD does not cover its rail")
+
+    def test_boundary_height_and_origin_fail(self):
+        self.assert_fails(self.gds(boundary=(0, 0, 1440, 3781)), NETLIST, "boundary height is 3.781")
+        self.assert_fails(self.gds(boundary=(1, 0, 1441, 3780)), NETLIST, "boundary origin is 0.001 0")
+
+    def test_command_line_error(self):
+        missing = os.path.join(self.folder.name, "lef_probe.gds")
+        result = subprocess.run(
+            [sys.executable, "-m", "upd.lef", "--gds", missing, "--netlist", NETLIST,
+             "--template", TEMPLATE, "--out", self.out],
+            cwd=ROOT, capture_output=True, text=True)
+        self.assertEqual(result.returncode, 1)
+        self.assertEqual(result.stderr, f"error: {missing}: no such file\n")
+        self.assertFalse(os.path.exists(self.out))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,390 @@
+import argparse
+import os
+import sys
+import tempfile
+
+import klayout.db as db
+import yaml
+
+DBU_UM = 0.001
+NM_PER_UM = 1000
+DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+RAIL_USES = (("VDD", "POWER"), ("VSS", "GROUND"))
+LAYER_KEYS = ("boundary", "metal1", "metal1_pin", "metal1_label")
+METAL2 = (10, 0)
+
+
+class LefError(Exception):
+    def __init__(self, path, text):
+        super().__init__(f"{path}: {text}")
+
+
+def um(value):
+    sign = "-" if value < 0 else ""
+    whole, fraction = divmod(abs(value), NM_PER_UM)
+    text = f"{sign}{whole}"
+    if fraction:
+        text += "." + f"{fraction:03d}".rstrip("0")
+    return text
+
+
+def _where(box):
+    return f"({um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)})"
+
+
+def _nm(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LefError(path, f"{key}: {value!r} is not a length in um")
+    steps = value * NM_PER_UM
+    if abs(steps - round(steps)) > 1e-6:
+        raise LefError(path, f"{key}: {value} is not on the 1 nm grid")
+    return int(round(steps))
+
+
+def _mapping(path, key, value):
+    if not isinstance(value, dict):
+        raise LefError(path, f"{key}: is missing or not a mapping")
+    return value
+
+
+def _layer(path, key, value):
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(isinstance(part, int) and not isinstance(part, bool) and part >= 0 for part in value)):
+        raise LefError(path, f"{key}: {value!r} is not a [layer, datatype] pair")
+    return tuple(value)
+
+
+def read_template(path):
+    if not os.path.isfile(path):
+        raise LefError(path, "no such file")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = yaml.safe_load(handle)
+    except yaml.YAMLError as exc:
+        problem = getattr(exc, "problem", None) or "unreadable"
+        raise LefError(path, f"not valid YAML ({problem})")
+    data = _mapping(path, "top level", data)
+
+    height = _nm(path, "height", data.get("height"))
+    site = _mapping(path, "site", data.get("site"))
+    site_name = site.get("name")
+    if not isinstance(site_name, str) or not site_name:
+        raise LefError(path, f"site.name: {site_name!r} is not a site name")
+    site_width = _nm(path, "site.width", site.get("width"))
+    if height <= 0 or site_width <= 0:
+        raise LefError(path, "height and site.width must be positive")
+
+    layers = _mapping(path, "layers", data.get("layers"))
+    found = {key: _layer(path, f"layers.{key}", layers.get(key)) for key in LAYER_KEYS}
+    found["metal2"] = _layer(path, "layers.metal2", layers.get("metal2", list(METAL2)))
+
+    rails = {}
+    for name, rail in _mapping(path, "rails", data.get("rails")).items():
+        use = next((use for prefix, use in RAIL_USES if str(name).startswith(prefix)), None)
+        if use is None:
+            raise LefError(path, f"rails.{name}: a rail name must start with VDD or VSS")
+        span = _mapping(path, f"rails.{name}", rail).get("y")
+        if not isinstance(span, list) or len(span) != 2:
+            raise LefError(path, f"rails.{name}.y: {span!r} is not a [bottom, top] pair")
+        bottom, top = (_nm(path, f"rails.{name}.y", value) for value in span)
+        if bottom >= top:
+            raise LefError(path, f"rails.{name}.y: bottom {span[0]} is not below top {span[1]}")
+        rails[str(name)] = (bottom, top, use)
+
+    return {
+        "height": height,
+        "site_name": site_name,
+        "site_width": site_width,
+        "layers": found,
+        "rails": rails,
+    }
+
+
+def _spice_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def read_ports(path, cell):
+    if not os.path.isfile(path):
+        raise LefError(path, "no such file")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except UnicodeDecodeError:
+        raise LefError(path, "not a text netlist")
+
+    ports = None
+    closed = False
+    pininfo = []
+    inside = False
+    for line in _spice_lines(text):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1 and words[1] == cell:
+            if ports is not None:
+                raise LefError(path, f"two .subckt lines for {cell}")
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word.lower() == "params:":
+                    break
+                ports.append(word)
+            inside = True
+        elif key == ".ends" and inside:
+            inside = False
+            closed = True
+        elif key == "*.pininfo" and inside:
+            pininfo.extend(words[1:])
+
+    if ports is None:
+        raise LefError(path, f"no .subckt line for {cell}")
+    if not closed:
+        raise LefError(path, f"no .ends for {cell}")
+    if not ports:
+        raise LefError(path, f"subcircuit {cell} has no ports")
+    twice = sorted({port for port in ports if ports.count(port) > 1})
+    if twice:
+        raise LefError(path, f"port {', '.join(twice)} is listed twice on the .subckt line of {cell}")
+
+    directions = {}
+    for entry in pininfo:
+        name, colon, code = entry.rpartition(":")
+        if not colon or not name:
+            raise LefError(path, f"PININFO entry {entry!r} is not NAME:DIRECTION")
+        if code.upper() not in DIRECTIONS:
+            raise LefError(path, f"PININFO gives {name} the direction {code!r}, not I, O or B")
+        direction = DIRECTIONS[code.upper()]
+        if directions.setdefault(name, direction) != direction:
+            raise LefError(path, f"PININFO gives {name} two directions")
+    unknown = sorted(set(directions) - set(ports))
+    if unknown:
+        raise LefError(path, f"PININFO lists {', '.join(unknown)}, which is no port of {cell}")
+    unlisted = [port for port in ports if port not in directions]
+    if unlisted:
+        raise LefError(path, f"PININFO of {cell} does not list port {', '.join(unlisted)}")
+    return [(port, directions[port]) for port in ports]
+
+
+def _region(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def _labels(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    found = {}
+    if index is None:
+        return found
+    for shape in cell.shapes(index).each(db.Shapes.STexts):
+        found.setdefault(shape.text_string, []).append(shape.text_pos)
+    return found
+
+
+def rectangles(region, path, what):
+    boxes = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_convex(db.Polygon.PO_any):
+            if not piece.is_box():
+                raise LefError(path, f"{what} at {_where(polygon.bbox())} is not Manhattan")
+            boxes.append(piece.bbox())
+    return sorted(boxes, key=lambda box: (box.left, box.bottom, box.right, box.top))
+
+
+def read_layout(path, name):
+    if not os.path.isfile(path):
+        raise LefError(path, "no such file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as exc:
+        reason = str(exc).split(" in Layout.read")[0].splitlines()[0]
+        raise LefError(path, f"cannot read the GDS ({reason})")
+    if abs(layout.dbu - DBU_UM) > 1e-12:
+        raise LefError(path, f"database unit is {layout.dbu} um, not {DBU_UM} um")
+    cell = layout.cell(name)
+    if cell is None:
+        raise LefError(path, f"no cell named {name}")
+    if not cell.is_top():
+        raise LefError(path, f"cell {name} is not a top cell")
+    return layout, cell
+
+
+def abstract(gds, netlist, template):
+    name = os.path.splitext(os.path.basename(gds))[0]
+    row = read_template(template)
+    layout, cell = read_layout(gds, name)
+    ports = read_ports(netlist, name)
+    layers = row["layers"]
+
+    # boundary against the row template
+    boundary = _region(layout, cell, layers["boundary"])
+    if boundary.is_empty():
+        raise LefError(gds, f"{name}: no boundary on {layers['boundary'][0]}/{layers['boundary'][1]}")
+    frame = boundary.bbox()
+    if frame.left != 0 or frame.bottom != 0:
+        raise LefError(gds, f"{name}: boundary origin is {um(frame.left)} {um(frame.bottom)}, not 0 0")
+    if frame.height() != row["height"]:
+        raise LefError(gds, f"{name}: boundary height is {um(frame.height())}, not the row height {um(row['height'])}")
+    if frame.width() % row["site_width"]:
+        raise LefError(gds, f"{name}: boundary width {um(frame.width())} is not a whole number "
+                            f"of {um(row['site_width'])} sites")
+    for rail in row["rails"]:
+        if rail not in dict(ports):
+            raise LefError(netlist, f"rail {rail} is no port of {name}")
+
+    metal1 = _region(layout, cell, layers["metal1"])
+    pin_polygons = list(_region(layout, cell, layers["metal1_pin"]).each())
+    labels = _labels(layout, cell, layers["metal1_label"])
+
+    # pin shapes under each port label
+    owner = {}
+    pins = []
+    for port, direction in ports:
+        points = labels.get(port)
+        if not points:
+            raise LefError(gds, f"{name}: port {port} has no label")
+        shape = db.Region()
+        for point in points:
+            hits = [index for index, polygon in enumerate(pin_polygons) if polygon.inside(point)]
+            if not hits:
+                raise LefError(gds, f"{name}: label of port {port} at {um(point.x)} {um(point.y)} "
+                                    f"is on no pin shape")
+            for index in hits:
+                if owner.setdefault(index, port) != port:
+                    raise LefError(gds, f"{name}: one pin shape is under the labels of "
+                                        f"{owner[index]} and {port}")
+                shape.insert(pin_polygons[index])
+        shape.merge()
+
+        uncovered = shape - metal1
+        if not uncovered.is_empty():
+            raise LefError(gds, f"{name}: pin shape of {port} at {_where(uncovered.bbox())} is not on Metal1")
+        if port in row["rails"]:
+            bottom, top, use = row["rails"][port]
+            rail = db.Region(db.Box(0, bottom, frame.width(), top))
+            if not (rail - shape).is_empty():
+                raise LefError(gds, f"{name}: pin shape of {port} does not cover its rail "
+                                    f"from y {um(bottom)} to {um(top)}")
+        else:
+            use = "SIGNAL"
+        pins.append((port, direction, use, rectangles(shape, gds, f"{name}: pin shape of {port}")))
+
+    for index, polygon in enumerate(pin_polygons):
+        if index not in owner:
+            raise LefError(gds, f"{name}: pin shape at {_where(polygon.bbox())} is under no port label")
+
+    # everything else is obstruction
+    pin_region = db.Region()
+    for polygon in pin_polygons:
+        pin_region.insert(polygon)
+    obstructions = [
+        ("Metal1", rectangles(metal1 - pin_region, gds, f"{name}: Metal1")),
+        ("Metal2", rectangles(_region(layout, cell, layers["metal2"]), gds, f"{name}: Metal2")),
+    ]
+
+    return format_lef(gds, name, frame, row, pins, obstructions)
+
+
+def _shown(path):
+    if os.path.isabs(path):
+        path = os.path.relpath(path)
+    return path.replace(os.sep, "/")
+
+
+def format_lef(gds, name, frame, row, pins, obstructions):
+    lines = [
+        f"# generated by python3 -m upd.lef from {_shown(gds)}",
+        "VERSION 5.7 ;",
+        'BUSBITCHARS "[]" ;',
+        'DIVIDERCHAR "/" ;',
+        "",
+        f"MACRO {name}",
+        "  CLASS CORE ;",
+        "  ORIGIN 0 0 ;",
+        f"  FOREIGN {name} 0 0 ;",
+        f"  SIZE {um(frame.width())} BY {um(frame.height())} ;",
+        "  SYMMETRY X Y ;",
+        f"  SITE {row['site_name']} ;",
+    ]
+
+    for port, direction, use, boxes in pins:
+        lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
+        if use != "SIGNAL":
+            lines.append("    SHAPE ABUTMENT ;")
+        lines += ["    PORT", "      LAYER Metal1 ;"]
+        lines += [f"        RECT {_rect(box)} ;" for box in boxes]
+        lines += ["    END", f"  END {port}"]
+
+    if any(boxes for _, boxes in obstructions):
+        lines.append("  OBS")
+        for layer, boxes in obstructions:
+            if boxes:
+                lines.append(f"    LAYER {layer} ;")
+                lines += [f"      RECT {_rect(box)} ;" for box in boxes]
+        lines.append("  END")
+
+    lines += [f"END {name}", "", "END LIBRARY", ""]
+    return "\n".join(lines)
+
+
+def _rect(box):
+    return " ".join(um(value) for value in (box.left, box.bottom, box.right, box.top))
+
+
+def _write_atomic(out, text):
+    folder = os.path.dirname(out) or "."
+    os.makedirs(folder, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{os.path.basename(out)}.", suffix=".tmp", dir=folder)
+    try:
+        with os.fdopen(handle, "w", encoding="utf-8", newline="\n") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, out)
+    except BaseException:
+        if os.path.exists(temporary):
+            os.unlink(temporary)
+        raise
+
+
+def write_lef(gds, netlist, template, out):
+    gds, netlist, template, out = (os.fspath(path) for path in (gds, netlist, template, out))
+    try:
+        text = abstract(gds, netlist, template)
+    except LefError:
+        # A stale abstract from an earlier build would pass for this one, so it goes too.
+        if os.path.isfile(out):
+            os.unlink(out)
+        raise
+    try:
+        _write_atomic(out, text)
+    except OSError as exc:
+        raise LefError(out, f"cannot write ({exc.strerror or exc})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m upd.lef", description="Write the LEF abstract of a cell.")
+    parser.add_argument("--gds", required=True)
+    parser.add_argument("--netlist", required=True)
+    parser.add_argument("--template", required=True)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        write_lef(args.gds, args.netlist, args.template, args.out)
+    except LefError as exc:
+        print(f"error: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

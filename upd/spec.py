@@ -1,0 +1,175 @@
+import math
+import os
+import sys
+
+import yaml
+
+GRID_UM = 0.005
+LEAST_L_UM = 0.13
+LEAST_W_UM = 0.15
+CONTACTED_FINGER_UM = 0.30
+FINGER_GRID_UM = 0.01
+
+CLASSES = ("delay", "hold")
+
+TOP_FIELDS = {
+    "cell": str,
+    "class": str,
+    "drive": int,
+    "stack": int,
+    "taps": int,
+    "select": int,
+    "stages": list,
+}
+STAGE_FIELDS = {"wn": float, "wp": float, "l": float}
+STAGE_OPTIONS = {"fingers": int, "stack": int}
+
+
+class SpecError(Exception):
+    pass
+
+
+def _fail(path, key, text):
+    raise SpecError(f"{path}: {key}: {text}")
+
+
+def on_grid(value, grid):
+    steps = value / grid
+    return abs(steps - round(steps)) < 1e-6
+
+
+def _number(path, key, value, kind):
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int):
+            _fail(path, key, f"{value!r} is not a whole number")
+        return value
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            _fail(path, key, f"{value!r} is not a length in um")
+        return float(value)
+    if not isinstance(value, kind):
+        _fail(path, key, f"{value!r} is not a {kind.__name__}")
+    return value
+
+
+def _fields(path, prefix, data, required, optional):
+    if not isinstance(data, dict):
+        _fail(path, prefix or "top level", "is not a mapping")
+    for key in data:
+        if key not in required and key not in optional:
+            allowed = ", ".join(list(required) + list(optional))
+            _fail(path, f"{prefix}{key}", f"unknown key (allowed: {allowed})")
+    out = {}
+    for key, kind in required.items():
+        if key not in data:
+            _fail(path, f"{prefix}{key}", "missing field")
+        out[key] = _number(path, f"{prefix}{key}", data[key], kind)
+    for key, kind in optional.items():
+        if key in data:
+            out[key] = _number(path, f"{prefix}{key}", data[key], kind)
+    return out
+
+
+def _length(path, key, value, least, what):
+    if not on_grid(value, GRID_UM):
+        _fail(path, key, f"{value:g} um is off the 5 nm grid")
+    if value < least - 1e-9:
+        _fail(path, key, f"{value:g} um is below the least {what} of {least:g} um")
+
+
+def _finger(path, key, width, fingers):
+    finger = width / fingers
+    if finger < CONTACTED_FINGER_UM - 1e-9 and not on_grid(finger, FINGER_GRID_UM):
+        _fail(path, key, f"a finger of {finger:g} um is under {CONTACTED_FINGER_UM:g} um and not a "
+                         f"multiple of 10 nm, which the kit's PCell draws without contacts")
+    if finger < LEAST_W_UM - 1e-9:
+        _fail(path, key, f"a finger of {finger:g} um is below the least width of {LEAST_W_UM:g} um")
+
+
+def check(data, path):
+    spec = _fields(path, "", data, TOP_FIELDS, {})
+    name = spec["cell"]
+    if spec["class"] not in CLASSES:
+        _fail(path, "class", f"{spec['class']!r} is not one of {', '.join(CLASSES)}")
+    if spec["drive"] < 1:
+        _fail(path, "drive", f"{spec['drive']} is below the least drive of 1")
+    if not name.endswith(f"_{spec['drive']}"):
+        _fail(path, "cell", f"{name!r} does not end in _{spec['drive']}, the drive")
+    if spec["stack"] < 1:
+        _fail(path, "stack", f"{spec['stack']} is below the least stack depth of 1")
+    if spec["select"] < 0:
+        _fail(path, "select", f"{spec['select']} is below the least select width of 0")
+    if spec["taps"] != 2 ** spec["select"]:
+        _fail(path, "taps", f"{spec['taps']} taps do not match a select width of {spec['select']} "
+                            f"(2 ** select = {2 ** spec['select']})")
+    if spec["select"] != 0:
+        _fail(path, "select", f"{spec['select']}: a {spec['class']} cell has no select pins (select 0)")
+    if not spec["stages"]:
+        _fail(path, "stages", "no stages (the least stage count is 1)")
+
+    stages = []
+    for index, raw in enumerate(spec["stages"]):
+        prefix = f"stages[{index}]."
+        stage = _fields(path, prefix, raw, STAGE_FIELDS, STAGE_OPTIONS)
+        stage.setdefault("fingers", 1)
+        stage.setdefault("stack", spec["stack"])
+        if stage["fingers"] < 1:
+            _fail(path, prefix + "fingers", f"{stage['fingers']} is below the least finger count of 1")
+        if stage["stack"] < 1:
+            _fail(path, prefix + "stack", f"{stage['stack']} is below the least stack depth of 1")
+        if stage["stack"] > 1 and stage["fingers"] > 1:
+            _fail(path, prefix + "fingers", f"{stage['fingers']} fingers with a stack of {stage['stack']}: "
+                                            f"a stacked stage has exactly one finger")
+        _length(path, prefix + "l", stage["l"], LEAST_L_UM, "channel length")
+        for key in ("wn", "wp"):
+            _length(path, prefix + key, stage[key], LEAST_W_UM, "width")
+            _finger(path, prefix + key, stage[key], stage["fingers"])
+        stages.append(stage)
+    spec["stages"] = stages
+
+    inverting = len(stages) % 2 == 1
+    if spec["class"] == "hold" and inverting:
+        _fail(path, "stages", f"{len(stages)} stages: a hold cell has an even stage count, so that X = A")
+    spec["output"] = "Y" if inverting else "X"
+    spec["function"] = "!A" if inverting else "A"
+    spec["inputs"] = ["A"]
+    spec["ports"] = [spec["output"], "A", "VDD", "VSS"]
+    spec["directions"] = {spec["output"]: "O", "A": "I", "VDD": "B", "VSS": "B"}
+    spec["path"] = path
+    return spec
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise SpecError(f"{path}: no such spec file")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = yaml.safe_load(handle)
+    except yaml.YAMLError as error:
+        mark = getattr(error, "problem_mark", None)
+        where = f"line {mark.line + 1}" if mark else "file"
+        raise SpecError(f"{path}: {where}: garbled YAML ({getattr(error, 'problem', error)})") from None
+    except UnicodeDecodeError:
+        raise SpecError(f"{path}: file: garbled YAML (not UTF-8 text)") from None
+    if data is None:
+        raise SpecError(f"{path}: top level: the file is empty")
+    spec = check(data, path)
+    stem = os.path.splitext(os.path.basename(path))[0]
+    if spec["cell"] != stem:
+        _fail(path, "cell", f"{spec['cell']!r} differs from the file name {stem!r}")
+    return spec
+
+
+def main(argv):
+    status = 0
+    for path in argv:
+        try:
+            load(path)
+        except SpecError as error:
+            print(f"error: {error}", file=sys.stderr)
+            status = 1
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
