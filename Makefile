@@ -12,34 +12,43 @@ GENERATOR := $(wildcard upd/*.py)
 VIEWS := build/views
 VIEW_KINDS := sch spice py lef
 
-.PHONY: all views update test unit signoff sizing clean
+.PHONY: all views case-views cases update test unit signoff sizing clean
 .DELETE_ON_ERROR:
 
 all: views
 
+# $(1) cell, $(2) spec folder, $(3) view tree, $(4) GDS folder, $(5) target that collects the views
 define cell_rules
-$(VIEWS)/cells/$(1)/$(1).sch: specs/$(1).yaml $(GENERATOR)
+$(3)/cells/$(1)/$(1).sch: $(2)/$(1).yaml $(GENERATOR)
 	@mkdir -p $$(@D)
 	$(PYTHON) -m upd.schematic $$< --out $$@
 
-$(VIEWS)/cells/$(1)/$(1).spice: $(VIEWS)/cells/$(1)/$(1).sch upd/netlist.py
-	$(PYTHON) -m upd.netlist $$< --out $$@ --root $(VIEWS)
+$(3)/cells/$(1)/$(1).spice: $(3)/cells/$(1)/$(1).sch upd/netlist.py
+	$(PYTHON) -m upd.netlist $$< --out $$@ --root $(3)
 
-$(VIEWS)/cells/$(1)/$(1).py: specs/$(1).yaml $(TEMPLATE) $(GENERATOR)
+$(3)/cells/$(1)/$(1).py: $(2)/$(1).yaml $(TEMPLATE) $(GENERATOR)
 	@mkdir -p $$(@D)
 	$(PYTHON) -m upd.layout $$< --template $(TEMPLATE) --out $$@
 
-build/gds/$(1).gds: $(VIEWS)/cells/$(1)/$(1).py
+$(4)/$(1).gds: $(3)/cells/$(1)/$(1).py
 	@mkdir -p $$(@D)
 	$(PYTHON) $$< $$@
 
-$(VIEWS)/cells/$(1)/$(1).lef: build/gds/$(1).gds $(VIEWS)/cells/$(1)/$(1).spice $(TEMPLATE) upd/lef.py
-	$(PYTHON) -m upd.lef --gds $$< --netlist $(VIEWS)/cells/$(1)/$(1).spice --template $(TEMPLATE) --out $$@
+$(3)/cells/$(1)/$(1).lef: $(4)/$(1).gds $(3)/cells/$(1)/$(1).spice $(TEMPLATE) upd/lef.py
+	$(PYTHON) -m upd.lef --gds $$< --netlist $(3)/cells/$(1)/$(1).spice --template $(TEMPLATE) --out $$@
 
-views: $(foreach kind,$(VIEW_KINDS),$(VIEWS)/cells/$(1)/$(1).$(kind)) build/gds/$(1).gds
+$(5): $(foreach kind,$(VIEW_KINDS),$(3)/cells/$(1)/$(1).$(kind)) $(4)/$(1).gds
 endef
 
-$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell))))
+$(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),specs,$(VIEWS),build/gds,views)))
+
+# generator cases: specs of other stage counts, stacks and fingers, judged by the cell checks of signoff
+CASE_SPECS := $(wildcard tests/cases/layout/*.yaml)
+CASES := $(notdir $(basename $(CASE_SPECS)))
+$(foreach cell,$(CASES),$(eval $(call cell_rules,$(cell),tests/cases/layout,build/cases,build/cases/gds,case-views)))
+
+cases: case-views
+	signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original
 
 # copies the views just built over the committed ones
 update: views
@@ -61,6 +70,7 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit && echo "== make unit: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory views && echo "== make views: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff && echo "== make signoff: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory cases && echo "== make cases: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

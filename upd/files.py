@@ -1,14 +1,36 @@
 import os
 import tempfile
 
+import yaml
+
+
+def read_yaml(path, error, what):
+    """Reads one YAML mapping, raising error("PATH: WHERE: TEXT") for a missing, garbled or empty file."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such {what} file")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            data = yaml.safe_load(handle)
+    except yaml.YAMLError as problem:
+        mark = getattr(problem, "problem_mark", None)
+        where = f"line {mark.line + 1}" if mark else "file"
+        raise error(f"{path}: {where}: garbled YAML ({getattr(problem, 'problem', problem)})") from None
+    except UnicodeDecodeError:
+        raise error(f"{path}: file: garbled YAML (not UTF-8 text)") from None
+    if data is None:
+        raise error(f"{path}: top level: the file is empty")
+    if not isinstance(data, dict):
+        raise error(f"{path}: top level: is not a mapping")
+    return data
+
 
 def write_atomic(path, content):
     folder = os.path.dirname(os.path.abspath(path))
     os.makedirs(folder, exist_ok=True)
-    mode = "wb" if isinstance(content, bytes) else "w"
+    binary = isinstance(content, bytes)
     handle, temporary = tempfile.mkstemp(dir=folder, prefix="." + os.path.basename(path) + ".")
     try:
-        with os.fdopen(handle, mode) as out:
+        with (os.fdopen(handle, "wb") if binary else os.fdopen(handle, "w", encoding="utf-8", newline="\n")) as out:
             out.write(content)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)

@@ -28,12 +28,18 @@ GATE_CONTACT_L = 0.30     # narrowest gate that holds its own contact
 
 PAD = CONT + 2 * POLY_CONT_ENCLOSURE
 PATCH_HALF = CONT / 2 + METAL_ENDCAP
+# band of a drain loop: two loop bars, the input pad's patch and the spaces between them
+LOOP_BAND = 4 * METAL_SPACE + 2 * CONT + 2 * PATCH_HALF
 GRID = 0.005
 SPACING = {"activ": ACTIV_SPACE, "poly": POLY_SPACE, "m1": METAL_SPACE, "cont": CONT_SPACE}
 KEPT_LAYERS = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 
 
 class LayoutError(Exception):
+    pass
+
+
+class PinError(LayoutError):
     pass
 
 
@@ -181,10 +187,10 @@ class Column:
     x: float = 0.0
     mirrored: bool = False
 
-    def mirror(self):
-        self.mirrored = True
-        self.up.mirrored = True
-        self.down.mirrored = True
+    def mirror(self, mirrored=True):
+        self.mirrored = mirrored
+        self.up.mirrored = mirrored
+        self.down.mirrored = mirrored
 
     def ends(self):
         nets = self.down.nets[::-1] if self.mirrored else self.down.nets
@@ -257,25 +263,27 @@ def place_rows(group, frame, path):
     n_top = 0.0
     p_bottom = frame.height
     for column in group:
+        name = column.stage.index
         n_row, up_row = column.down.geometry, column.up.geometry
-        height = n_row["activ"][3]
         bottom = max(frame.psd_tie[1] + PSD_NGATE_SPACE - n_row["channel"][0],
                      frame.psd_tie[1] + PSD_N_SPACE,
                      frame.rails["VSS"][1] + METAL_SPACE - min(r["metal"][1] for r in n_row["regions"]))
-        n_top = max(n_top, bottom + height)
+        top = up(bottom + n_row["activ"][3])
+        if top > frame.n_top_limit + 1e-9:
+            raise LayoutError(f"{path}: stages[{name}].wn: the NMOS row needs its top at {top:g} um, "
+                              f"above the limit of {frame.n_top_limit:g} um set by NW.d and pSD.j")
+        n_top = max(n_top, top)
+
         top = min(frame.psd_pmos[1] - PSD_PGATE_ENCLOSURE + (up_row["activ"][3] - up_row["channel"][1]),
                   frame.rails["VDD"][0] - METAL_SPACE - (max(r["metal"][3] for r in up_row["regions"])
                                                          - up_row["activ"][3]))
-        p_bottom = min(p_bottom, top - up_row["activ"][3])
-    n_top, p_bottom = up(n_top), down(p_bottom)
-    for column in group:
-        name = column.stage.index
-        if n_top > frame.n_top_limit + 1e-9:
-            raise LayoutError(f"{path}: stages[{name}].wn: the NMOS row needs its top at {n_top:g} um, "
-                              f"above the limit of {frame.n_top_limit:g} um set by NW.d and pSD.j")
-        if p_bottom < frame.p_bottom_limit - 1e-9:
-            raise LayoutError(f"{path}: stages[{name}].wp: the PMOS row needs its bottom at {p_bottom:g} um, "
+        bottom = down(top - up_row["activ"][3])
+        if bottom < frame.p_bottom_limit - 1e-9:
+            raise LayoutError(f"{path}: stages[{name}].wp: the PMOS row needs its bottom at {bottom:g} um, "
                               f"below the limit of {frame.p_bottom_limit:g} um set by NW.c and pSD.i")
+        p_bottom = min(p_bottom, bottom)
+
+    for column in group:
         column.down.y = snap(n_top - column.down.height)
         column.up.y = p_bottom
     return n_top, p_bottom
@@ -300,7 +308,8 @@ def _group_shapes(group, frame, track):
             ax0, ay0, ax1, ay1 = row.geometry["activ"]
             x0, x1 = row.xs(ax0, ax1)
             # the PCell draws these, so they serve only for spacing
-            out.add("activ", row.kind, column.x + x0, row.y + ay0, column.x + x1, row.y + ay1, False)
+            out.add("activ", f"{row.kind}{column.stage.index}", column.x + x0, row.y + ay0, column.x + x1,
+                    row.y + ay1, False)
             py0, py1 = row.geometry["poly"]
             for g0, g1 in row.gates():
                 out.add("poly", column.stage.gate, column.x + g0, row.y + py0, column.x + g1, row.y + py1, False)
@@ -320,13 +329,25 @@ def _group_shapes(group, frame, track):
         # gate strips joined across the band, and a bar where a column has several
         n_poly_top = column.down.y + column.down.geometry["poly"][1]
         p_poly_bottom = column.up.y + column.up.geometry["poly"][0]
-        strips = column.down.gates()
-        for g0, g1 in strips:
-            out.add("poly", column.stage.gate, column.x + g0, n_poly_top, column.x + g1, p_poly_bottom)
-        if len(strips) > 1:
-            out.add("poly", column.stage.gate, column.x + strips[0][0], track - PAD / 2,
-                    column.x + strips[-1][1], track + PAD / 2)
+        n_strips, p_strips = column.down.gates(), column.up.gates()
+        if n_strips == p_strips:
+            for g0, g1 in n_strips:
+                out.add("poly", column.stage.gate, column.x + g0, n_poly_top, column.x + g1, p_poly_bottom)
+        else:
+            # a dogbone row sets its contacts further from the gates, so its strips do not line up with the other row's
+            for g0, g1 in n_strips:
+                out.add("poly", column.stage.gate, column.x + g0, n_poly_top, column.x + g1, track + PAD / 2)
+            for g0, g1 in p_strips:
+                out.add("poly", column.stage.gate, column.x + g0, track - PAD / 2, column.x + g1, p_poly_bottom)
+        if len(n_strips) > 1 or n_strips != p_strips:
+            x0, x1 = strip_extent(column)
+            out.add("poly", column.stage.gate, column.x + x0, track - PAD / 2, column.x + x1, track + PAD / 2)
     return out
+
+
+def strip_extent(column):
+    strips = column.down.gates() + column.up.gates()
+    return min(s[0] for s in strips), max(s[1] for s in strips)
 
 
 def _rail_straps(group, frame, out):
@@ -345,28 +366,69 @@ def _rail_straps(group, frame, out):
 def _internal_metal(group, frame, out):
     for column in group:
         for row in (column.down, column.up):
-            for region in row.regions():
+            regions = row.regions()
+            for index, region in enumerate(regions):
                 if region["net"] in ("VSS", "VDD", column.stage.output):
                     continue
                 mx0, my0, mx1, my1 = region["metal"]
-                width = mx1 - mx0
-                if width * (my1 - my0) >= METAL_AREA:
+                if (mx1 - mx0) * (my1 - my0) >= METAL_AREA - 1e-9:
                     continue
-                reach = up(METAL_AREA / width)
+
+                # widen over the gates first, taking at most half of the space to each neighbour
+                left = regions[index - 1]["metal"][2] if index > 0 else mx0 - METAL_SPACE
+                right = regions[index + 1]["metal"][0] if index + 1 < len(regions) else mx1 + METAL_SPACE
+                x0 = up(mx0 - max(0.0, (mx0 - left - METAL_SPACE) / 2))
+                x1 = down(mx1 + max(0.0, (right - mx1 - METAL_SPACE) / 2))
+                need = up(METAL_AREA / (my1 - my0))
+                if x1 - x0 >= need:
+                    middle = (mx0 + mx1) / 2
+                    x0 = max(x0, down(middle - need / 2))
+                    x1 = max(x1 if x1 - x0 < need else x0 + need, up(x0 + need))
+                    out.add("m1", region["net"], column.x + x0, my0, column.x + x1, my1)
+                    continue
+
+                # then grow toward the rail as far as the rail allows, and last toward the band
+                reach = up(METAL_AREA / (x1 - x0))
                 if row.kind == "nmos":
-                    out.add("m1", region["net"], column.x + mx0, snap(my1 - reach), column.x + mx1, my1)
+                    low = max(frame.rails["VSS"][1] + METAL_SPACE, my1 - reach)
+                    out.add("m1", region["net"], column.x + x0, low, column.x + x1, max(my1, snap(low + reach)))
                 else:
-                    out.add("m1", region["net"], column.x + mx0, my0, column.x + mx1, snap(my0 + reach))
+                    high = min(frame.rails["VDD"][0] - METAL_SPACE, my0 + reach)
+                    out.add("m1", region["net"], column.x + x0, min(my0, snap(high - reach)), column.x + x1, high)
+
+
+def drains(row, net):
+    found = [item["metal"] for item in row.regions() if item["net"] == net]
+    if not found:
+        raise LayoutError(f"a {row.kind} row has no drain region on {net}")
+    return sorted(found)
 
 
 def drain_strap(column):
-    def region(row):
-        for item in row.regions():
-            if item["net"] == column.stage.output:
-                return item["metal"]
-        raise LayoutError(f"stage {column.stage.index} has no drain region")
-    n, p = region(column.down), region(column.up)
+    """The output strap on the rightmost drain, from the NMOS drain to the PMOS drain."""
+    n, p = drains(column.down, column.stage.output)[-1], drains(column.up, column.stage.output)[-1]
     return (column.x + min(n[0], p[0]), n[1], column.x + max(n[2], p[2]), p[3]), n, p
+
+
+def drain_buses(column, track, out):
+    """Joins the drains of a column with several fingers by a bus on the track, right of the column's gate contact."""
+    n_drains = drains(column.down, column.stage.output)
+    p_drains = drains(column.up, column.stage.output)
+    if len(n_drains) == 1 and len(p_drains) == 1:
+        return
+    net = column.stage.output
+    for x0, y0, x1, _ in n_drains:
+        out.add("m1", net, column.x + x0, y0, column.x + x1, track + CONT / 2)
+    for x0, _, x1, y1 in p_drains:
+        out.add("m1", net, column.x + x0, track - CONT / 2, column.x + x1, y1)
+    x0 = min(n_drains[0][0], p_drains[0][0])
+    x1 = max(n_drains[-1][2], p_drains[-1][2])
+    out.add("m1", net, column.x + x0, track - CONT / 2, column.x + x1, track + CONT / 2)
+
+
+def leftmost_drain(column):
+    return column.x + min(drains(column.down, column.stage.output)[0][0],
+                          drains(column.up, column.stage.output)[0][0])
 
 
 def gate_contact(column):
@@ -392,9 +454,19 @@ def shared_x(left, right):
         a = a_row.regions()[-1]
         b = b_row.regions()[0]
         x = max(x, left.x + a["metal"][0] - b["metal"][0])
+
+        # where one row's diffusion is taller, the other row's gate end cap must keep Gat.d clear of it
+        a_y = (a_row.y + a_row.geometry["activ"][1], a_row.y + a_row.geometry["activ"][3])
+        b_y = (b_row.y + b_row.geometry["activ"][1], b_row.y + b_row.geometry["activ"][3])
+        a_activ = a_row.xs(a_row.geometry["activ"][0], a_row.geometry["activ"][2])
+        b_activ = b_row.xs(b_row.geometry["activ"][0], b_row.geometry["activ"][2])
+        if a_y[0] < b_y[0] - 1e-9 or a_y[1] > b_y[1] + 1e-9:
+            x = max(x, left.x + a_activ[1] + POLY_ACTIV - b_row.gates()[0][0])
+        if b_y[0] < a_y[0] - 1e-9 or b_y[1] > a_y[1] + 1e-9:
+            x = max(x, left.x + a_row.gates()[-1][1] + POLY_ACTIV - b_activ[0])
     cx, pad = gate_contact(Column(right.stage, right.length, right.up, right.down, 0.0))
     if pad is not None:
-        x = max(x, left.x + left.down.gates()[-1][1] + POLY_SPACE + PAD)
+        x = max(x, left.x + strip_extent(left)[1] + POLY_SPACE + PAD - (right.down.gates()[0][0]))
     return up(x)
 
 
@@ -422,7 +494,10 @@ def merge_shared(left, right, out):
         if b_metal[0] > a_metal[2]:
             y0, y1 = max(a_metal[1], b_metal[1]), min(a_metal[3], b_metal[3])
             out.add("m1", a["net"], a_metal[2], y0, b_metal[0], y1)
-            out.add("activ", a_row.kind, a_metal[2], y0 - 0.02, b_metal[0], y1 + 0.02)
+            a_activ = (a_row.y + a_row.geometry["activ"][1], a_row.y + a_row.geometry["activ"][3])
+            b_activ = (b_row.y + b_row.geometry["activ"][1], b_row.y + b_row.geometry["activ"][3])
+            out.add("activ", f"{a_row.kind}{left.stage.index}", a_metal[2], max(a_activ[0], b_activ[0]),
+                    b_metal[0], min(a_activ[1], b_activ[1]))
 
 
 def band(group):
@@ -446,8 +521,13 @@ def spacing_shift(placed, shapes):
     return shift
 
 
+def _pairs(columns):
+    return [columns[index:index + 2] for index in range(0, len(columns), 2)]
+
+
 class Builder:
-    def __init__(self, spec, template):
+    def __init__(self, spec, template, gap=0.0):
+        self.gap = gap
         self.spec = spec
         self.path = spec["path"]
         self.frame = Frame.of(template)
@@ -456,15 +536,23 @@ class Builder:
         self.placed = Placed()
 
     def groups(self):
-        out, index = [], 0
-        while index < len(self.columns):
-            if index + 1 < len(self.columns):
-                out.append(self.columns[index:index + 2])
-                index += 2
-            else:
-                out.append(self.columns[index:index + 1])
-                index += 1
-        return out
+        columns = self.columns
+        if len(columns) >= 2 and not self.loops(columns[:2]):
+            # the input pad of a mirrored first stage has no room inside its drain loop, so it stands alone
+            return [columns[:1]] + _pairs(columns[1:])
+        return _pairs(columns)
+
+    def loops(self, pair):
+        head = pair[0]
+        if head.ends()[-1] == "VSS":
+            return True
+        if len(drains(head.down, head.stage.output)) > 1:
+            return False
+        head.mirror()
+        place_rows(pair, self.frame, self.path)
+        lo, hi = band(pair)
+        head.mirror(False)
+        return hi - lo >= LOOP_BAND - 1e-9
 
     def build(self):
         groups = self.groups()
@@ -484,7 +572,7 @@ class Builder:
                 raise LayoutError(f"{self.path}: stages[{group[0].stage.index}]: the band between the rows is "
                                   f"{hi - lo:.3f} um, less than the {2 * METAL_SPACE + 2 * PATCH_HALF:.2f} um "
                                   f"that a gate contact needs")
-            track = snap((lo + hi) / 2)
+            track = self.track(lo, hi)
             local = _group_shapes(group, self.frame, track)
             if len(group) == 2:
                 merge_shared(group[0], group[1], local)
@@ -494,6 +582,8 @@ class Builder:
             shift = 0.0 if previous is None else spacing_shift(self.placed.shapes, local.shapes)
             if previous is not None:
                 shift = max(shift, self.bridge_shift(previous, group, local, track, mode))
+            if previous is not None and number == len(groups) - 1:
+                shift += self.gap
             shift = up(shift)
             self.commit(group, local, shift)
             if previous is not None:
@@ -501,22 +591,32 @@ class Builder:
             previous = group
         self.finish(groups)
 
+    def track(self, lo, hi):
+        """The wiring track of a band: the 0.42 um grid line nearest its middle, so that an input pin covers it."""
+        margin = METAL_SPACE + PATCH_HALF
+        pitch = self.frame.pitch_y
+        lines = [snap(k * pitch) for k in range(math.ceil((lo + margin) / pitch - 1e-9),
+                                                math.floor((hi - margin) / pitch + 1e-9) + 1)]
+        middle = (lo + hi) / 2
+        return min(lines, key=lambda y: abs(y - middle)) if lines else snap(middle)
+
     def wire_group(self, group, local, lo, hi, track, first):
         head = group[0]
         mode = "pad"
         if head.ends()[0] == head.stage.output:
             mode = "bridge"
         if first and mode == "bridge" and len(group) == 2:
-            mode = "loop" if hi - lo >= 2 * METAL_SPACE * 2 + 2 * 0.16 + 2 * PATCH_HALF - 1e-9 else "bridge"
+            mode = "loop" if hi - lo >= LOOP_BAND - 1e-9 else "bridge"
 
         if mode == "loop":
-            self.loop(group, local, lo, hi)
+            self.loop(group, local, lo, hi, track)
             return mode
 
         for index, column in enumerate(group):
             if not (mode == "loop" and index == 0):
                 strap, _, _ = drain_strap(column)
                 local.add("m1", column.stage.output, *strap)
+                drain_buses(column, track, local)
         if len(group) == 2:
             source = drain_strap(group[0])[0]
             cx, pad = gate_contact(group[1])
@@ -528,7 +628,7 @@ class Builder:
             head.entry = (cx, track)
         return mode
 
-    def loop(self, group, local, lo, hi):
+    def loop(self, group, local, lo, hi, track):
         head, tail = group
         _, n_drain, p_drain = drain_strap(head)
         lower = (snap(lo + METAL_SPACE), snap(lo + METAL_SPACE + CONT))
@@ -544,6 +644,7 @@ class Builder:
         contact_shapes(local, tail.stage.gate, cx, middle, pad, patch=False)
         strap, _, _ = drain_strap(tail)
         local.add("m1", tail.stage.output, *strap)
+        drain_buses(tail, track, local)
 
         g0 = head.x + head.down.gates()[0][0]
         contact_shapes(local, head.stage.gate, snap(g0 - PAD / 2), middle, (g0 - PAD, g0), patch=False)
@@ -562,8 +663,7 @@ class Builder:
         if left > source[2]:
             raise LayoutError(f"{self.path}: stages[{group[0].stage.index}]: no room for the bridge pad")
         group[0].bridge = left
-        strap = drain_strap(group[0])[0]
-        return left + CONT + METAL_SPACE - strap[0]
+        return left + CONT + METAL_SPACE - leftmost_drain(group[0])
 
     def commit(self, group, local, shift):
         for column in group:
@@ -604,7 +704,7 @@ class Builder:
             if pins:
                 break
         else:
-            raise LayoutError(f"{self.path}: no placement puts both pins on the {frame.site:g} um track grid")
+            raise PinError(f"{self.path}: no placement puts both pins on the {frame.site:g} um track grid")
         self.placed.shapes = [s.moved(offset) for s in shapes]
         for device in self.placed.devices:
             device["x"] = snap(device["x"] + offset)
@@ -621,13 +721,10 @@ class Builder:
         frame = self.frame
         track = frame.site
         x0, x1 = strap[0] + offset, strap[2] + offset
-        center = None
         k = math.ceil((x0 + CONT / 2) / track - 1e-9)
-        while k * track + CONT / 2 <= x1 + 1e-9:
-            center = snap(k * track)
-            break
-        if center is None:
+        if k * track + CONT / 2 > x1 + 1e-9:
             return None
+        center = snap(k * track)
         _, n_drain, p_drain = drain_strap(last)
         lo = n_drain[1] if n_drain[0] + last.x + offset <= center - CONT / 2 + 1e-9 and \
             n_drain[2] + last.x + offset >= center + CONT / 2 - 1e-9 else n_drain[3]
@@ -644,6 +741,9 @@ class Builder:
             y0, y1 = snap(cy - PATCH_HALF), snap(cy + PATCH_HALF)
             right = None
         height = y1 - y0
+        pitch = frame.pitch_y
+        if math.floor(y1 / pitch + 1e-9) * pitch < y0 - 1e-9:
+            return None
         left_limit = frame.clearance["m1"]
         for k in range(1, 1000):
             t = snap(k * track)
@@ -766,10 +866,11 @@ def build(out):
     layout.write(out, options)
 
 
-if __name__ == "__main__":
-    build(sys.argv[1])
-elif "out" in globals():
+# klayout -zz -r runs the script as __main__ too, with the output given as the variable out
+if "out" in globals():
     build(globals()["out"])
+elif __name__ == "__main__":
+    build(sys.argv[1])
 '''
 
 
@@ -805,8 +906,16 @@ def template_shapes(template, width):
 
 
 def script(spec, template, spec_path, template_path):
-    builder = Builder(spec, template)
-    builder.build()
+    # the last group moves right by up to a site until both pins land on the track grid
+    frame = Frame.of(template)
+    for step in range(int(round(frame.site / GRID)) + 1):
+        builder = Builder(spec, template, gap=snap(step * GRID))
+        try:
+            builder.build()
+            break
+        except PinError:
+            if len(builder.groups()) < 2 or step == int(round(frame.site / GRID)):
+                raise
     layers = {name: tuple(value) for name, value in template["layers"].items()}
     names = {"activ": "activ", "poly": "gatpoly", "cont": "cont", "m1": "metal1"}
     shapes = [(*layers[names[s.layer]], s.x0, s.y0, s.x1, s.y1) for s in builder.placed.shapes if s.drawn]

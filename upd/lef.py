@@ -1,10 +1,11 @@
 import argparse
 import os
 import sys
-import tempfile
 
 import klayout.db as db
 import yaml
+
+from upd.files import write_atomic
 
 DBU_UM = 0.001
 NM_PER_UM = 1000
@@ -341,21 +342,6 @@ def _rect(box):
     return " ".join(um(value) for value in (box.left, box.bottom, box.right, box.top))
 
 
-def _write_atomic(out, text):
-    folder = os.path.dirname(out) or "."
-    os.makedirs(folder, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{os.path.basename(out)}.", suffix=".tmp", dir=folder)
-    try:
-        with os.fdopen(handle, "w", encoding="utf-8", newline="\n") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, out)
-    except BaseException:
-        if os.path.exists(temporary):
-            os.unlink(temporary)
-        raise
-
-
 def write_lef(gds, netlist, template, out):
     gds, netlist, template, out = (os.fspath(path) for path in (gds, netlist, template, out))
     try:
@@ -366,7 +352,7 @@ def write_lef(gds, netlist, template, out):
             os.unlink(out)
         raise
     try:
-        _write_atomic(out, text)
+        write_atomic(out, text)
     except OSError as exc:
         raise LefError(out, f"cannot write ({exc.strerror or exc})")
 

@@ -2,7 +2,7 @@ import math
 import os
 import sys
 
-import yaml
+from upd.files import read_yaml
 
 GRID_UM = 0.005
 LEAST_L_UM = 0.13
@@ -140,19 +140,7 @@ def check(data, path):
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise SpecError(f"{path}: no such spec file")
-    try:
-        with open(path, encoding="utf-8") as handle:
-            data = yaml.safe_load(handle)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        where = f"line {mark.line + 1}" if mark else "file"
-        raise SpecError(f"{path}: {where}: garbled YAML ({getattr(error, 'problem', error)})") from None
-    except UnicodeDecodeError:
-        raise SpecError(f"{path}: file: garbled YAML (not UTF-8 text)") from None
-    if data is None:
-        raise SpecError(f"{path}: top level: the file is empty")
+    data = read_yaml(path, SpecError, "spec")
     spec = check(data, path)
     stem = os.path.splitext(os.path.basename(path))[0]
     if spec["cell"] != stem:

@@ -6,6 +6,8 @@ import sys
 import klayout.db as db
 import yaml
 
+from upd.files import read_yaml
+
 KIT_CELL = "sg13g2_inv_1"
 CELL_PREFIX = "sg13g2_"
 STDCELL = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
@@ -32,20 +34,7 @@ class TemplateError(Exception):
 
 
 def load(path):
-    if not os.path.isfile(path):
-        raise TemplateError(f"{path}: no such template file")
-    try:
-        with open(path, encoding="utf-8") as handle:
-            data = yaml.safe_load(handle)
-    except yaml.YAMLError as error:
-        mark = getattr(error, "problem_mark", None)
-        where = f"line {mark.line + 1}" if mark else "file"
-        raise TemplateError(f"{path}: {where}: garbled YAML ({getattr(error, 'problem', error)})") from None
-    except UnicodeDecodeError:
-        raise TemplateError(f"{path}: file: garbled YAML (not UTF-8 text)") from None
-    if not isinstance(data, dict):
-        raise TemplateError(f"{path}: top level: is not a mapping")
-    return data
+    return read_yaml(path, TemplateError, "template")
 
 
 def _lef(paths):

@@ -1,0 +1,11 @@
+cell: upd_stack2_1
+class: delay
+drive: 1
+stack: 2
+taps: 1
+select: 0
+stages:
+  - {wn: 0.15, wp: 0.30, l: 0.13, stack: 1}
+  - {wn: 0.15, wp: 0.20, l: 0.40}
+  - {wn: 0.15, wp: 0.30, l: 0.30}
+  - {wn: 0.74, wp: 1.12, l: 0.13, stack: 1}

@@ -19,6 +19,8 @@ upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um, 16.33 um2), the area of the kit'
 
 `make` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, and the GDS into `build/gds/CELL.gds`. `make update` copies the views just built over the committed ones in `cells/CELL/`, and the sign-off's rebuilt check fails while the two differ. `make views CELL=NAME` builds one cell only. `make sizing` prints the schematic-level delay of upd_dly4_1 beside that of sg13g2_dlygate4sd3_1 at the comparison point (0.0966 ns input transition, 0.0234 pF load) at tt.
 
+`make test` also builds the generator cases in `tests/cases/layout/` (one, three and five stages, stacks of two and three, two and four fingers) into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another stage count, stack or drive fails CI. These cases are not library cells.
+
 `.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage and ends by printing `signoff/pending`.
 
 ## Sign-off
@@ -38,7 +40,7 @@ upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um, 16.33 um2), the area of the kit'
 | ngspice with the kit's PSP103 OSDI files | `make sizing` and, later, characterisation |
 | GNU make | the build |
 
-`PYTHON_EXE` defaults to the interpreter named in the environment. The Makefile sets PDK=ihp-sg13g2, and the project's `.spiceinit` gives ngspice the kit's model paths and OSDI files.
+The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and sets PDK=ihp-sg13g2. The project's `.spiceinit` gives ngspice the kit's model paths and OSDI files. No package beyond these is imported, and every one of them is served here, so none is replaced by a substitute.
 
 ## Repository
 
@@ -48,6 +50,6 @@ upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um, 16.33 um2), the area of the kit'
 | upd/ | the generator |
 | cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef |
 | studies/ | study decks |
-| signoff/ | upd.toml, the locked upd.limits.toml, pending |
-| tests/ | unit tests, their inputs in tests/cases/ |
+| signoff/ | upd.toml, the locked upd.limits.toml, pending, and cases.toml for the generator cases |
+| tests/ | unit tests, their inputs and the generator cases in tests/cases/ |
 | docs/review.md | which test or run covers each finding of the design review |
