@@ -59,5 +59,38 @@ class NetlistTest(unittest.TestCase):
         self.assertFalse(os.path.exists(out))
 
 
+class NetlistCheckTest(unittest.TestCase):
+    """The checks on xschem's output, fed with netlists that xschem would not normally write."""
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.schematic = os.path.join(folder.name, f"{CELL}.sch")
+        schematic.write(SPEC, self.schematic)
+        with open(os.path.join(ROOT, "cells", CELL, f"{CELL}.spice"), encoding="utf-8") as handle:
+            self.text = handle.read()
+
+    def test_committed_netlist_passes(self):
+        netlist._check(self.text, self.schematic, CELL)
+
+    def test_missing_device(self):
+        lines = self.text.splitlines(keepends=True)
+        first = next(index for index, line in enumerate(lines) if line.startswith("X"))
+        with self.assertRaisesRegex(netlist.NetlistError, "8 devices drawn but 7 "):
+            netlist._check("".join(lines[:first] + lines[first + 1:]), self.schematic, CELL)
+
+    def test_missing_subckt(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "no .subckt line"):
+            netlist._check(self.text.replace(".subckt", "* subckt"), self.schematic, CELL)
+
+    def test_missing_ends(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "no .ends line"):
+            netlist._check(self.text.replace(".ends", "* ends"), self.schematic, CELL)
+
+    def test_garbled_header(self):
+        with self.assertRaisesRegex(netlist.NetlistError, "sch_path"):
+            netlist.relative_header("garbled\n" + self.text, self.schematic, ROOT)
+
+
 if __name__ == "__main__":
     unittest.main()
