@@ -1,6 +1,6 @@
 # upstage-delay
 
-upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-light domino cells for the IHP SG13G2 process. The cells sit in the kit's 3.78 um CoreSite rows beside any sg13g2_stdcell cell, use sg13_lv devices at 1.2 V, and abut the kit's cells on both sides. Every view of a cell is written by the Python package `upd` from one YAML spec in `specs/`, and every view is judged by the kit's own DRC and LVS decks through the `signoff` command.
+upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-light domino cells for the IHP SG13G2 process. The cells sit in the kit's 3.78 um CoreSite rows beside any sg13g2_stdcell cell, use sg13_lv devices at 1.2 V, and abut the kit's cells on both sides. Every view of a cell is written by the Python package `upd` from one YAML spec in `specs/`, and every view is judged by the `signoff` command (the kit's KLayout DRC deck, and Magic with netgen for LVS).
 
 ## Cells
 
@@ -10,7 +10,7 @@ upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-lig
 
 The other cells of the design (upd_dly2_1, upd_dly4_2, upd_dly8_1, upd_dlyinv4_1, upd_hold1_1, upd_pdly4_1, upd_pdly8_1, upd_domor4_1 and upd_domor8_1) are not built yet. Each stands in `signoff/pending` until it is.
 
-upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um, 16.33 um2), the area of the kit's sg13g2_dlygate4sd3_1.
+upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um), and `signoff run signoff/upd.toml` reports its area as 16.33 um2 (figure upd_dly4_1.area_um2), the area of the kit's sg13g2_dlygate4sd3_1. At the schematic level, `make sizing` gives 512 ps rise and 514 ps fall at the comparison point at tt, against 444 ps and 457 ps for sg13g2_dlygate4sd3_1 in the same run (its Liberty gives 464 ps and 480 ps).
 
 ## Commands
 
