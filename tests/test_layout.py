@@ -3,6 +3,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import tomllib
 import unittest
 
 import klayout.db as db
@@ -201,6 +202,15 @@ class RowLimitTest(unittest.TestCase):
 
     def test_tall_stage(self):
         self.assertRejected(TALL, "stages[0].wn", N_LIMIT)
+
+
+class CaseListTest(unittest.TestCase):
+    def test_signoff_lists_every_case(self):
+        with open(os.path.join(ROOT, "signoff", "cases.toml"), "rb") as handle:
+            listed = tomllib.load(handle)["library"]["cells"]
+        folder = os.path.join(ROOT, "tests", "cases", "layout")
+        found = [os.path.splitext(name)[0] for name in os.listdir(folder) if name.endswith(".yaml")]
+        self.assertEqual(sorted(listed), sorted(found))
 
 
 if __name__ == "__main__":

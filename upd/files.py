@@ -27,10 +27,13 @@ def read_yaml(path, error, what):
 def write_atomic(path, content):
     folder = os.path.dirname(os.path.abspath(path))
     os.makedirs(folder, exist_ok=True)
-    binary = isinstance(content, bytes)
     handle, temporary = tempfile.mkstemp(dir=folder, prefix="." + os.path.basename(path) + ".")
     try:
-        with (os.fdopen(handle, "wb") if binary else os.fdopen(handle, "w", encoding="utf-8", newline="\n")) as out:
+        if isinstance(content, bytes):
+            stream = os.fdopen(handle, "wb")
+        else:
+            stream = os.fdopen(handle, "w", encoding="utf-8", newline="\n")
+        with stream as out:
             out.write(content)
         os.chmod(temporary, 0o644)
         os.replace(temporary, path)

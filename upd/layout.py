@@ -177,6 +177,9 @@ class Row:
     def height(self):
         return self.geometry["activ"][3]
 
+    def activ_y(self):
+        return self.y + self.geometry["activ"][1], self.y + self.geometry["activ"][3]
+
 
 @dataclass
 class Column:
@@ -381,10 +384,8 @@ def _internal_metal(group, frame, out):
                 x1 = down(mx1 + max(0.0, (right - mx1 - METAL_SPACE) / 2))
                 need = up(METAL_AREA / (my1 - my0))
                 if x1 - x0 >= need:
-                    middle = (mx0 + mx1) / 2
-                    x0 = max(x0, down(middle - need / 2))
-                    x1 = max(x1 if x1 - x0 < need else x0 + need, up(x0 + need))
-                    out.add("m1", region["net"], column.x + x0, my0, column.x + x1, my1)
+                    start = min(max(x0, down((mx0 + mx1 - need) / 2)), snap(x1 - need))
+                    out.add("m1", region["net"], column.x + start, my0, column.x + snap(start + need), my1)
                     continue
 
                 # then grow toward the rail as far as the rail allows, and last toward the band
@@ -456,8 +457,7 @@ def shared_x(left, right):
         x = max(x, left.x + a["metal"][0] - b["metal"][0])
 
         # where one row's diffusion is taller, the other row's gate end cap must keep Gat.d clear of it
-        a_y = (a_row.y + a_row.geometry["activ"][1], a_row.y + a_row.geometry["activ"][3])
-        b_y = (b_row.y + b_row.geometry["activ"][1], b_row.y + b_row.geometry["activ"][3])
+        a_y, b_y = a_row.activ_y(), b_row.activ_y()
         a_activ = a_row.xs(a_row.geometry["activ"][0], a_row.geometry["activ"][2])
         b_activ = b_row.xs(b_row.geometry["activ"][0], b_row.geometry["activ"][2])
         if a_y[0] < b_y[0] - 1e-9 or a_y[1] > b_y[1] + 1e-9:
@@ -494,10 +494,9 @@ def merge_shared(left, right, out):
         if b_metal[0] > a_metal[2]:
             y0, y1 = max(a_metal[1], b_metal[1]), min(a_metal[3], b_metal[3])
             out.add("m1", a["net"], a_metal[2], y0, b_metal[0], y1)
-            a_activ = (a_row.y + a_row.geometry["activ"][1], a_row.y + a_row.geometry["activ"][3])
-            b_activ = (b_row.y + b_row.geometry["activ"][1], b_row.y + b_row.geometry["activ"][3])
-            out.add("activ", f"{a_row.kind}{left.stage.index}", a_metal[2], max(a_activ[0], b_activ[0]),
-                    b_metal[0], min(a_activ[1], b_activ[1]))
+            a_y, b_y = a_row.activ_y(), b_row.activ_y()
+            out.add("activ", f"{a_row.kind}{left.stage.index}", a_metal[2], max(a_y[0], b_y[0]),
+                    b_metal[0], min(a_y[1], b_y[1]))
 
 
 def band(group):
@@ -556,6 +555,7 @@ class Builder:
 
     def build(self):
         groups = self.groups()
+        self.group_count = len(groups)
         previous = None
         for number, group in enumerate(groups):
             if len(group) == 2:
@@ -907,14 +907,14 @@ def template_shapes(template, width):
 
 def script(spec, template, spec_path, template_path):
     # the last group moves right by up to a site until both pins land on the track grid
-    frame = Frame.of(template)
-    for step in range(int(round(frame.site / GRID)) + 1):
+    steps = int(round(Frame.of(template).site / GRID))
+    for step in range(steps + 1):
         builder = Builder(spec, template, gap=snap(step * GRID))
         try:
             builder.build()
             break
         except PinError:
-            if len(builder.groups()) < 2 or step == int(round(frame.site / GRID)):
+            if builder.group_count < 2 or step == steps:
                 raise
     layers = {name: tuple(value) for name, value in template["layers"].items()}
     names = {"activ": "activ", "poly": "gatpoly", "cont": "cont", "m1": "metal1"}
