@@ -4,18 +4,28 @@ export PDK
 
 TEMPLATE := specs/template.yaml
 SPECS := $(filter-out $(TEMPLATE),$(wildcard specs/*.yaml))
+LIBRARY_CELLS := $(notdir $(basename $(SPECS)))
 # CELL=NAME limits the views to one cell
-CELLS := $(if $(CELL),$(CELL),$(notdir $(basename $(SPECS))))
+CELLS := $(if $(CELL),$(CELL),$(LIBRARY_CELLS))
 GENERATOR := $(wildcard upd/*.py)
 
 # views are built into a tree that mirrors the repository, so that the rebuilt check can compare them
 VIEWS := build/views
 VIEW_KINDS := sch spice py lef
+MODEL_KINDS := v md svg
 
-.PHONY: all views case-views cases update test unit signoff sizing clean
+# the corners of signoff/upd.limits.toml and their Liberty files
+CORNERS := tt ss
+LIBERTY_tt := upd_tt_1p20V_27C.lib
+LIBERTY_ss := upd_ss_1p08V_125C.lib
+COMMITTED_TT := liberty/$(LIBERTY_tt)
+COMMITTED_SS := liberty/$(LIBERTY_ss)
+CHARACTERISER := upd/characterise.py upd/corner.py upd/spec.py signoff/upd.limits.toml .spiceinit
+
+.PHONY: all views case-views cases update test unit signoff sizing clean characterise liberty models
 .DELETE_ON_ERROR:
 
-all: views
+all: views liberty models
 
 # $(1) cell, $(2) spec folder, $(3) view tree, $(4) GDS folder, $(5) target that collects the views
 define cell_rules
@@ -42,6 +52,38 @@ endef
 
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),specs,$(VIEWS),build/gds,views)))
 
+# extraction, characterisation and the views read from the committed Liberty
+define model_rules
+build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice
+	signoff extract signoff/upd.toml $(1)
+
+$(foreach corner,$(CORNERS),
+build/char/$(corner)/$(1).json: build/extracted/$(1).spice specs/$(1).yaml $(CHARACTERISER)
+	$(PYTHON) -m upd.characterise specs/$(1).yaml --netlist $$< --corner $(corner) --out $$@
+)
+
+$(VIEWS)/cells/$(1)/$(1).v: specs/$(1).yaml $(COMMITTED_TT) upd/verilog.py upd/liberty.py
+	@mkdir -p $$(@D)
+	$(PYTHON) -m upd.verilog $$< --liberty $(COMMITTED_TT) --out $$@
+
+$(VIEWS)/cells/$(1)/$(1).md $(VIEWS)/cells/$(1)/$(1).svg &: specs/$(1).yaml $(COMMITTED_TT) $(COMMITTED_SS) cells/$(1)/$(1).lef upd/datasheet.py upd/liberty.py
+	@mkdir -p $$(@D)
+	$(PYTHON) -m upd.datasheet $$< --tt $(COMMITTED_TT) --ss $(COMMITTED_SS) --lef cells/$(1)/$(1).lef --out $(VIEWS)/cells/$(1)/$(1).md
+
+models: $(foreach kind,$(MODEL_KINDS),$(VIEWS)/cells/$(1)/$(1).$(kind))
+endef
+
+$(foreach cell,$(LIBRARY_CELLS),$(eval $(call model_rules,$(cell))))
+
+# CORNER=NAME limits the characterisation to one corner
+characterise: $(foreach corner,$(if $(CORNER),$(CORNER),$(CORNERS)),$(foreach cell,$(LIBRARY_CELLS),build/char/$(corner)/$(cell).json))
+
+$(foreach corner,$(CORNERS),$(eval \
+build/liberty/$(LIBERTY_$(corner)): $(foreach cell,$(LIBRARY_CELLS),build/char/$(corner)/$(cell).json $(VIEWS)/cells/$(cell)/$(cell).lef) upd/liberty.py ; \
+	$(PYTHON) -m upd.liberty $$(filter %.json,$$^) --corner $(corner) --views $(VIEWS) --out $$@))
+
+liberty: $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner)))
+
 # generator cases: specs of other stage counts, stacks and fingers, judged by the cell checks of signoff
 CASE_SPECS := $(wildcard tests/cases/layout/*.yaml)
 CASES := $(notdir $(basename $(CASE_SPECS)))
@@ -50,25 +92,38 @@ $(foreach cell,$(CASES),$(eval $(call cell_rules,$(cell),tests/cases/layout,buil
 cases: case-views
 	signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original
 
-# copies the views just built over the committed ones
-update: views
+# copies the views and Liberty just built over the committed ones, then builds the Verilog and datasheets
+# from the committed Liberty and copies them too
+update: views liberty
 	@for cell in $(CELLS); do \
 	  mkdir -p cells/$$cell; \
 	  for kind in $(VIEW_KINDS); do cp $(VIEWS)/cells/$$cell/$$cell.$$kind cells/$$cell/$$cell.$$kind; done; \
 	done
+	@mkdir -p liberty
+	cp $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner))) liberty/
+	$(MAKE) --no-print-directory models
+	@for cell in $(LIBRARY_CELLS); do \
+	  for kind in $(MODEL_KINDS); do cp $(VIEWS)/cells/$$cell/$$cell.$$kind cells/$$cell/$$cell.$$kind; done; \
+	done
 
-unit:
+# the characteriser's tests simulate the extracted upd_dly4_1
+unit: build/extracted/upd_dly4_1.spice
 	$(PYTHON) -m unittest discover -s tests -t .
 	$(PYTHON) -m upd.template --check $(TEMPLATE)
 	$(PYTHON) -m upd.spec $(SPECS)
 
-signoff: views
+signoff: views liberty models
 	signoff run signoff/upd.toml
 
 # each stage prints its wall time
 test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit && echo "== make unit: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory views && echo "== make views: $$(( $$(date +%s) - start )) s"
+	@for corner in $(CORNERS); do \
+	  start=$$(date +%s); $(MAKE) --no-print-directory characterise CORNER=$$corner || exit 1; \
+	  echo "== make characterise CORNER=$$corner: $$(( $$(date +%s) - start )) s"; \
+	done
+	@start=$$(date +%s); $(MAKE) --no-print-directory liberty models && echo "== make liberty models: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff && echo "== make signoff: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory cases && echo "== make cases: $$(( $$(date +%s) - start )) s"
 

@@ -1,5 +1,6 @@
 import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -53,6 +54,27 @@ def _layer(path, key, value):
             or not all(isinstance(part, int) and not isinstance(part, bool) and part >= 0 for part in value)):
         raise LefError(path, f"{key}: {value!r} is not a [layer, datatype] pair")
     return tuple(value)
+
+
+def size(path):
+    """Width and height in um from the SIZE line of a LEF macro."""
+    if not os.path.isfile(path):
+        raise LefError(path, "no such LEF file")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except UnicodeDecodeError:
+        raise LefError(path, "garbled LEF (not UTF-8 text)") from None
+    found = re.findall(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", text, re.M)
+    if len(found) != 1:
+        raise LefError(path, f"{len(found)} SIZE lines where one was expected")
+    try:
+        width, height = (float(value) for value in found[0])
+    except ValueError:
+        width = height = 0.0
+    if width <= 0 or height <= 0:
+        raise LefError(path, f"SIZE {found[0][0]} BY {found[0][1]} is not a pair of lengths")
+    return width, height
 
 
 def read_template(path):

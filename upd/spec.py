@@ -21,6 +21,7 @@ TOP_FIELDS = {
     "select": int,
     "stages": list,
 }
+TOP_OPTIONS = {"nearest_kit_cell": str}
 STAGE_FIELDS = {"wn": float, "wp": float, "l": float}
 STAGE_OPTIONS = {"fingers": int, "stack": int}
 
@@ -87,7 +88,7 @@ def _finger(path, key, width, fingers):
 
 
 def check(data, path):
-    spec = _fields(path, "", data, TOP_FIELDS, {})
+    spec = _fields(path, "", data, TOP_FIELDS, TOP_OPTIONS)
     name = spec["cell"]
     if spec["class"] not in CLASSES:
         _fail(path, "class", f"{spec['class']!r} is not one of {', '.join(CLASSES)}")

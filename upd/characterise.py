@@ -1,0 +1,345 @@
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+import time
+
+from upd import corner as corners, spec as specs
+from upd.files import write_atomic
+
+# the kit's 7 by 7 index values (TIMING_DELAY_7x7ds1), so that every table compares with the kit's point by point
+TRANSITIONS_NS = (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+LOADS_PF = (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+COMPARISON = (1, 1)
+
+DELAY_SHARE = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+SETTLED_SHARE = 0.1
+
+STEP_PS = 10
+REFERENCE_STEP_PS = 5
+START_NS = 0.1
+SETTLE_NS = 10.0
+TAIL_NS = 0.1
+
+POINT_FIELDS = ("delay_first", "slew_first", "delay_second", "slew_second", "supply_first", "supply_second",
+                "input_first", "input_second", "level_first", "level_second")
+
+
+# ngspice reads the project's .spiceinit from the folder it starts in
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def arcs(spec):
+    """The arcs of a cell as (related pin, output pin, sense, side levels, when)."""
+    function = spec["function"]
+    output = spec["output"]
+    inputs = spec["inputs"]
+    if inputs == ["A"] and function == "A":
+        return [("A", output, "positive_unate", {}, "")]
+    if inputs == ["A"] and function == "!A":
+        return [("A", output, "negative_unate", {}, "")]
+    raise CharacteriseError(f"{spec['path']}: function: no arcs are known for {output} = {function}")
+
+
+def ramp_ns(transition_ns):
+    # the index is the 20% to 80% time of a straight ramp
+    return transition_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def window(transition_ns):
+    """Start of the first edge, start of the second edge and the end of a point's transient, in ns."""
+    ramp = ramp_ns(transition_ns)
+    second = START_NS + ramp + SETTLE_NS
+    return START_NS, second, second + ramp + SETTLE_NS
+
+
+def _edge(rising):
+    return "rise" if rising else "fall"
+
+
+def _slew_measure(name, node, rising, vdd):
+    low, high = SLEW_LOW * vdd, SLEW_HIGH * vdd
+    first, last = (low, high) if rising else (high, low)
+    edge = _edge(rising)
+    return f"meas tran {name} trig v({node}) val={first:.6g} {edge}=1 targ v({node}) val={last:.6g} {edge}=1"
+
+
+def _point_lines(arc_index, arc, i, j, corner, step_ps):
+    related, output, sense, _, _ = arc
+    vdd = corner["vdd"]
+    half = DELAY_SHARE * vdd
+    transition = TRANSITIONS_NS[i]
+    ramp = ramp_ns(transition)
+    first, second, end = window(transition)
+    out_first_rises = sense == "positive_unate"
+    width = second - first - ramp
+    source = f"v{related.lower()}"
+    lines = [
+        f"* point {arc_index} {i} {j}",
+        f"alter @{source}[pulse] = [ 0 {vdd:g} {first:.6g}n {ramp:.6g}n {ramp:.6g}n {width:.6g}n {2 * end:.6g}n ]",
+        f"alter cload = {LOADS_PF[j]:g}p",
+        f"tran {step_ps:g}p {end + TAIL_NS:.6g}n",
+        f"meas tran delay_first trig v({related}) val={half:.6g} rise=1 "
+        f"targ v({output}) val={half:.6g} {_edge(out_first_rises)}=1",
+        _slew_measure("slew_first", output, out_first_rises, vdd),
+        f"meas tran delay_second trig v({related}) val={half:.6g} fall=1 "
+        f"targ v({output}) val={half:.6g} {_edge(not out_first_rises)}=1",
+        _slew_measure("slew_second", output, not out_first_rises, vdd),
+        f"meas tran supply_first integ i(vdd) from={first:.6g}n to={second:.6g}n",
+        f"meas tran supply_second integ i(vdd) from={second:.6g}n to={end:.6g}n",
+        f"meas tran input_first integ i({source}) from={first:.6g}n to={second:.6g}n",
+        f"meas tran input_second integ i({source}) from={second:.6g}n to={end:.6g}n",
+        f"meas tran level_first find v({output}) at={second:.6g}n",
+        f"meas tran level_second find v({output}) at={end:.6g}n",
+        "echo \"upd_point " + f"{arc_index} {i} {j} " + " ".join(f"$&{name}" for name in POINT_FIELDS) + "\"",
+        "destroy all",
+    ]
+    return lines
+
+
+def _leakage_lines(spec, corner):
+    vdd = corner["vdd"]
+    lines = []
+    for state in range(2 ** len(spec["inputs"])):
+        levels = {pin: (state >> bit) & 1 for bit, pin in enumerate(spec["inputs"])}
+        for pin, level in levels.items():
+            value = vdd * level
+            lines.append(f"alter @v{pin.lower()}[pulse] = [ {value:g} {value:g} 1n 1n 1n 1n 4n ]")
+        lines += ["op", "let supply = i(vdd)",
+                  "echo \"upd_leakage " + " ".join(f"{pin}={level}" for pin, level in levels.items())
+                  + " $&supply\"",
+                  "destroy all"]
+    return lines
+
+
+def deck(spec, netlist, corner, step_ps=STEP_PS, points=None):
+    """The ngspice deck of one cell at one corner. points limits the table to some (i, j) pairs."""
+    cell = spec["cell"]
+    vdd = corner["vdd"]
+    chosen = points if points is not None else [(i, j) for i in range(len(TRANSITIONS_NS))
+                                                for j in range(len(LOADS_PF))]
+    lines = [f"* {cell} at {corner['name']}, {vdd:g} V, {corner['temp']} C; "
+             f"generated by python3 -m upd.characterise, do not edit"]
+    lines += corners.model_lines(corner)
+    lines += [f".temp {corner['temp']}", f".param vdd={vdd:g}", f".include {os.path.abspath(netlist)}"]
+    lines.append(f"xdut {' '.join(spec['ports'])} {cell}")
+    lines += ["vdd VDD 0 {vdd}", "vss VSS 0 0"]
+    for pin in spec["inputs"]:
+        lines.append(f"v{pin.lower()} {pin} 0 pulse(0 {vdd:g} 1n 1n 1n 1n 4n)")
+    lines.append(f"cload {spec['output']} 0 1f")
+
+    cell_arcs = arcs(spec)
+    saved = {f"v({pin})" for pin in spec["inputs"]} | {f"v({spec['output']})", "i(vdd)"}
+    saved |= {f"i(v{pin.lower()})" for pin in spec["inputs"]}
+    lines += [".control", "save " + " ".join(sorted(saved))]
+    for arc_index, arc in enumerate(cell_arcs):
+        for i, j in chosen:
+            lines += _point_lines(arc_index, arc, i, j, corner, step_ps)
+    lines += _leakage_lines(spec, corner)
+    lines += ["echo \"upd_done\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n", cell_arcs, chosen
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+POINT_LINE = re.compile(rf"^upd_point (\d+) (\d+) (\d+)((?: {NUMBER}){{{len(POINT_FIELDS)}}})\s*$")
+LEAKAGE_LINE = re.compile(rf"^upd_leakage ((?:[A-Z][A-Z0-9_]*=[01] ?)+) ({NUMBER})\s*$")
+
+
+def parse(text, spec, cell_arcs, chosen, where):
+    """Reads the upd_point and upd_leakage lines of a session; any other upd_ line or a missing one fails."""
+    points = {}
+    leakage = {}
+    done = False
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.startswith("upd_"):
+            continue
+        match = POINT_LINE.match(line)
+        if match:
+            key = tuple(int(part) for part in match.group(1, 2, 3))
+            points[key] = dict(zip(POINT_FIELDS, (float(value) for value in match.group(4).split())))
+            continue
+        match = LEAKAGE_LINE.match(line)
+        if match:
+            state = tuple(int(part.split("=")[1]) for part in match.group(1).split())
+            leakage[state] = float(match.group(2))
+            continue
+        if line.strip() == "upd_done":
+            done = True
+            continue
+        raise CharacteriseError(f"{where}: line {number}: unparsed result line {line!r}")
+    missing = [key for key in ((arc, i, j) for arc in range(len(cell_arcs)) for i, j in chosen)
+               if key not in points]
+    if missing:
+        arc, i, j = missing[0]
+        raise CharacteriseError(f"{where}: no result for arc {arc} at transition {TRANSITIONS_NS[i]} ns and "
+                                f"load {LOADS_PF[j]} pF ({len(missing)} points missing); a measure failed")
+    states = 2 ** len(spec["inputs"])
+    if len(leakage) != states:
+        raise CharacteriseError(f"{where}: {len(leakage)} of {states} leakage states were measured")
+    if not done:
+        raise CharacteriseError(f"{where}: the session did not reach its end")
+    return points, leakage
+
+
+def _table(values, chosen):
+    full = [[None] * len(LOADS_PF) for _ in TRANSITIONS_NS]
+    for (i, j), value in zip(chosen, values):
+        full[i][j] = value
+    return full
+
+
+def tables(spec, corner, cell_arcs, chosen, points, leakage, where):
+    """Liberty units: ns, pF, pJ and pW. Supplies deliver charge as negative source current."""
+    vdd = corner["vdd"]
+    output = spec["output"]
+    leak_w = {state: -vdd * current for state, current in leakage.items()}
+    result_arcs = []
+    capacitance = {pin: {"rise": [], "fall": []} for pin in spec["inputs"]}
+    for arc_index, arc in enumerate(cell_arcs):
+        related, _, sense, sides, when = arc
+        rising_first = sense == "positive_unate"
+        columns = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                                         "rise_power", "fall_power")}
+        for i, j in chosen:
+            point = points[(arc_index, i, j)]
+            first, second, end = window(TRANSITIONS_NS[i])
+            for name, share in (("level_first", 1.0 if rising_first else 0.0),
+                                ("level_second", 0.0 if rising_first else 1.0)):
+                if abs(point[name] / vdd - share) > SETTLED_SHARE:
+                    raise CharacteriseError(
+                        f"{where}: {output} did not settle within {SETTLE_NS} ns at transition "
+                        f"{TRANSITIONS_NS[i]} ns and load {LOADS_PF[j]} pF ({point[name]:.3f} V)")
+            state_high = _state(spec, sides, related, 1)
+            state_low = _state(spec, sides, related, 0)
+            supply_first = -vdd * point["supply_first"] - leak_w[state_high] * (second - first) * 1e-9
+            supply_second = -vdd * point["supply_second"] - leak_w[state_low] * (end - second) * 1e-9
+            load_energy = LOADS_PF[j] * 1e-12 * vdd ** 2
+            if rising_first:
+                rise = (point["delay_first"], point["slew_first"], supply_first - load_energy)
+                fall = (point["delay_second"], point["slew_second"], supply_second)
+            else:
+                fall = (point["delay_first"], point["slew_first"], supply_first)
+                rise = (point["delay_second"], point["slew_second"], supply_second - load_energy)
+            columns["cell_rise"].append(rise[0] * 1e9)
+            columns["rise_transition"].append(rise[1] * 1e9)
+            columns["rise_power"].append(rise[2] * 1e12)
+            columns["cell_fall"].append(fall[0] * 1e9)
+            columns["fall_transition"].append(fall[1] * 1e9)
+            columns["fall_power"].append(fall[2] * 1e12)
+            capacitance[related]["rise"].append(-point["input_first"] / vdd * 1e12)
+            capacitance[related]["fall"].append(point["input_second"] / vdd * 1e12)
+        for name, values in columns.items():
+            if name.startswith("cell_") or name.endswith("_transition"):
+                low = min(values)
+                if low <= 0:
+                    raise CharacteriseError(f"{where}: arc {related} to {output}: {name} of {low} ns "
+                                            f"is not a delay")
+        entry = {"related_pin": related, "pin": output, "timing_sense": sense, "when": when, "sides": sides}
+        entry.update({name: _table(values, chosen) for name, values in columns.items()})
+        result_arcs.append(entry)
+
+    pins = {}
+    for pin in spec["inputs"]:
+        pins[pin] = {"rise_capacitance": capacitance[pin]["rise"], "fall_capacitance": capacitance[pin]["fall"]}
+    states = []
+    for state, power in sorted(leak_w.items()):
+        when = "&".join(pin if level else f"!{pin}" for pin, level in zip(spec["inputs"], state))
+        states.append({"when": when, "value": power * 1e12})
+    return result_arcs, pins, states
+
+
+def _state(spec, sides, related, level):
+    values = []
+    for pin in spec["inputs"]:
+        values.append(level if pin == related else sides.get(pin, 0))
+    return tuple(values)
+
+
+def run(spec_path, netlist, corner_name, out, limits=corners.LIMITS, step_ps=STEP_PS, points=None,
+        progress=sys.stdout):
+    spec = specs.load(spec_path)
+    corner = corners.load(corner_name, limits)
+    if not os.path.isfile(netlist):
+        raise CharacteriseError(f"{netlist}: no such extracted netlist (make it with signoff extract)")
+    text, cell_arcs, chosen = deck(spec, netlist, corner, step_ps, points)
+    stem = os.path.splitext(out)[0]
+    deck_path, log_path = os.path.abspath(stem + ".sp"), stem + ".log"
+    write_atomic(deck_path, text)
+
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    total = len(cell_arcs) * len(chosen)
+    started = time.monotonic()
+    where = f"{spec['cell']} at {corner['name']}"
+    lines = []
+    try:
+        session = subprocess.Popen(["ngspice", "-b", deck_path], stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, env=env, cwd=ROOT)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    done = 0
+    with session, open(log_path, "w", encoding="utf-8") as log:
+        for line in session.stdout:
+            log.write(line)
+            lines.append(line)
+            if line.startswith("upd_point "):
+                done += 1
+                if done % len(LOADS_PF) == 0 or done == total:
+                    print(f"{where}: {done}/{total} points, {time.monotonic() - started:.0f} s",
+                          file=progress, flush=True)
+    status = session.returncode
+    output = "".join(lines)
+    if status != 0:
+        raise CharacteriseError(f"{where}: ngspice exited with {status}; see {log_path}")
+    for pattern in (r"^Error", r"^\s*Error:", r"not found", r"no such vector", r"failed"):
+        found = re.search(pattern, output, re.M | re.I)
+        if found:
+            line = output[:found.start()].count("\n") + 1
+            raise CharacteriseError(f"{where}: {log_path}: line {line}: ngspice reported "
+                                    f"{output.splitlines()[line - 1].strip()!r}")
+    points_found, leakage = parse(output, spec, cell_arcs, chosen, f"{where}: {log_path}")
+    result_arcs, pins, states = tables(spec, corner, cell_arcs, chosen, points_found, leakage, where)
+    data = {
+        "generator": "python3 -m upd.characterise",
+        "cell": spec["cell"],
+        "spec": spec_path,
+        "netlist": netlist,
+        "corner": corner,
+        "step_ps": step_ps,
+        "index_1": list(TRANSITIONS_NS),
+        "index_2": list(LOADS_PF),
+        "points": [list(point) for point in chosen],
+        "arcs": result_arcs,
+        "pins": pins,
+        "leakage": states,
+    }
+    write_atomic(out, json.dumps(data, indent=1) + "\n")
+    print(f"{where}: {total} points in {time.monotonic() - started:.1f} s", file=progress, flush=True)
+    return data
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m upd.characterise")
+    parser.add_argument("spec")
+    parser.add_argument("--netlist", required=True, help="build/extracted/CELL.spice from signoff extract")
+    parser.add_argument("--corner", required=True)
+    parser.add_argument("--limits", default=corners.LIMITS)
+    parser.add_argument("--out", required=True)
+    args = parser.parse_args(argv)
+    try:
+        run(args.spec, args.netlist, args.corner, args.out, args.limits)
+    except (CharacteriseError, corners.CornerError, specs.SpecError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

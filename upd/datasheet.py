@@ -1,0 +1,444 @@
+import argparse
+import math
+import os
+import sys
+from xml.sax.saxutils import escape
+
+from upd import characterise, kit, lef, liberty, spec as specs
+from upd.files import write_atomic
+
+CORNERS = ("tt", "ss")
+KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+KIT_FOLDER = ("libs.ref", "sg13g2_stdcell", "lib")
+KIT_SHOWN = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/"
+CURVES = ("cell_rise", "cell_fall")
+# Liberty writes areas to six significant digits
+AREA_TOLERANCE = 1e-5
+
+CLASS_NAMES = {"delay": "delay cell", "hold": "hold-fix cell"}
+COUNT_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven",
+               "twelve")
+DIRECTIONS = {"I": "input", "O": "output", "B": "supply"}
+
+
+class DatasheetError(Exception):
+    pass
+
+
+def comparison_point():
+    return (characterise.TRANSITIONS_NS[characterise.COMPARISON[0]],
+            characterise.LOADS_PF[characterise.COMPARISON[1]])
+
+
+def _number(group, key, where):
+    text = group.attributes.get(key)
+    if text is None:
+        raise DatasheetError(f"{where}: no {key}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{where}: {key} {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where}: {key} {text!r} is not a number")
+    return value
+
+
+def figures(library, name, inputs, path, function=None):
+    """One cell's figures at the comparison point of one Liberty file, in Liberty units (ns, pF, pJ, pW)."""
+    found = library.find("cell", name)
+    if not found:
+        raise DatasheetError(f"{path}: no cell {name}")
+    if len(found) > 1:
+        raise DatasheetError(f"{path}: {len(found)} cells {name} where one was expected")
+    cell = found[0]
+    where = f"{path}: cell {name}"
+    outputs = [pin for pin in cell.find("pin") if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise DatasheetError(f"{where}: {len(outputs)} output pins where one was expected")
+    output = outputs[0]
+    if function is not None and output.attributes.get("function") != function:
+        raise DatasheetError(f"{where}: pin {output.name} has the function {output.attributes.get('function')!r}, "
+                             f"not the spec's {function!r}")
+
+    transition, load = comparison_point()
+    result = {
+        "library": library.name,
+        "voltage": _number(library, "nom_voltage", path),
+        "temperature": _number(library, "nom_temperature", path),
+        "area": _number(cell, "area", where),
+        "output": output.name,
+        "leakage": _number(cell, "cell_leakage_power", where),
+        "states": [],
+        "capacitance": {},
+        "timing": {},
+        "energy": {},
+        "curves": {},
+    }
+    for state in cell.find("leakage_power"):
+        result["states"].append((state.attributes.get("when", ""), _number(state, "value", f"{where}: leakage_power")))
+
+    for pin in inputs:
+        pin_where = f"{where}: pin {pin}"
+        found = cell.find("pin", pin)
+        if len(found) != 1:
+            raise DatasheetError(f"{where}: no input pin {pin}")
+        result["capacitance"][pin] = _number(found[0], "capacitance", pin_where)
+
+        timing = liberty.arc(cell, output.name, pin, where)
+        tables = {key: timing.one(key, where=f"{where}: arc {pin} to {output.name}") for key in liberty.TABLES}
+        result["timing"][pin] = {key: liberty.lookup(group, transition, load, f"{where}: {key}")
+                                 for key, group in tables.items()}
+        result["curves"][pin] = {key: [liberty.lookup(tables[key], transition, point, f"{where}: {key}")
+                                       for point in characterise.LOADS_PF] for key in CURVES}
+
+        powers = [group for group in output.find("internal_power") if group.attributes.get("related_pin") == pin]
+        if len(powers) != 1:
+            raise DatasheetError(f"{where}: {len(powers)} internal_power groups of {output.name} related to {pin} "
+                                 f"where one was expected")
+        result["energy"][pin] = sum(liberty.lookup(powers[0].one(key, where=f"{where}: internal_power"),
+                                                   transition, load, f"{where}: {key}") for key in liberty.POWER_TABLES)
+    return result
+
+
+def corner_figures(paths, name, inputs, function=None):
+    result = {}
+    for corner in CORNERS:
+        result[corner] = figures(liberty.read(paths[corner]), name, inputs, paths[corner], function)
+    states = [[when for when, _ in result[corner]["states"]] for corner in CORNERS]
+    if states[0] != states[1]:
+        raise DatasheetError(f"{paths['tt']}, {paths['ss']}: cell {name}: the leakage states differ "
+                             f"({', '.join(states[0])} against {', '.join(states[1])})")
+    return result
+
+
+def delay_per_area(figure, inputs, area):
+    """Mean of the rise and fall delays of every arc, in ps, over the area in um2."""
+    delays = [figure["timing"][pin][key] for pin in inputs for key in CURVES]
+    return sum(delays) / len(delays) * 1000 / area
+
+
+def shown(path):
+    """A path as the page names it, relative to the repository root the command runs in."""
+    relative = os.path.relpath(path) if os.path.isabs(path) else os.path.normpath(path)
+    if relative == ".." or relative.startswith(".." + os.sep):
+        raise DatasheetError(f"{path}: lies outside the repository; the page names its inputs relative to the "
+                             f"folder the command runs in")
+    return relative.replace(os.sep, "/")
+
+
+# formatting
+
+def fixed(value, digits):
+    return f"{round(value, digits) + 0.0:.{digits}f}"
+
+
+def trimmed(value):
+    text = fixed(value, 4).rstrip("0").rstrip(".")
+    return text if text != "-0" else "0"
+
+
+def ps(ns):
+    return fixed(ns * 1000, 1)
+
+
+def femto(pico):
+    return fixed(pico * 1000, 3)
+
+
+def count_words(count):
+    return COUNT_WORDS[count] if count < len(COUNT_WORDS) else str(count)
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "|".join(" --- " for _ in header) + "|"]
+    lines += ["| " + " | ".join(row) + " |" for row in rows]
+    return lines
+
+
+def and_list(items):
+    items = list(items)
+    if len(items) < 3:
+        return " and ".join(items)
+    return ", ".join(items[:-1]) + " and " + items[-1]
+
+
+# page
+
+def description(spec):
+    count = len(spec["stages"])
+    inverting = spec["function"] == "!A"
+    kind = CLASS_NAMES[spec["class"]]
+    stages = f"{count_words(count)} inverter stage{'s' if count != 1 else ''}"
+    follows = "is the complement of" if inverting else "follows"
+    return (f"{spec['cell']} is {'an inverting' if inverting else 'a non-inverting'} {kind} of drive strength "
+            f"{spec['drive']}. It is built from {stages} in series, and its output {spec['output']} {follows} "
+            f"the input A, so {spec['output']} = {spec['function']}.")
+
+
+def pin_table(spec, cell):
+    rows = []
+    for pin in spec["ports"]:
+        direction = DIRECTIONS[spec["directions"][pin]]
+        values = [femto(cell[corner]["capacitance"][pin]) if pin in spec["inputs"] else "" for corner in CORNERS]
+        rows.append([pin, direction] + values)
+    return table(["Pin", "Direction", "Capacitance tt (fF)", "Capacitance ss (fF)"], rows)
+
+
+def figure_rows(spec, cell, kit_cell, area):
+    columns = [cell[corner] for corner in CORNERS] + [kit_cell[corner] for corner in CORNERS]
+    areas = [area, area] + [kit_cell[corner]["area"] for corner in CORNERS]
+    rows = [["Conditions"] + [f"{fixed(figure['voltage'], 2)} V, {trimmed(figure['temperature'])} C"
+                              for figure in columns],
+            ["Area (um2)"] + [trimmed(value) for value in areas]]
+    several = len(spec["inputs"]) > 1
+    for pin in spec["inputs"]:
+        prefix = f"{pin} to {spec['output']}, " if several else ""
+        for key, label in (("cell_rise", "rise delay"), ("cell_fall", "fall delay"),
+                           ("rise_transition", "rise slew"), ("fall_transition", "fall slew")):
+            name = prefix + label
+            rows.append([f"{name[0].upper()}{name[1:]} (ps)"] + [ps(figure["timing"][pin][key]) for figure in columns])
+        name = prefix + "switching energy"
+        rows.append([f"{name[0].upper()}{name[1:]} (fJ)"] + [fixed(figure["energy"][pin] * 1000, 2)
+                                                              for figure in columns])
+    rows.append(["Mean leakage (pW)"] + [fixed(figure["leakage"], 1) for figure in columns])
+    rows.append(["Leakage by state (pW)"] + [", ".join(f"{when} {fixed(value, 1)}" for when, value in figure["states"])
+                                             for figure in columns])
+    per_area = [delay_per_area(figure, spec["inputs"], value) for figure, value in zip(columns, areas)]
+    rows.append(["Delay per area (ps/um2)"] + [fixed(value, 2) for value in per_area])
+    rows.append([f"Delay per area over {spec['nearest_kit_cell']}"]
+                + [fixed(per_area[index] / per_area[index + 2], 3) for index in range(2)] + ["", ""])
+    return rows
+
+
+def differences(cell, kit_cell):
+    sentences = []
+    for corner in CORNERS:
+        mine, theirs = cell[corner], kit_cell[corner]
+        for key, unit, shown_value in (("voltage", "V", lambda value: fixed(value, 2)),
+                                       ("temperature", "C", trimmed)):
+            if not math.isclose(mine[key], theirs[key]):
+                sentences.append(f"Note that the kit's {corner} library is characterised at "
+                                 f"{shown_value(theirs[key])} {unit}, while the project's is at "
+                                 f"{shown_value(mine[key])} {unit}.")
+    return sentences
+
+
+def page(spec, names, cell, kit_cell, size, svg_name):
+    name = spec["cell"]
+    kit_name = spec["nearest_kit_cell"]
+    width, height = size
+    transition, load = comparison_point()
+    kit_files = {corner: KIT_SHOWN + KIT_LIBERTY[corner] for corner in CORNERS}
+    sources = [names["spec"], names["tt"], names["ss"], names["lef"], kit_files["tt"], kit_files["ss"]]
+    header = ["Figure"] + [f"{name} {corner}" for corner in CORNERS] + [f"{kit_name} {corner}" for corner in CORNERS]
+    notes = "".join(" " + sentence for sentence in differences(cell, kit_cell))
+
+    lines = [
+        f"<!-- generated by python3 -m upd.datasheet from {and_list(sources)}; do not edit -->",
+        f"# {name}",
+        "",
+        description(spec),
+        "",
+        "## Pins",
+        "",
+        *pin_table(spec, cell),
+        "",
+        "## Figures",
+        "",
+        f"The cell is {trimmed(width)} um wide and {trimmed(height)} um high. Every figure below is taken at the "
+        f"comparison point, an input transition of {ps(transition)} ps and a load of {trimmed(load * 1000)} fF, "
+        f"which are index points of the tables. Rise and fall name the edge of the output. The nearest kit cell, "
+        f"{kit_name}, is given beside the cell.",
+        "",
+        *table(header, figure_rows(spec, cell, kit_cell, width * height)),
+        "",
+        f"The figures of {name} are read from {names['tt']} and {names['ss']}, which `make liberty` writes from "
+        f"ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size "
+        f"is read from {names['lef']}, which `make views` writes with `python3 -m upd.lef`. The figures of "
+        f"{kit_name} are read from the kit's {KIT_LIBERTY['tt']} and {KIT_LIBERTY['ss']}.{notes}",
+        "",
+        f"The switching energy is the rise_power and fall_power of the internal power of {spec['output']}, one "
+        f"rising and one falling output edge without the energy that charges the load. The delay per area is "
+        f"the mean of the rise and fall delay over the area, and its ratio above 1 means more delay for the area "
+        f"than {kit_name} gives.",
+        "",
+        f"![{name} delay against load]({svg_name})",
+        "",
+        f"The plot gives cell_rise and cell_fall of {name} against load at the input transition of the "
+        f"comparison point, from the same Liberty files.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# plot
+
+PLOT_WIDTH = 640
+PLOT_HEIGHT = 400
+LEFT, RIGHT, TOP, BOTTOM = 70, 470, 40, 340
+LEGEND_X = 490
+STYLES = {("tt", "cell_rise"): ("#1f5fa8", ""), ("tt", "cell_fall"): ("#1f5fa8", "6 4"),
+          ("ss", "cell_rise"): ("#b8321f", ""), ("ss", "cell_fall"): ("#b8321f", "6 4")}
+
+
+def nice_step(span, count=6):
+    raw = span / count
+    magnitude = 10 ** math.floor(math.log10(raw))
+    for factor in (1, 2, 5, 10):
+        if factor * magnitude >= raw - 1e-12:
+            return factor * magnitude
+    return 10 * magnitude
+
+
+def ticks(highest):
+    step = nice_step(highest)
+    count = math.ceil(highest / step - 1e-9)
+    return [step * n for n in range(count + 1)]
+
+
+def coordinate(value):
+    return fixed(value, 1)
+
+
+def svg(spec, names, cell):
+    name = spec["cell"]
+    inputs = spec["inputs"]
+    transition, _ = comparison_point()
+    loads = [value * 1000 for value in characterise.LOADS_PF]
+    curves = []
+    for corner in CORNERS:
+        for pin in inputs:
+            for key in CURVES:
+                label = f"{corner} {key}" if len(inputs) == 1 else f"{corner} {pin} {key}"
+                delays = [value * 1000 for value in cell[corner]["curves"][pin][key]]
+                curves.append((label, STYLES[(corner, key)], delays))
+    x_ticks = ticks(loads[-1])
+    y_ticks = ticks(max(max(delays) for _, _, delays in curves))
+
+    def x(value):
+        return LEFT + (RIGHT - LEFT) * value / x_ticks[-1]
+
+    def y(value):
+        return BOTTOM - (BOTTOM - TOP) * value / y_ticks[-1]
+
+    lines = [
+        f"<!-- generated by python3 -m upd.datasheet from {names['tt']} and {names['ss']}; do not edit -->",
+        f'<svg xmlns="http://www.w3.org/2000/svg" width="{PLOT_WIDTH}" height="{PLOT_HEIGHT}" '
+        f'viewBox="0 0 {PLOT_WIDTH} {PLOT_HEIGHT}" font-family="sans-serif" font-size="12">',
+        f"  <title>{escape(name)} delay against load at {ps(transition)} ps input transition</title>",
+        f'  <rect x="0" y="0" width="{PLOT_WIDTH}" height="{PLOT_HEIGHT}" fill="#ffffff"/>',
+        f'  <text x="{coordinate((LEFT + RIGHT) / 2)}" y="{TOP - 16}" text-anchor="middle" font-size="14">'
+        f"{escape(name)} delay at {ps(transition)} ps input transition</text>",
+    ]
+
+    # grid and ticks
+    for value in x_ticks:
+        position = coordinate(x(value))
+        lines.append(f'  <line x1="{position}" y1="{TOP}" x2="{position}" y2="{BOTTOM}" stroke="#e0e0e0"/>')
+        lines.append(f'  <line x1="{position}" y1="{BOTTOM}" x2="{position}" y2="{BOTTOM + 5}" stroke="#000000"/>')
+        lines.append(f'  <text x="{position}" y="{BOTTOM + 19}" text-anchor="middle">{value:g}</text>')
+    for value in y_ticks:
+        position = coordinate(y(value))
+        lines.append(f'  <line x1="{LEFT}" y1="{position}" x2="{RIGHT}" y2="{position}" stroke="#e0e0e0"/>')
+        lines.append(f'  <line x1="{LEFT - 5}" y1="{position}" x2="{LEFT}" y2="{position}" stroke="#000000"/>')
+        lines.append(f'  <text x="{LEFT - 8}" y="{coordinate(y(value) + 4)}" text-anchor="end">{value:g}</text>')
+
+    # axes and labels
+    lines += [
+        f'  <line x1="{LEFT}" y1="{BOTTOM}" x2="{RIGHT}" y2="{BOTTOM}" stroke="#000000"/>',
+        f'  <line x1="{LEFT}" y1="{TOP}" x2="{LEFT}" y2="{BOTTOM}" stroke="#000000"/>',
+        f'  <text x="{coordinate((LEFT + RIGHT) / 2)}" y="{BOTTOM + 40}" text-anchor="middle">Load (fF)</text>',
+        f'  <text x="{LEFT - 50}" y="{coordinate((TOP + BOTTOM) / 2)}" text-anchor="middle" '
+        f'transform="rotate(-90 {LEFT - 50} {coordinate((TOP + BOTTOM) / 2)})">Delay (ps)</text>',
+    ]
+
+    # curves and legend
+    for number, (label, (colour, dashes), delays) in enumerate(curves):
+        dash = f' stroke-dasharray="{dashes}"' if dashes else ""
+        points = " ".join(f"{coordinate(x(load))},{coordinate(y(delay))}" for load, delay in zip(loads, delays))
+        lines.append(f'  <polyline points="{points}" fill="none" stroke="{colour}" stroke-width="2"{dash}/>')
+        for load, delay in zip(loads, delays):
+            lines.append(f'  <circle cx="{coordinate(x(load))}" cy="{coordinate(y(delay))}" r="2.5" '
+                         f'fill="{colour}"/>')
+        row = TOP + 10 + 20 * number
+        lines.append(f'  <line x1="{LEGEND_X}" y1="{row}" x2="{LEGEND_X + 30}" y2="{row}" stroke="{colour}" '
+                     f'stroke-width="2"{dash}/>')
+        lines.append(f'  <text x="{LEGEND_X + 38}" y="{row + 4}">{escape(label)}</text>')
+    lines.append("</svg>")
+    return "\n".join(lines) + "\n"
+
+
+# writing
+
+def build(spec_path, tt_path, ss_path, lef_path, out):
+    """The page and the plot as text, and the plot's path beside the page."""
+    stem, extension = os.path.splitext(out)
+    if extension != ".md":
+        raise DatasheetError(f"{out}: the datasheet is a Markdown file ending in .md")
+    spec = specs.load(spec_path)
+    name = spec["cell"]
+    kit_name = spec.get("nearest_kit_cell")
+    if not kit_name:
+        raise DatasheetError(f"{spec_path}: nearest_kit_cell: missing; the datasheet compares the cell with the "
+                             f"kit cell it names")
+
+    paths = {"tt": tt_path, "ss": ss_path}
+    cell = corner_figures(paths, name, spec["inputs"], spec["function"])
+    width, height = lef.size(lef_path)
+    for corner in CORNERS:
+        area = cell[corner]["area"]
+        if not math.isclose(area, width * height, rel_tol=AREA_TOLERANCE):
+            raise DatasheetError(f"{paths[corner]}: cell {name}: area {area:g} um2 differs from the "
+                                 f"{width:g} by {height:g} um ({width * height:g} um2) of {lef_path}")
+
+    folder = os.path.join(kit.root(), *KIT_FOLDER)
+    kit_paths = {corner: os.path.join(folder, KIT_LIBERTY[corner]) for corner in CORNERS}
+    kit_cell = corner_figures(kit_paths, kit_name, spec["inputs"])
+    if not math.isclose(kit_cell["tt"]["area"], kit_cell["ss"]["area"], rel_tol=AREA_TOLERANCE):
+        raise DatasheetError(f"{kit_paths['tt']}, {kit_paths['ss']}: cell {kit_name}: the areas "
+                             f"{kit_cell['tt']['area']:g} and {kit_cell['ss']['area']:g} um2 differ")
+    for corner in CORNERS:
+        if kit_cell[corner]["area"] <= 0:
+            raise DatasheetError(f"{kit_paths[corner]}: cell {kit_name}: area {kit_cell[corner]['area']:g} um2 "
+                                 f"is not an area")
+        for pin in spec["inputs"]:
+            if min(kit_cell[corner]["timing"][pin][key] for key in CURVES) <= 0:
+                raise DatasheetError(f"{kit_paths[corner]}: cell {kit_name}: a delay at the comparison point "
+                                     f"is not above 0")
+
+    names = {"spec": shown(spec_path), "tt": shown(tt_path), "ss": shown(ss_path), "lef": shown(lef_path)}
+    svg_path = stem + ".svg"
+    text = page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path))
+    return text, svg_path, svg(spec, names, cell)
+
+
+def write(spec_path, tt_path, ss_path, lef_path, out):
+    text, svg_path, plot = build(spec_path, tt_path, ss_path, lef_path, out)
+    write_atomic(svg_path, plot)
+    try:
+        write_atomic(out, text)
+    except BaseException:
+        os.unlink(svg_path)
+        raise
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="python3 -m upd.datasheet")
+    parser.add_argument("spec")
+    parser.add_argument("--tt", required=True, help="the committed tt Liberty")
+    parser.add_argument("--ss", required=True, help="the committed ss Liberty")
+    parser.add_argument("--lef", required=True, help="the cell's LEF from make views")
+    parser.add_argument("--out", required=True, help="CELL.md; the plot CELL.svg is written beside it")
+    args = parser.parse_args(argv)
+    try:
+        write(args.spec, args.tt, args.ss, args.lef, args.out)
+    except (DatasheetError, lef.LefError, liberty.LibertyError, specs.SpecError, kit.KitError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    except OSError as error:
+        print(f"error: {error.filename or args.out}: {error.strerror}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

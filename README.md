@@ -6,22 +6,46 @@ upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-lig
 
 | cell | function | state |
 |---|---|---|
-| upd_dly4_1 | X = A, four stages, drive 1 | layout, schematic, netlist and LEF built and checked; Liberty, Verilog and datasheet not yet |
+| upd_dly4_1 | X = A, four stages, drive 1 | every view built and signed off except the routed block: schematic, netlist, layout, LEF, Liberty at tt and ss, Verilog and datasheet |
 
-The other cells of the design (upd_dly2_1, upd_dly4_2, upd_dly8_1, upd_dlyinv4_1, upd_hold1_1, upd_pdly4_1, upd_pdly8_1, upd_domor4_1 and upd_domor8_1) are not built yet. Each stands in `signoff/pending` until it is.
+upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um), and `signoff run signoff/upd.toml` reports its area as 16.33 um2 (figure upd_dly4_1.area_um2), the area of the kit's sg13g2_dlygate4sd3_1. Its datasheet, `cells/upd_dly4_1/upd_dly4_1.md`, gives its figures at the comparison point (0.0966 ns input transition, 0.0234 pF load) beside those of sg13g2_dlygate4sd3_1, each with the file and command that made it.
 
-upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um), and `signoff run signoff/upd.toml` reports its area as 16.33 um2 (figure upd_dly4_1.area_um2), the area of the kit's sg13g2_dlygate4sd3_1. At the schematic level, `make sizing` gives 512 ps rise and 514 ps fall at the comparison point at tt, against 444 ps and 457 ps for sg13g2_dlygate4sd3_1 in the same run (its Liberty gives 464 ps and 480 ps).
+The other cells of the design are not built yet. Each stands in `signoff/pending` until it is, and each must keep the rules below, which come from the design review.
+
+| cell | function | rule it must keep |
+|---|---|---|
+| upd_dly2_1, upd_dly4_2, upd_dly8_1, upd_hold1_1 | X = A | a cell_footprint that contains DLY |
+| upd_dlyinv4_1 | Y = !A | five stages, the slowest cell of the dly4 class |
+| upd_pdly4_1, upd_pdly8_1 | X = A, code on S1 S0 (and S2) | the select code may change only after the characterised wait from the last edge of A, and the next edge of A must wait for the characterised time after a code change, because a change while an edge travels along the chain puts a false pulse on X |
+| upd_domor4_1, upd_domor8_1 | X = CLK & (A \| B \| ...) | `dont_use` in both Liberty files, so that synthesis never maps an AND-OR onto them. Inputs are low in precharge, except in the window after CLK falls while FOOT is high, and an input that has risen stays high until CLK falls. The Liberty carries constraints for each input against both edges of CLK, CLK pulse widths and falling input arcs under `!CLK` |
 
 ## Commands
 
     make          # builds every view of every cell in specs/ into build/
-    make test     # runs the unit tests, builds every view and runs the sign-off
+    make test     # runs the unit tests, builds and characterises every cell and runs the sign-off
 
-`make` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, and the GDS into `build/gds/CELL.gds`. `make update` copies the views just built over the committed ones in `cells/CELL/`, and the sign-off's rebuilt check fails while the two differ. `make views CELL=NAME` builds one cell only. `make sizing` prints the schematic-level delay of upd_dly4_1 beside that of sg13g2_dlygate4sd3_1 at the comparison point (0.0966 ns input transition, 0.0234 pF load) at tt.
+`make views` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, and the GDS into `build/gds/CELL.gds`. `make views CELL=NAME` builds one cell only.
+
+`make characterise` extracts each cell with `signoff extract` into `build/extracted/CELL.spice` and runs `python3 -m upd.characterise` on that netlist, one ngspice session for each cell and corner, into `build/char/CORNER/CELL.json` (`CORNER=tt` limits it to one corner). A session prints its progress every seven points. `make liberty` writes `build/liberty/upd_tt_1p20V_27C.lib` and `build/liberty/upd_ss_1p08V_125C.lib` from those files. `make models` writes each cell's Verilog model (`CELL.v`), datasheet (`CELL.md`) and delay plot (`CELL.svg`) from the committed Liberty in `liberty/`, so that they rebuild exactly.
+
+`make update` copies the views and Liberty just built over the committed ones, then builds the Verilog, datasheets and plots from the committed Liberty and copies them too. The sign-off's rebuilt check fails while a committed view differs from a rebuilt one (Liberty figures may differ by 1%).
+
+`make sizing` prints the schematic-level delay of upd_dly4_1 beside that of sg13g2_dlygate4sd3_1 at the comparison point at tt. It is a design study; the datasheet's figures come from the characterisation.
 
 `make test` also builds the generator cases in `tests/cases/layout/` (one, three and five stages, stacks of two and three, two and four fingers) into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another stage count, stack or drive fails CI. These cases are not library cells.
 
-`.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage and ends by printing `signoff/pending`.
+`.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage (the characterisation of each corner is a stage of its own) and ends by printing `signoff/pending`.
+
+## Characterisation
+
+| corner | process | VDD | temperature | res, cap | Liberty |
+|---|---|---|---|---|---|
+| tt | tt | 1.20 V | 27 C | typical | liberty/upd_tt_1p20V_27C.lib |
+| ss | ss | 1.08 V | 125 C | wcs | liberty/upd_ss_1p08V_125C.lib |
+
+The corners are read from `signoff/upd.limits.toml`, and the model sections are those that signoff loads for the same corner. Tables are 7 by 7 on the kit's index values (input transition 0.0186 ns to 2.5074 ns, load 0.001 pF to 0.3 pF). The input is a straight ramp whose 20% to 80% time is the index value. Delay is measured from 50% to 50% and slew from 20% to 80%. Each transient holds both edges of the input, saves only the input, the output and the supply and input currents, and is destroyed once measured. The internal energy of an edge is what VDD delivers from the start of the input edge until the next one, less leakage and, on a rising output, less the load's CV2. Pin capacitance is the charge that the input source delivers over the swing, and leakage is measured at the operating point of each input state.
+
+The time step is 10 ps. tests/test_characterise.py holds the delay and slew of two table points to within 1 ps of a run at a 5 ps step. Whole tables of upd_dly4_1 at tt from `upd.characterise.run` at steps of 20, 10 and 5 ps (runs made once while choosing the step, and not committed) differed from the 5 ps table by up to 1.4 ps in delay and 2.7 ps in slew at 20 ps, and by up to 0.4 ps and 0.6 ps at 10 ps, which took 8.6 s a corner.
 
 ## Sign-off
 
@@ -33,22 +57,23 @@ upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um), and `signoff run signoff/upd.to
 
 | tool | used for |
 |---|---|
-| `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, rebuilt views and the lock |
-| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | PCells, xschem symbols, ngspice models, reference cells |
+| `signoff` | the sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty, arcs, rebuilt views and the lock, and `signoff extract` for the netlist that is characterised |
+| IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | PCells, xschem symbols, ngspice models, reference cells and the kit's Liberty for the datasheets |
 | xschem | netlists the generated schematics with the kit's xschemrc |
-| Python 3 as `$PYTHON_EXE`, with the klayout and PyYAML packages | the generator, the layout scripts and the unit tests (unittest) |
-| ngspice with the kit's PSP103 OSDI files | `make sizing` and, later, characterisation |
-| GNU make | the build |
+| Python 3 as `$PYTHON_EXE`, with the klayout and PyYAML packages | the generator, the characteriser, the Liberty, Verilog and datasheet writers and the unit tests (unittest) |
+| ngspice with the kit's PSP103 OSDI files | characterisation and `make sizing` |
+| GNU make 4.3 or later | the build (the datasheet rule is a grouped target) |
 
-The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and sets PDK=ihp-sg13g2. The project's `.spiceinit` gives ngspice the kit's model paths and OSDI files. No package beyond these is imported, and every one of them is served here, so none is replaced by a substitute.
+The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and sets PDK=ihp-sg13g2. The project's `.spiceinit` gives ngspice the kit's model paths and OSDI files. The Liberty reader, the TOML reading (tomllib) and the SVG plot use the Python standard library. No package beyond these is imported, and every one of them is served here, so none is replaced by a substitute.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | specs/ | template.yaml (the row template, measured from the kit's sg13g2_inv_1) and one YAML spec per cell |
-| upd/ | the generator |
-| cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef |
+| upd/ | the generator, the characteriser and the Liberty, Verilog and datasheet writers |
+| cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef, CELL.v, CELL.md and CELL.svg |
+| liberty/ | the committed Liberty, one file per corner |
 | studies/ | study decks |
 | signoff/ | upd.toml, the locked upd.limits.toml, pending, and cases.toml for the generator cases |
 | tests/ | unit tests, their inputs and the generator cases in tests/cases/ |
