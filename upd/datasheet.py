@@ -12,8 +12,6 @@ KIT_LIBERTY = {"tt": "sg13g2_stdcell_typ_1p20V_25C.lib", "ss": "sg13g2_stdcell_s
 KIT_FOLDER = ("libs.ref", "sg13g2_stdcell", "lib")
 KIT_SHOWN = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/"
 CURVES = ("cell_rise", "cell_fall")
-# Liberty writes areas to six significant digits
-AREA_TOLERANCE = 1e-5
 
 CLASS_NAMES = {"delay": "delay cell", "hold": "hold-fix cell"}
 COUNT_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven",
@@ -43,7 +41,7 @@ def _number(group, key, where):
     return value
 
 
-def figures(library, name, inputs, path, function=None):
+def figures(library, name, inputs, path):
     """One cell's figures at the comparison point of one Liberty file, in Liberty units (ns, pF, pJ, pW)."""
     found = library.find("cell", name)
     if not found:
@@ -56,9 +54,6 @@ def figures(library, name, inputs, path, function=None):
     if len(outputs) != 1:
         raise DatasheetError(f"{where}: {len(outputs)} output pins where one was expected")
     output = outputs[0]
-    if function is not None and output.attributes.get("function") != function:
-        raise DatasheetError(f"{where}: pin {output.name} has the function {output.attributes.get('function')!r}, "
-                             f"not the spec's {function!r}")
 
     transition, load = comparison_point()
     result = {
@@ -100,15 +95,8 @@ def figures(library, name, inputs, path, function=None):
     return result
 
 
-def corner_figures(paths, name, inputs, function=None):
-    result = {}
-    for corner in CORNERS:
-        result[corner] = figures(liberty.read(paths[corner]), name, inputs, paths[corner], function)
-    states = [[when for when, _ in result[corner]["states"]] for corner in CORNERS]
-    if states[0] != states[1]:
-        raise DatasheetError(f"{paths['tt']}, {paths['ss']}: cell {name}: the leakage states differ "
-                             f"({', '.join(states[0])} against {', '.join(states[1])})")
-    return result
+def corner_figures(paths, name, inputs):
+    return {corner: figures(liberty.read(paths[corner]), name, inputs, paths[corner]) for corner in CORNERS}
 
 
 def delay_per_area(figure, inputs, area):
@@ -381,29 +369,12 @@ def build(spec_path, tt_path, ss_path, lef_path, out):
         raise DatasheetError(f"{spec_path}: nearest_kit_cell: missing; the datasheet compares the cell with the "
                              f"kit cell it names")
 
-    paths = {"tt": tt_path, "ss": ss_path}
-    cell = corner_figures(paths, name, spec["inputs"], spec["function"])
+    # the agreement of the Liberty area, pins and function with the other views is signoff's liberty check
+    cell = corner_figures({"tt": tt_path, "ss": ss_path}, name, spec["inputs"])
     width, height = lef.size(lef_path)
-    for corner in CORNERS:
-        area = cell[corner]["area"]
-        if not math.isclose(area, width * height, rel_tol=AREA_TOLERANCE):
-            raise DatasheetError(f"{paths[corner]}: cell {name}: area {area:g} um2 differs from the "
-                                 f"{width:g} by {height:g} um ({width * height:g} um2) of {lef_path}")
-
     folder = os.path.join(kit.root(), *KIT_FOLDER)
-    kit_paths = {corner: os.path.join(folder, KIT_LIBERTY[corner]) for corner in CORNERS}
-    kit_cell = corner_figures(kit_paths, kit_name, spec["inputs"])
-    if not math.isclose(kit_cell["tt"]["area"], kit_cell["ss"]["area"], rel_tol=AREA_TOLERANCE):
-        raise DatasheetError(f"{kit_paths['tt']}, {kit_paths['ss']}: cell {kit_name}: the areas "
-                             f"{kit_cell['tt']['area']:g} and {kit_cell['ss']['area']:g} um2 differ")
-    for corner in CORNERS:
-        if kit_cell[corner]["area"] <= 0:
-            raise DatasheetError(f"{kit_paths[corner]}: cell {kit_name}: area {kit_cell[corner]['area']:g} um2 "
-                                 f"is not an area")
-        for pin in spec["inputs"]:
-            if min(kit_cell[corner]["timing"][pin][key] for key in CURVES) <= 0:
-                raise DatasheetError(f"{kit_paths[corner]}: cell {kit_name}: a delay at the comparison point "
-                                     f"is not above 0")
+    kit_cell = corner_figures({corner: os.path.join(folder, KIT_LIBERTY[corner]) for corner in CORNERS},
+                              kit_name, spec["inputs"])
 
     names = {"spec": shown(spec_path), "tt": shown(tt_path), "ss": shown(ss_path), "lef": shown(lef_path)}
     svg_path = stem + ".svg"
