@@ -204,6 +204,108 @@ class RowLimitTest(unittest.TestCase):
         self.assertRejected(TALL, "stages[0].wn", N_LIMIT)
 
 
+PTAP2 = "tests/cases/layout/upd_ptap2_1.yaml"
+
+
+def built(path):
+    from upd import layout, spec, template
+    return layout.build(spec.load(path), template.load(os.path.join(ROOT, TEMPLATE)))
+
+
+class PlacementTest(unittest.TestCase):
+    def placed(self, path):
+        from upd import circuit, placement, spec
+        return placement.order(placement.columns(circuit.devices(spec.load(path))))
+
+    def test_split_gate_column(self):
+        # the transmission gate of input 1 has S0 on its NMOS and sb0 on its PMOS
+        columns = {column.name: column for column in self.placed(PTAP2)}
+        column = columns["MNT0_0_1/MPT0_0_1"]
+        self.assertFalse(column.joined)
+        self.assertEqual((column.down.gate, column.up.gate), ("S0", "sb0"))
+        builder = built(PTAP2)
+        column = next(c for c in builder.columns if c.name == column.name)
+        terminals = [t for t in builder.terminals if t.kind == "gate" and t.column.name == column.name]
+        self.assertEqual(sorted((t.net, t.row.kind) for t in terminals), [("S0", "nmos"), ("sb0", "pmos")])
+
+        # each strip gets its own contact on its own net: S0 below the NMOS row, sb0 above the PMOS row
+        contacts = {}
+        for route in builder.router.routes:
+            for shape in route.shapes:
+                for terminal in terminals:
+                    if shape.layer == "cont" and shape.net == terminal.net and \
+                            abs((shape.x0 + shape.x1) / 2 - terminal.centre) < 0.2:
+                        contacts.setdefault(terminal.net, []).append(shape)
+        self.assertLess(max(c.y1 for c in contacts["S0"]), column.down.activ_y()[0])
+        self.assertGreater(min(c.y0 for c in contacts["sb0"]), column.up.activ_y()[1])
+
+    def test_joined_column(self):
+        columns = {column.name: column for column in self.placed(SPEC)}
+        self.assertTrue(columns["MN0/MP0"].joined)
+
+    def test_shared_diffusions_of_dly4(self):
+        # A, n1 | n1, n2 share a rail region, then n2 | n3, X do: two shared regions in four columns
+        from upd import placement
+        columns = self.placed(SPEC)
+        self.assertEqual([c.name for c in columns], ["MN0/MP0", "MN1/MP1", "MN2/MP2", "MN3/MP3"])
+        self.assertEqual(placement.shared_count(columns), 2)
+        self.assertEqual([[c.name for c in island] for island in placement.islands(columns)],
+                         [["MN0/MP0", "MN1/MP1"], ["MN2/MP2", "MN3/MP3"]])
+
+    def test_shared_diffusions_of_two_taps(self):
+        # the chain shares two rail regions, the multiplexer its output m0_0, and nothing else: a transmission
+        # gate never shares with an inverter, and the drive pair stays apart so that its first gate is free
+        from upd import placement
+        columns = self.placed(PTAP2)
+        self.assertEqual(placement.shared_count(columns), 3)
+        shared = [(left.name, right.name) for left, right in zip(columns, columns[1:]) if placement.shares(left, right)]
+        self.assertIn(("MNT0_0_1/MPT0_0_1", "MNT0_0_0/MPT0_0_0"), shared)
+
+
+class UnroutableTest(unittest.TestCase):
+    def test_net_is_named(self):
+        # a Metal1 and Metal2 sheet of another net leaves no way between two straps
+        from upd import placement, routing, template
+        from upd.rules import Board, LayoutError, Shape
+        frame = placement.Frame.of(template.load(os.path.join(ROOT, TEMPLATE)))
+        board = Board([Shape("m1", "other", 1.0, 0.0, 2.0, 3.78), Shape("m2", "other", 1.0, 0.0, 2.0, 3.78)])
+        terminals = [routing.Terminal("n9", "strap", 0.2, 0.36, 0.5, 3.3),
+                     routing.Terminal("n9", "strap", 2.6, 2.76, 0.5, 3.3)]
+        router = routing.Router(board, frame, "case.yaml")
+        with self.assertRaises(LayoutError) as caught:
+            router.route("n9", terminals, 1.7)
+        self.assertIn("case.yaml: net n9:", str(caught.exception))
+        self.assertEqual(router.routes, [])
+
+    def test_same_straps_route_without_the_sheet(self):
+        from upd import placement, routing, template
+        from upd.rules import Board
+        frame = placement.Frame.of(template.load(os.path.join(ROOT, TEMPLATE)))
+        terminals = [routing.Terminal("n9", "strap", 0.2, 0.36, 0.5, 3.3),
+                     routing.Terminal("n9", "strap", 2.6, 2.76, 0.5, 3.3)]
+        router = routing.Router(Board(), frame, "case.yaml")
+        self.assertEqual(router.route("n9", terminals, 1.7).layer, "m1")
+
+
+class SelectPinTest(unittest.TestCase):
+    def test_select_and_data_pins_on_tracks(self):
+        builder = built(PTAP2)
+        self.assertEqual(sorted(builder.pin_shapes), ["A", "S0", "X"])
+        for name, (x0, y0, x1, y1) in builder.pin_shapes.items():
+            with self.subTest(pin=name):
+                centre = round((x0 + x1) / 2 * 1000)
+                self.assertEqual(centre % SITE, 0, f"{name} spans x {x0}..{x1}")
+                self.assertGreaterEqual(round((x1 - x0) * (y1 - y0) * 1e6), LEAST_PIN_AREA)
+                top = round(y1 * 1000) // TRACK_Y * TRACK_Y
+                self.assertGreaterEqual(top, round(y0 * 1000), f"{name} spans y {y0}..{y1}")
+
+    def test_metal2_only_on_nets_that_need_it(self):
+        builder = built(PTAP2)
+        metal2 = {route.net for route in builder.router.routes if route.layer == "m2"}
+        self.assertTrue(metal2 <= {"t0", "m0_0"}, metal2)
+        self.assertEqual(built(SPEC).layers, {net: "m1" for net in built(SPEC).layers})
+
+
 class CaseListTest(unittest.TestCase):
     def test_signoff_lists_every_case(self):
         with open(os.path.join(ROOT, "signoff", "cases.toml"), "rb") as handle:

@@ -100,6 +100,44 @@ class SpecTest(unittest.TestCase):
         self.assertFalse(os.path.exists(case("spec_absent_1")))
         self.assertRejected("spec_absent_1", None, "no such spec file")
 
+    # programmable cells
+    def test_programmable_at_least(self):
+        path = case("spec_ptap2_1")
+        loaded = spec.load(path)
+        self.assertEqual(loaded["inputs"], ["A", "S0"])
+        self.assertEqual(loaded["ports"], ["X", "A", "S0", "VDD", "VSS"])
+        self.assertEqual(loaded["directions"], {"X": "O", "A": "I", "S0": "I", "VDD": "B", "VSS": "B"})
+        self.assertEqual(loaded["function"], "A")
+        self.assertEqual(len(loaded["element"]), 2)
+        self.assertEqual(loaded["transmission_gate"]["wn"], 0.30)
+        folder = self.folder()
+        result = subprocess.run([sys.executable, *writers(path, folder)["schematic"]], cwd=ROOT,
+                                capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(sorted(os.listdir(folder)), ["x.sch"])
+
+    def test_programmable_layout(self):
+        folder = self.folder()
+        result = subprocess.run([sys.executable, *writers(case("spec_ptap2_1"), folder)["layout"]], cwd=ROOT,
+                                capture_output=True, text=True, timeout=60)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+        self.assertEqual(sorted(os.listdir(folder)), ["x.py"])
+
+    def test_taps_not_power_of_select(self):
+        self.assertRejected("spec_ptaps3_1", "taps", "3 taps", "select width of 2", "2 ** select = 4")
+
+    def test_select_width_of_zero(self):
+        self.assertRejected("spec_pselect0_1", "select", "select width of 0", "least select width of 1")
+
+    def test_transmission_gate_width_below_least(self):
+        self.assertRejected("spec_ptgwn145_1", "transmission_gate.wn", "0.145 um", "0.15 um")
+
+    def test_programmable_unknown_key(self):
+        self.assertRejected("spec_punknown_1", "select_buffer", "unknown key")
+
+    def test_programmable_missing_field(self):
+        self.assertRejected("spec_pmissing_1", "transmission_gate", "missing field")
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 
@@ -59,5 +60,70 @@ def stages(spec):
     return out
 
 
+def _inverter(index, gate, output, stage):
+    up = _stack("pmos", index, gate, output, "VDD", stage["wp"], stage["l"], stage["fingers"], stage["stack"])
+    down = _stack("nmos", index, gate, output, "VSS", stage["wn"], stage["l"], stage["fingers"], stage["stack"])
+    return list(up + down)
+
+
+def tap_nets(spec):
+    count = 2 * spec["taps"]
+    return [f"t{index // 2}" if index % 2 else f"h{index // 2}" for index in range(count)]
+
+
+def _transmission_gate(name, output, source, n_gate, p_gate, size):
+    return [Device(f"MPT{name}", "pmos", output, p_gate, source, "VDD", size["wp"], size["l"], size["fingers"]),
+            Device(f"MNT{name}", "nmos", output, n_gate, source, "VSS", size["wn"], size["l"], size["fingers"])]
+
+
+def _programmable(spec):
+    out = []
+
+    # delay chain
+    taps = tap_nets(spec)
+    for index, output in enumerate(taps):
+        gate = "A" if index == 0 else taps[index - 1]
+        out += _inverter(index, gate, output, spec["element"][index % 2])
+
+    # multiplexer tree, each level followed by its select inverter
+    # Muxes run from the last to the first and input 1 comes before input 0, so that the first mux placed
+    # shares the chain's last tap and the select lines of a level stay within that level's columns.
+    size = spec["transmission_gate"]
+    inputs = [f"t{index}" for index in range(spec["taps"])]
+    for level in range(spec["select"]):
+        select, inverse = f"S{level}", f"sb{level}"
+        outputs = [f"m{level}_{index}" for index in range(len(inputs) // 2)]
+        for index in reversed(range(len(outputs))):
+            name = f"{level}_{index}"
+            out += _transmission_gate(f"{name}_1", outputs[index], inputs[2 * index + 1], select, inverse, size)
+            out += _transmission_gate(f"{name}_0", outputs[index], inputs[2 * index], inverse, select, size)
+        out += _inverter(f"S{level}", select, inverse, spec["select_inverter"])
+        inputs = outputs
+
+    # drive pair
+    first, second = spec["drive_stages"]
+    out += _inverter("D0", inputs[0], "d1", first)
+    out += _inverter("D1", "d1", spec["output"], second)
+    return out
+
+
 def devices(spec):
+    if spec["class"] == "programmable":
+        return _programmable(spec)
     return [device for stage in stages(spec) for device in stage.pull_up + stage.pull_down]
+
+
+def spec_key(spec, device):
+    """The spec key that sizes a device, for error messages (stages[1].wn, transmission_gate.wp)."""
+    side = "wn" if device.kind == "nmos" else "wp"
+    match = re.fullmatch(r"M[NP](T|S|D)?(\d+)?.*", device.name)
+    group, number = match.group(1), match.group(2)
+    if spec["class"] != "programmable":
+        return f"stages[{number}].{side}"
+    if group == "T":
+        return f"transmission_gate.{side}"
+    if group == "S":
+        return f"select_inverter.{side}"
+    if group == "D":
+        return f"drive_stages[{number}].{side}"
+    return f"element[{int(number) % 2}].{side}"

@@ -29,21 +29,29 @@ def text(spec, spec_path):
         lines.append(f"C {{{symbol}}} -200 {index * 40 - 80} 0 0 {{name=p{index + 1} lab={port}}}")
 
     labels = 0
-    for stage in circuit.stages(spec):
-        x = stage.index * PITCH_X
-        for devices in (stage.pull_up, stage.pull_down):
-            for position, device in enumerate(devices):
-                offset = position * STACK_Y
-                y = ROW_Y[device.kind] - offset if device.kind == "pmos" else ROW_Y[device.kind] + offset
-                top, bottom = (device.source, device.drain) if device.kind == "pmos" else (device.drain, device.source)
-                lines.append(f"C {{sg13g2_pr/{device.model}.sym}} {x} {y} 0 0 "
-                             f"{{name={device.name} l={_um(device.l)} w={_um(device.w)} ng={device.fingers} "
-                             f"m=1 model={device.model} spiceprefix=X}}")
-                for dx, dy, net, flip in ((20, -30, top, 1), (-20, 0, device.gate, 0),
-                                          (20, 30, bottom, 1), (20, 0, device.bulk, 1)):
-                    labels += 1
-                    lines.append(_label(x + dx, y + dy, net, flip, labels))
+    for device, x, y in place(circuit.devices(spec)):
+        top, bottom = (device.source, device.drain) if device.kind == "pmos" else (device.drain, device.source)
+        lines.append(f"C {{sg13g2_pr/{device.model}.sym}} {x} {y} 0 0 "
+                     f"{{name={device.name} l={_um(device.l)} w={_um(device.w)} ng={device.fingers} "
+                     f"m=1 model={device.model} spiceprefix=X}}")
+        for dx, dy, net, flip in ((20, -30, top, 1), (-20, 0, device.gate, 0),
+                                  (20, 30, bottom, 1), (20, 0, device.bulk, 1)):
+            labels += 1
+            lines.append(_label(x + dx, y + dy, net, flip, labels))
     return "\n".join(lines) + "\n"
+
+
+def place(devices):
+    # a PMOS after an NMOS opens the next column, so a stage and its stacks share one column
+    column, previous, depth = -1, None, {}
+    for device in devices:
+        if column < 0 or (device.kind == "pmos" and previous == "nmos"):
+            column, depth = column + 1, {"pmos": 0, "nmos": 0}
+        offset = depth[device.kind] * STACK_Y
+        depth[device.kind] += 1
+        previous = device.kind
+        y = ROW_Y[device.kind] - offset if device.kind == "pmos" else ROW_Y[device.kind] + offset
+        yield device, column * PITCH_X, y
 
 
 def write(spec_path, out):

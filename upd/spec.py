@@ -10,7 +10,7 @@ LEAST_W_UM = 0.15
 CONTACTED_FINGER_UM = 0.30
 FINGER_GRID_UM = 0.01
 
-CLASSES = ("delay", "hold")
+CLASSES = ("delay", "hold", "programmable")
 
 TOP_FIELDS = {
     "cell": str,
@@ -24,6 +24,19 @@ TOP_FIELDS = {
 TOP_OPTIONS = {"nearest_kit_cell": str}
 STAGE_FIELDS = {"wn": float, "wp": float, "l": float}
 STAGE_OPTIONS = {"fingers": int, "stack": int}
+
+PROGRAMMABLE_FIELDS = {
+    "cell": str,
+    "class": str,
+    "drive": int,
+    "taps": int,
+    "select": int,
+    "element": list,
+    "transmission_gate": dict,
+    "select_inverter": dict,
+    "drive_stages": list,
+}
+LEAST_SELECT = 1
 
 
 class SpecError(Exception):
@@ -87,8 +100,28 @@ def _finger(path, key, width, fingers):
         _fail(path, key, f"a finger of {finger:g} um is below the least width of {LEAST_W_UM:g} um")
 
 
-def check(data, path):
-    spec = _fields(path, "", data, TOP_FIELDS, TOP_OPTIONS)
+def _stage(path, prefix, raw, options, stack, greatest=None):
+    stage = _fields(path, prefix, raw, STAGE_FIELDS, options)
+    stage.setdefault("fingers", 1)
+    stage.setdefault("stack", stack)
+    if stage["fingers"] < 1:
+        _fail(path, prefix + "fingers", f"{stage['fingers']} is below the least finger count of 1")
+    if stage["stack"] < 1:
+        _fail(path, prefix + "stack", f"{stage['stack']} is below the least stack depth of 1")
+    if greatest is not None and stage["stack"] > greatest:
+        _fail(path, prefix + "stack", f"{stage['stack']} is above the greatest stack depth of {greatest} "
+                                      f"in a programmable cell")
+    if stage["stack"] > 1 and stage["fingers"] > 1:
+        _fail(path, prefix + "fingers", f"{stage['fingers']} fingers with a stack of {stage['stack']}: "
+                                        f"a stacked stage has exactly one finger")
+    _length(path, prefix + "l", stage["l"], LEAST_L_UM, "channel length")
+    for key in ("wn", "wp"):
+        _length(path, prefix + key, stage[key], LEAST_W_UM, "width")
+        _finger(path, prefix + key, stage[key], stage["fingers"])
+    return stage
+
+
+def _head(path, spec):
     name = spec["cell"]
     if spec["class"] not in CLASSES:
         _fail(path, "class", f"{spec['class']!r} is not one of {', '.join(CLASSES)}")
@@ -96,36 +129,29 @@ def check(data, path):
         _fail(path, "drive", f"{spec['drive']} is below the least drive of 1")
     if not name.endswith(f"_{spec['drive']}"):
         _fail(path, "cell", f"{name!r} does not end in _{spec['drive']}, the drive")
+
+
+def _taps(path, spec):
+    if spec["taps"] != 2 ** spec["select"]:
+        _fail(path, "taps", f"{spec['taps']} taps do not match a select width of {spec['select']} "
+                            f"(2 ** select = {2 ** spec['select']})")
+
+
+def _chain(data, path):
+    spec = _fields(path, "", data, TOP_FIELDS, TOP_OPTIONS)
+    _head(path, spec)
     if spec["stack"] < 1:
         _fail(path, "stack", f"{spec['stack']} is below the least stack depth of 1")
     if spec["select"] < 0:
         _fail(path, "select", f"{spec['select']} is below the least select width of 0")
-    if spec["taps"] != 2 ** spec["select"]:
-        _fail(path, "taps", f"{spec['taps']} taps do not match a select width of {spec['select']} "
-                            f"(2 ** select = {2 ** spec['select']})")
+    _taps(path, spec)
     if spec["select"] != 0:
         _fail(path, "select", f"{spec['select']}: a {spec['class']} cell has no select pins (select 0)")
     if not spec["stages"]:
         _fail(path, "stages", "no stages (the least stage count is 1)")
 
-    stages = []
-    for index, raw in enumerate(spec["stages"]):
-        prefix = f"stages[{index}]."
-        stage = _fields(path, prefix, raw, STAGE_FIELDS, STAGE_OPTIONS)
-        stage.setdefault("fingers", 1)
-        stage.setdefault("stack", spec["stack"])
-        if stage["fingers"] < 1:
-            _fail(path, prefix + "fingers", f"{stage['fingers']} is below the least finger count of 1")
-        if stage["stack"] < 1:
-            _fail(path, prefix + "stack", f"{stage['stack']} is below the least stack depth of 1")
-        if stage["stack"] > 1 and stage["fingers"] > 1:
-            _fail(path, prefix + "fingers", f"{stage['fingers']} fingers with a stack of {stage['stack']}: "
-                                            f"a stacked stage has exactly one finger")
-        _length(path, prefix + "l", stage["l"], LEAST_L_UM, "channel length")
-        for key in ("wn", "wp"):
-            _length(path, prefix + key, stage[key], LEAST_W_UM, "width")
-            _finger(path, prefix + key, stage[key], stage["fingers"])
-        stages.append(stage)
+    stages = [_stage(path, f"stages[{index}].", raw, STAGE_OPTIONS, spec["stack"])
+              for index, raw in enumerate(spec["stages"])]
     spec["stages"] = stages
 
     inverting = len(stages) % 2 == 1
@@ -136,6 +162,41 @@ def check(data, path):
     spec["inputs"] = ["A"]
     spec["ports"] = [spec["output"], "A", "VDD", "VSS"]
     spec["directions"] = {spec["output"]: "O", "A": "I", "VDD": "B", "VSS": "B"}
+    return spec
+
+
+def _pair(path, key, raw, what):
+    if len(raw) != 2:
+        _fail(path, key, f"{what} has exactly two inverting stages, not {len(raw)}")
+    return [_stage(path, f"{key}[{index}].", stage, STAGE_OPTIONS, 1, greatest=1)
+            for index, stage in enumerate(raw)]
+
+
+def _programmable(data, path):
+    spec = _fields(path, "", data, PROGRAMMABLE_FIELDS, TOP_OPTIONS)
+    _head(path, spec)
+    if spec["select"] < LEAST_SELECT:
+        _fail(path, "select", f"a select width of {spec['select']} is below the least select width of "
+                              f"{LEAST_SELECT} for a programmable cell")
+    _taps(path, spec)
+
+    spec["element"] = _pair(path, "element", spec["element"], "a delay element")
+    for key in ("transmission_gate", "select_inverter"):
+        spec[key] = _stage(path, f"{key}.", spec[key], {}, 1, greatest=1)
+    spec["drive_stages"] = _pair(path, "drive_stages", spec["drive_stages"], "the drive")
+
+    selects = [f"S{bit}" for bit in range(spec["select"])]
+    spec["output"] = "X"
+    spec["function"] = "A"
+    spec["inputs"] = ["A", *selects]
+    spec["ports"] = ["X", "A", *selects, "VDD", "VSS"]
+    spec["directions"] = {"X": "O", **{pin: "I" for pin in spec["inputs"]}, "VDD": "B", "VSS": "B"}
+    return spec
+
+
+def check(data, path):
+    programmable = isinstance(data, dict) and data.get("class") == "programmable"
+    spec = _programmable(data, path) if programmable else _chain(data, path)
     spec["path"] = path
     return spec
 

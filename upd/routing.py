@@ -1,0 +1,297 @@
+from dataclasses import dataclass, field
+
+from upd.rules import (Board, CONT, METAL2_ENDCAP, METAL2_WIDTH, METAL_ENDCAP, METAL_SPACE, METAL_WIDTH, PAD,
+                       METAL_AREA, PATCH_HALF, VIA, VIA_ENCLOSURE, VIA_ENDCAP, LayoutError, Shape, snap, up)
+
+HALF_WIRE = METAL_WIDTH / 2
+HALF_PAD = PAD / 2
+HALF_CONT = CONT / 2
+# the Metal1 under a via: V1.c on the sides, an end cap above and below, and wide enough for M1.d where it stands
+# alone on a gate contact
+LANDING_Y = VIA / 2 + VIA_ENDCAP
+LANDING_X = up(max(VIA / 2 + VIA_ENCLOSURE, METAL_AREA / (4 * LANDING_Y)))
+HALF_TRUNK = METAL2_WIDTH / 2
+Y_STEP = 0.01
+# longest poly bridge, about one contacted pitch of diffusion, so that a bridge never carries a net along the cell
+BRIDGE_REACH = 0.8
+
+
+@dataclass
+class Terminal:
+    """Where a net meets a device: a strap or a diffusion region (Metal1) or a gate strip (GatPoly)."""
+    net: str
+    kind: str                 # strap, region or gate
+    x0: float
+    x1: float
+    y0: float = 0.0
+    y1: float = 0.0
+    column: object = None
+    row: object = None        # the row of a region or of a split gate, None for a joined gate
+    strips: list = field(default_factory=list)
+    shape: object = None      # the Metal1 across the band of a strap
+    parts: tuple = ()         # the NMOS and PMOS regions of a strap
+
+    @property
+    def centre(self):
+        return snap((self.x0 + self.x1) / 2)
+
+
+@dataclass
+class Access:
+    shapes: list
+    left: float
+    right: float
+
+
+def _shape(layer, net, x0, y0, x1, y1):
+    return Shape(layer, net, snap(x0), snap(y0), snap(x1), snap(y1))
+
+
+def metal_access(terminal, y):
+    """A Metal1 stub from a strap or region to a wire at y, or nothing where the metal already crosses y."""
+    net = terminal.net
+    if terminal.y0 + HALF_WIRE <= y <= terminal.y1 - HALF_WIRE:
+        return [Access([], terminal.x0, terminal.x1)]
+    if y > terminal.y1 - HALF_WIRE:
+        stub = _shape("m1", net, terminal.x0, terminal.y1 - 0.01, terminal.x1, y + HALF_WIRE)
+    else:
+        stub = _shape("m1", net, terminal.x0, y - HALF_WIRE, terminal.x1, terminal.y0 + 0.01)
+    return [Access([stub], terminal.x0, terminal.x1)]
+
+
+def _contact(net, cx, y):
+    return _shape("cont", net, cx - HALF_CONT, y - HALF_CONT, cx + HALF_CONT, y + HALF_CONT)
+
+
+def _extension(net, strip, y):
+    g0, g1, p0, p1 = strip
+    out = []
+    if y - HALF_PAD < p0:
+        out.append(_shape("poly", net, g0, y - HALF_PAD, g1, p0 + 0.01))
+    if y + HALF_PAD > p1:
+        out.append(_shape("poly", net, g0, p1 - 0.01, g1, y + HALF_PAD))
+    return out
+
+
+def gate_access(terminal, y, remote):
+    """Ways to contact a gate at y: a pad on one of its strips in several positions, or a pad at another
+    terminal's x joined to the nearest strip by a GatPoly bar (a poly bridge)."""
+    net = terminal.net
+    out = []
+    for strip in terminal.strips:
+        g0, g1 = strip[0], strip[1]
+        extension = _extension(net, strip, y)
+        if g1 - g0 >= PAD - 1e-9:
+            centres = [snap((g0 + g1) / 2)]
+        else:
+            centres = [snap(g1 - HALF_PAD), snap(g0 + HALF_PAD), snap((g0 + g1) / 2),
+                       snap(g0 - HALF_PAD), snap(g1 + HALF_PAD)]
+        for cx in centres:
+            pad = _shape("poly", net, min(cx - HALF_PAD, g0), y - HALF_PAD, max(cx + HALF_PAD, g1), y + HALF_PAD)
+            out.append(Access(extension + [pad, _contact(net, cx, y)], cx - HALF_CONT - METAL_ENDCAP,
+                              cx + HALF_CONT + METAL_ENDCAP))
+        # the same pads with the M1.c1 end caps above and below, for a contact between two straps
+        for cx in centres:
+            pad = _shape("poly", net, min(cx - HALF_PAD, g0), y - HALF_PAD, max(cx + HALF_PAD, g1), y + HALF_PAD)
+            patch = _shape("m1", net, cx - HALF_CONT, y - PATCH_HALF, cx + HALF_CONT, y + PATCH_HALF)
+            out.append(Access(extension + [pad, _contact(net, cx, y), patch], cx - HALF_CONT, cx + HALF_CONT))
+
+    for other in remote:
+        strip = min(terminal.strips, key=lambda s: abs((s[0] + s[1]) / 2 - other.centre))
+        g0, g1 = strip[0], strip[1]
+        if min(abs(other.centre - g0), abs(other.centre - g1)) > BRIDGE_REACH:
+            continue
+        extension = _extension(net, strip, y)
+        for offset in (0.0, 0.05, -0.05, 0.1, -0.1, 0.15, -0.15, 0.2, -0.2):
+            cx = snap(other.centre + offset)
+            bar = _shape("poly", net, min(cx - HALF_PAD, g0), y - HALF_PAD, max(cx + HALF_PAD, g1), y + HALF_PAD)
+            out.append(Access(extension + [bar, _contact(net, cx, y)], cx - HALF_CONT - METAL_ENDCAP,
+                              cx + HALF_CONT + METAL_ENDCAP))
+    return out
+
+
+def via_access(terminal, y):
+    """A via at y on a strap or region, with its Metal1 landing and, where y is off the metal, a stub to it."""
+    net = terminal.net
+    cx = terminal.centre
+    landing = _shape("m1", net, cx - LANDING_X, y - LANDING_Y, cx + LANDING_X, y + LANDING_Y)
+    via = _shape("via", net, cx - VIA / 2, y - VIA / 2, cx + VIA / 2, y + VIA / 2)
+    stub = metal_access(terminal, y)[0].shapes
+    return [Access(stub + [landing, via], cx - VIA / 2 - METAL2_ENDCAP, cx + VIA / 2 + METAL2_ENDCAP)]
+
+
+@dataclass
+class Route:
+    net: str
+    shapes: list
+    layer: str
+
+
+class Router:
+    """Routes one net at a time over the shapes placed so far: one Metal1 wire at some height, else two Metal1 wires
+    above and below the rows joined through a strap or a gate strip, else one Metal2 wire on vias."""
+
+    def __init__(self, board, frame, path):
+        self.board = board
+        self.frame = frame
+        self.path = path
+        self.routes = []
+
+    def fits(self, shapes):
+        return all(self.board.conflict(shape, shapes) is None for shape in shapes)
+
+    def ys(self, low, high, prefer):
+        values = [snap(low + k * Y_STEP) for k in range(int(round((high - low) / Y_STEP)) + 1)]
+        return sorted(values, key=lambda y: (abs(y - prefer), y))
+
+    def limits(self):
+        bottom = self.frame.rails["VSS"][1] + METAL_SPACE + HALF_WIRE + 0.04
+        top = self.frame.rails["VDD"][0] - METAL_SPACE - HALF_WIRE - 0.04
+        return snap(bottom), snap(top)
+
+    def _join(self, net, options, y, layer, half):
+        """The ways in at both ends of the net are tried in pairs, each inner terminal takes its first way in, and
+        the first pair whose wire fits is kept."""
+        fitting = []
+        for choices in options:
+            kept = [access for access in choices if self.fits(access.shapes)][:12]
+            if not kept:
+                return None
+            fitting.append(kept)
+        order = sorted(range(len(fitting)), key=lambda k: (fitting[k][0].left + fitting[k][0].right) / 2)
+        first, last = order[0], order[-1]
+        inner = [fitting[k][0] for k in order[1:-1]]
+        for a in fitting[first]:
+            for b in (fitting[last] if last != first else [a]):
+                chosen = [a, b] + inner if last != first else [a] + inner
+                wire = _shape(layer, net, min(c.left for c in chosen), y - half, max(c.right for c in chosen), y + half)
+                if self.fits([wire]):
+                    return [shape for c in chosen for shape in c.shapes] + [wire]
+        return None
+
+    def track(self, net, terminals, y, bridges=False):
+        """Every terminal reached at y and joined by one Metal1 wire, or None."""
+        options = []
+        for terminal in terminals:
+            if terminal.kind == "gate":
+                remote = [t for t in terminals if t.kind != "gate"] if bridges else []
+                options.append(gate_access(terminal, y, remote))
+            else:
+                options.append(metal_access(terminal, y))
+        return self._join(net, options, y, "m1", HALF_WIRE)
+
+    def trunk(self, net, terminals, y):
+        """Every terminal reached by a via at y and joined by one Metal2 wire, or None."""
+        options = []
+        for terminal in terminals:
+            if terminal.kind == "gate":
+                choices = []
+                for access in gate_access(terminal, y, []):
+                    cx = snap(access.left + HALF_CONT + METAL_ENDCAP)
+                    landing = _shape("m1", net, cx - LANDING_X, y - LANDING_Y, cx + LANDING_X, y + LANDING_Y)
+                    via = _shape("via", net, cx - VIA / 2, y - VIA / 2, cx + VIA / 2, y + VIA / 2)
+                    choices.append(Access(access.shapes + [landing, via], cx - VIA / 2 - METAL2_ENDCAP,
+                                          cx + VIA / 2 + METAL2_ENDCAP))
+                options.append(choices)
+            else:
+                options.append(via_access(terminal, y))
+        return self._join(net, options, y, "m2", HALF_TRUNK)
+
+    def route(self, net, terminals, prefer):
+        straps = [t for t in terminals if t.kind == "strap"]
+        if len(terminals) == 1 and straps:
+            return self.commit(Route(net, [], "m1"), straps)
+        low, high = self.limits()
+        # poly bridges only where no pad on the gate's own strip serves, because a bridge takes band room
+        for bridges in (False, True):
+            for y in self.ys(low, high, prefer):
+                shapes = self.track(net, terminals, y, bridges)
+                if shapes is not None:
+                    return self.commit(Route(net, shapes, "m1"), straps)
+
+        for bridges in (False, True):
+            shapes = self.split(net, terminals, low, high, bridges)
+            if shapes is not None:
+                return self.commit(Route(net, shapes, "m1"), straps)
+
+        if len(terminals) == 2 and len(straps) == 1 and any(t.kind == "gate" for t in terminals):
+            shapes = self.loop(net, straps[0], next(t for t in terminals if t.kind == "gate"))
+            if shapes is not None:
+                return self.commit(Route(net, shapes, "m1"))
+
+        for y in self.ys(low, high, prefer):
+            shapes = self.trunk(net, terminals, y)
+            if shapes is not None:
+                return self.commit(Route(net, shapes, "m2"), straps)
+        raise LayoutError(f"{self.path}: net {net}: neither Metal1 nor Metal2 reaches all {len(terminals)} of its "
+                          f"terminals")
+
+    def loop(self, net, strap, gate):
+        """The strap's two diffusions reach the gate on two wires, one from each row, joined by a Metal1 bar on the
+        gate's contact, so that the band at the strap stays free for another net's pad between the wires."""
+        n, p = strap.parts
+        self.board.remove(strap.shape)
+        try:
+            for y_low in self.ys(n.y1 + METAL_SPACE + HALF_WIRE, p.y0, n.y1):
+                for y_high in self.ys(y_low + 0.5, p.y0 - METAL_SPACE - HALF_WIRE + 0.001, p.y0):
+                    middle = snap((y_low + y_high) / 2)
+                    for access in gate_access(gate, middle, []):
+                        cx = snap(access.left + HALF_CONT + METAL_ENDCAP)
+                        x0, x1 = min(strap.x0, cx - HALF_WIRE), max(strap.x1, cx + HALF_WIRE)
+                        shapes = access.shapes + [
+                            _shape("m1", net, n.x0, n.y1 - 0.01, n.x1, y_low + HALF_WIRE),
+                            _shape("m1", net, p.x0, y_high - HALF_WIRE, p.x1, p.y0 + 0.01),
+                            _shape("m1", net, x0, y_low - HALF_WIRE, x1, y_low + HALF_WIRE),
+                            _shape("m1", net, x0, y_high - HALF_WIRE, x1, y_high + HALF_WIRE),
+                            _shape("m1", net, cx - HALF_WIRE, y_low - HALF_WIRE, cx + HALF_WIRE, y_high + HALF_WIRE)]
+                        if self.fits(shapes):
+                            return shapes
+        finally:
+            self.board.add(strap.shape)
+        return None
+
+    def commit(self, route, straps=()):
+        # a strap is on the board from the start, so that no other net takes its place, and is drawn with its net
+        straps = [strap for strap in straps if strap.shape is not None]
+        for strap in straps:
+            route.shapes.append(strap.shape)
+        known = {id(strap.shape) for strap in straps}
+        self.routes.append(route)
+        self.board.extend(shape for shape in route.shapes if id(shape) not in known)
+        return route
+
+    def split(self, net, terminals, low, high, bridges):
+        bridges = [t for t in terminals if t.kind == "strap" or (t.kind == "gate" and t.row is None)]
+        if not bridges or len(terminals) < 3:
+            return None
+        middle = snap((low + high) / 2)
+        for bridge in bridges:
+            above = [t for t in terminals if t is bridge or (t is not bridge and side(t) == "up")]
+            below = [t for t in terminals if t is bridge or (t is not bridge and side(t) == "down")]
+            if len(above) < 2 or len(below) < 2:
+                continue
+            # a strap reaches the wires through Metal1 stubs, which other nets' wires cannot cross, so its wires
+            # stay next to the rows; a gate strip reaches them in GatPoly and takes the outer tracks
+            inner = bridge.kind == "strap"
+            for y_up in self.ys(middle, high, middle if inner else high):
+                first = self.track(net, above, y_up, bridges)
+                if first is None:
+                    continue
+                trial = Board(self.board.every())
+                trial.extend(first)
+                saved, self.board = self.board, trial
+                try:
+                    for y_down in self.ys(low, middle, middle if inner else low):
+                        second = self.track(net, below, y_down, bridges)
+                        if second is not None:
+                            return first + second
+                finally:
+                    self.board = saved
+        return None
+
+
+def side(terminal):
+    """The side of the rows from which a terminal is reached when a net runs above and below them."""
+    if terminal.row is not None:
+        return "up" if terminal.row.kind == "pmos" else "down"
+    return "up"

@@ -32,9 +32,33 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 `make sizing` prints the schematic-level delay of upd_dly4_1 beside that of sg13g2_dlygate4sd3_1 at the comparison point at tt. It is a design study; the datasheet's figures come from the characterisation.
 
-`make test` also builds the generator cases in `tests/cases/layout/` (one, three and five stages, stacks of two and three, two and four fingers) into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another stage count, stack or drive fails CI. These cases are not library cells.
+`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, and two programmable cells: upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0). They are not library cells. upd_ptap8_1 is a listed miss, because the writer cannot route it yet (see Layout writer): the Makefile leaves it out of the build (`CASE_MISSES`), its items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether it still fails.
 
 `.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage (the characterisation of each corner is a stage of its own) and ends by printing `signoff/pending`.
+
+## Layout writer
+
+`python3 -m upd.layout` reads the device list that `upd.circuit` writes from the spec, the same list from which `upd.schematic` draws the schematic. It works in three steps, each in its own module.
+
+| step | module | what it does |
+|---|---|---|
+| placement | upd.placement | pairs each PMOS with an NMOS into a column, orders the columns and turns each so that neighbours share a diffusion wherever their nets meet, and places each run of sharing columns (an island) in the template's two rows |
+| routing | upd.routing | connects each net on Metal1, on GatPoly bridges and, where Metal1 cannot complete a net, on Metal2 |
+| script | upd.script | writes the klayout.db script with the kit's PCells and the drawn shapes |
+
+A column whose PMOS and NMOS share a gate net has one GatPoly strip across both rows. A column of a transmission gate has a strip for each row with its own contact, placed between the row and the rail, and its island keeps its rows against the band limits (N row top 1.44 um, P row bottom 2.06 um) to leave room for those contacts. A stack is placed from its rail end, so that its output meets the next stage's gate. Columns follow the circuit order. The circuit lists each multiplexer level from its last mux to its first, so that the first mux shares the chain's last tap, and puts each select inverter after its level.
+
+A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. Each net is then routed alone, the nets within one island or two neighbours first. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, a loop of two wires around the band at the strap (for a stage whose output sits at its left end), and one Metal2 wire on vias. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept. A net that none of these completes widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
+
+The pins A, S0 to S2, X and Y are Metal1 shapes centred on the 0.48 um tracks that cover a crossing of the 0.42 um grid and hold 0.09 um2. The whole cell is shifted in 5 nm steps, and the gap before the last island widened, until every pin finds such a place.
+
+| case | sites | devices | nets on Metal2 |
+|---|---|---|---|
+| upd_dly4_1 | 9 | 8 | none |
+| upd_ptap2_1 | 19 | 18 | t0, m0_0 |
+| upd_ptap8_1 | not drawn | 70 | the writer runs out of Metal2 tracks over the multiplexer islands (m0_0 is the first net left without one) |
+
+These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
 
 ## Characterisation
 
