@@ -1,0 +1,58 @@
+import unittest
+
+from upd.rules import Board, Shape
+
+
+def wire(net, x0, y0, x1, y1, layer="m1"):
+    return Shape(layer, net, x0, y0, x1, y1)
+
+
+class SpacingTest(unittest.TestCase):
+    def test_metal1_at_and_past_space(self):
+        board = Board([wire("a", 0.0, 0.0, 1.0, 0.16)])
+        self.assertIsNone(board.conflict(wire("b", 0.0, 0.34, 1.0, 0.50)))
+        self.assertIsNotNone(board.conflict(wire("b", 0.0, 0.335, 1.0, 0.495)))
+
+    def test_wide_rail_over_a_long_run(self):
+        # M1.e: 0.22 um beside a 0.44 um rail where the two run side by side for more than 1 um
+        board = Board([wire("VSS", -1.0, -0.22, 20.0, 0.22)])
+        self.assertIsNone(board.conflict(wire("b", 0.0, 0.44, 1.2, 0.60)))
+        self.assertIsNotNone(board.conflict(wire("b", 0.0, 0.435, 1.2, 0.595)))
+        # a short piece keeps only M1.b
+        self.assertIsNone(board.conflict(wire("b", 0.0, 0.40, 0.5, 0.56)))
+        self.assertIsNotNone(board.conflict(wire("b", 0.0, 0.395, 0.5, 0.555)))
+
+    def test_same_net_notch(self):
+        board = Board([wire("a", 0.0, 0.0, 1.0, 0.16)])
+        self.assertIsNotNone(board.conflict(wire("a", 0.0, 0.30, 1.0, 0.46)))
+        self.assertIsNone(board.conflict(wire("a", 0.0, 0.16, 1.0, 0.32)))
+        # a third piece of the net that joins both closes the notch into one polygon
+        joined = Board([wire("a", 0.0, 0.0, 1.0, 0.16), wire("a", 0.0, 0.0, 0.16, 0.46)])
+        self.assertIsNone(joined.conflict(wire("a", 0.0, 0.30, 1.0, 0.46)))
+
+    def test_poly_to_diffusion(self):
+        board = Board([Shape("activ", "MN0", 0.0, 0.0, 1.0, 0.30)])
+        self.assertIsNone(board.conflict(wire("g", 0.0, 0.37, 1.0, 0.67, "poly")))
+        self.assertIsNotNone(board.conflict(wire("g", 0.0, 0.365, 1.0, 0.665, "poly")))
+
+    def test_gate_contact_to_diffusion(self):
+        board = Board([Shape("activ", "MN0", 0.0, 0.0, 1.0, 0.30)])
+        self.assertIsNone(board.conflict(wire("g", 0.2, 0.44, 0.36, 0.60, "cont")))
+        self.assertIsNotNone(board.conflict(wire("g", 0.2, 0.435, 0.36, 0.595, "cont")))
+
+    def test_metal2_and_via(self):
+        board = Board([wire("a", 0.0, 0.0, 1.0, 0.20, "m2"), wire("a", 0.0, 0.0, 0.19, 0.19, "via")])
+        self.assertIsNone(board.conflict(wire("b", 0.0, 0.41, 1.0, 0.61, "m2")))
+        self.assertIsNotNone(board.conflict(wire("b", 0.0, 0.405, 1.0, 0.605, "m2")))
+        self.assertIsNone(board.conflict(wire("b", 0.41, 0.0, 0.60, 0.19, "via")))
+        self.assertIsNotNone(board.conflict(wire("b", 0.405, 0.0, 0.595, 0.19, "via")))
+
+    def test_long_shape_found_far_from_its_left_edge(self):
+        board = Board([wire("VDD", -1.0, 3.56, 50.0, 4.0)])
+        self.assertIsNotNone(board.conflict(wire("b", 30.0, 3.30, 30.5, 3.46)))
+        board.remove(board.every()[0])
+        self.assertIsNone(board.conflict(wire("b", 30.0, 3.30, 30.5, 3.46)))
+
+
+if __name__ == "__main__":
+    unittest.main()
