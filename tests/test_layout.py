@@ -287,6 +287,56 @@ class UnroutableTest(unittest.TestCase):
         self.assertEqual(router.route("n9", terminals, 1.7).layer, "m1")
 
 
+class Metal2Test(unittest.TestCase):
+    def router(self, shapes=()):
+        from upd import placement, routing, template
+        from upd.rules import Board
+        frame = placement.Frame.of(template.load(os.path.join(ROOT, TEMPLATE)))
+        return routing.Router(Board(shapes), frame, "case.yaml")
+
+    def nets(self):
+        from upd import routing
+        return [("a", [routing.Terminal("a", "strap", 0.2, 0.36, 1.0, 2.8),
+                       routing.Terminal("a", "strap", 3.0, 3.16, 1.0, 2.8)]),
+                ("b", [routing.Terminal("b", "strap", 1.0, 1.16, 1.0, 2.8),
+                       routing.Terminal("b", "strap", 4.0, 4.16, 1.0, 2.8)])]
+
+    def test_overlapping_nets_take_two_heights(self):
+        router = self.router()
+        router.metal2(self.nets())
+        heights = {}
+        for route in router.routes:
+            wires = [s for s in route.shapes if s.layer == "m2" and s.x1 - s.x0 > 1.0]
+            self.assertEqual(len(wires), 1, route.net)
+            heights[route.net] = (wires[0].y0 + wires[0].y1) / 2
+        self.assertEqual(sorted(heights), ["a", "b"])
+        self.assertGreaterEqual(abs(heights["a"] - heights["b"]), 0.41 - 1e-9)
+
+    def test_one_free_height_for_two_nets_fails_with_a_name(self):
+        # Metal2 of another net leaves room for one wire between 1.4 um and 2.3 um, at either of two heights
+        from upd.rules import LayoutError, Shape
+        router = self.router([Shape("m2", "other", 0.0, 0.0, 5.0, 1.4), Shape("m2", "other", 0.0, 2.3, 5.0, 3.78)])
+        with self.assertRaises(LayoutError) as caught:
+            router.metal2(self.nets())
+        self.assertRegex(str(caught.exception), r"case.yaml: net [ab]: .*beside the other 1 Metal2 nets")
+        self.assertEqual(router.routes, [])
+
+    def test_drop_to_a_short_strap(self):
+        # the short strap's metal ends below the wire and another net's Metal1 stops a stub, so its via sits
+        # lower with a Metal2 drop up to the wire
+        from upd import routing
+        from upd.rules import Shape
+        router = self.router([Shape("m1", "other", 2.8, 2.3, 3.4, 2.46)])
+        terminals = [routing.Terminal("c", "strap", 0.2, 0.36, 0.5, 3.3),
+                     routing.Terminal("c", "strap", 3.0, 3.16, 1.2, 1.9)]
+        shapes = router.trunk("c", terminals, 3.0)
+        self.assertIsNotNone(shapes)
+        vias = sorted((s.y0 + s.y1) / 2 for s in shapes if s.layer == "via")
+        self.assertAlmostEqual(vias[0], 1.9 - routing.LANDING_Y, places=3)
+        self.assertAlmostEqual(vias[1], 3.0, places=3)
+        self.assertTrue(any(s.layer == "m2" and s.y1 - s.y0 > 1.0 for s in shapes))
+
+
 class SelectPinTest(unittest.TestCase):
     def test_select_and_data_pins_on_tracks(self):
         builder = built(PTAP2)

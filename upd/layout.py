@@ -187,16 +187,39 @@ class Builder:
     def route(self):
         self.router = routing.Router(self.board, self.frame, self.path)
         layers = {}
+        # every net is tried, so that one widening serves all the nets that found no route
+        failed, columns, deferred = [], set(), []
         for net, terminals in self.nets():
             band = self.bands[terminals[0].column.island]
             # wires fill the band from its lower edge up, so that what is left stays in one piece for later pads
             prefer = snap(band[0] + 0.26)
             try:
-                layers[net] = self.router.route(net, terminals, prefer).layer
+                layers[net] = self.router.route(net, terminals, prefer, metal2=False).layer
+            except routing.Deferred:
+                deferred.append((net, terminals))
             except LayoutError as error:
                 error.net = net
-                error.columns = sorted({t.column.index for t in terminals})
-                raise
+                failed.append(error)
+                columns |= {t.column.index for t in terminals}
+        if deferred and not failed:
+            try:
+                self.router.metal2(deferred)
+                layers.update({net: "m2" for net, _ in deferred})
+            except LayoutError as error:
+                # a net that no height reaches gets room beside its columns; a search that runs out of steps
+                # is not helped by room and ends the build
+                if not hasattr(error, "columns"):
+                    raise
+                error.net = str(error).split("net ")[1].split(":")[0]
+                failed.append(error)
+                columns |= set(error.columns)
+        if failed:
+            error = failed[0]
+            if len(failed) > 1:
+                others = ", ".join(failure.net for failure in failed[1:])
+                error = LayoutError(f"{failed[0]} (nor for {others})")
+            error.columns = sorted(columns)
+            raise error
         self.layers = layers
 
     def shapes(self):

@@ -1,11 +1,12 @@
 from dataclasses import dataclass, field
 
 from upd import kit
-from upd.rules import (ACTIV_SPACE, CONT_SPACE, METAL_AREA, METAL_SPACE, METAL_WIDE_SPACE, NWELL_N_SPACE,
+from upd.rules import (ACTIV_SPACE, CONT_SPACE, METAL_AREA, METAL_WIDTH, METAL_SPACE, METAL_WIDE_SPACE, NWELL_N_SPACE,
                        NWELL_P_ENCLOSURE, PAD, POLY_ACTIV, POLY_SPACE, PSD_N_SPACE, PSD_NGATE_SPACE,
                        PSD_P_ENCLOSURE, PSD_PGATE_ENCLOSURE, SPACING, LayoutError, Shape, down, gap, snap, up)
 
 RAILS = ("VDD", "VSS")
+OUTER_TRACKS = 2
 
 _measured = {}
 
@@ -362,8 +363,9 @@ class Frame:
 
 def place_rows(island, frame, path, inner, key=lambda device: device.name):
     """Sets the rows of one island: N rows share one top edge and P rows one bottom edge, so that the end contacts of
-    abutting devices coincide. An inner island keeps its rows against the band limits, to leave room between the
-    rows and the rails for gate contacts; any other pushes its rows toward the rails, to widen the band."""
+    abutting devices coincide. An inner island keeps its rows near the band, to leave room between the
+    rows and the rails for two tracks of gate contacts; any other pushes its rows toward the rails, to widen the
+    band."""
     n_top = 0.0
     p_bottom = frame.height
     for column in island:
@@ -388,8 +390,12 @@ def place_rows(island, frame, path, inner, key=lambda device: device.name):
                                   f"um, below the limit of {frame.p_bottom_limit:g} um set by NW.c and pSD.i")
             p_bottom = min(p_bottom, bottom)
     if inner:
-        n_top = down(frame.n_top_limit)
-        p_bottom = up(frame.p_bottom_limit)
+        # two Metal1 tracks between each row and its rail, and the rest of the height to the band
+        reach = METAL_WIDE_SPACE + OUTER_TRACKS * (METAL_WIDTH + METAL_SPACE)
+        n_height = max(column.down.height for column in island if column.down is not None)
+        p_height = max(column.up.height for column in island if column.up is not None)
+        n_top = min(down(frame.n_top_limit), up(frame.rails["VSS"][1] + reach + n_height))
+        p_bottom = max(up(frame.p_bottom_limit), down(frame.rails["VDD"][0] - reach - p_height))
     for column in island:
         if column.down is not None:
             column.down.y = snap(n_top - column.down.height)

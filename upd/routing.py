@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from upd.rules import (Board, CONT, METAL2_ENDCAP, METAL2_WIDTH, METAL_ENDCAP, METAL_SPACE, METAL_WIDTH, PAD,
+from upd.rules import (Board, gap, space, CONT, METAL2_ENCLOSURE, METAL2_ENDCAP, METAL2_SPACE, METAL2_WIDTH, METAL_ENDCAP, METAL_SPACE, METAL_WIDTH, PAD,
                        METAL_AREA, PATCH_HALF, VIA, VIA_ENCLOSURE, VIA_ENDCAP, LayoutError, Shape, snap, up)
 
 HALF_WIRE = METAL_WIDTH / 2
@@ -9,9 +9,21 @@ HALF_CONT = CONT / 2
 # the Metal1 under a via: V1.c on the sides, an end cap above and below, and wide enough for M1.d where it stands
 # alone on a gate contact
 LANDING_Y = VIA / 2 + VIA_ENDCAP
-LANDING_X = up(max(VIA / 2 + VIA_ENCLOSURE, METAL_AREA / (4 * LANDING_Y)))
+LANDING_X = VIA / 2 + VIA_ENCLOSURE
+# a landing that stands alone on a gate contact is wide or tall enough for M1.d
+LANDINGS_ALONE = ((up(METAL_AREA / (4 * LANDING_Y)), LANDING_Y), (LANDING_X, up(METAL_AREA / (4 * LANDING_X))))
 HALF_TRUNK = METAL2_WIDTH / 2
 Y_STEP = 0.01
+# upper wires of a split net that are tried against every lower wire, and every fifth height for the Metal2 wire
+# of a net routed alone, which bound the time that a net with no route takes
+SPLIT_TRIES = 8
+TRUNK_STRIDE = 5
+# steps of the search over all Metal2 nets, and the span past which a net tries the outer heights first
+METAL2_STEPS = 200000
+LONG_SPAN = 4.0
+# via heights tried on each terminal of a Metal2 net, nearest to its wire first
+LANDING_STEP = 0.05
+LANDING_TRIES = 12
 # longest poly bridge, about one contacted pitch of diffusion, so that a bridge never carries a net along the cell
 BRIDGE_REACH = 0.8
 
@@ -110,14 +122,8 @@ def gate_access(terminal, y, remote):
     return out
 
 
-def via_access(terminal, y):
-    """A via at y on a strap or region, with its Metal1 landing and, where y is off the metal, a stub to it."""
-    net = terminal.net
-    cx = terminal.centre
-    landing = _shape("m1", net, cx - LANDING_X, y - LANDING_Y, cx + LANDING_X, y + LANDING_Y)
-    via = _shape("via", net, cx - VIA / 2, y - VIA / 2, cx + VIA / 2, y + VIA / 2)
-    stub = metal_access(terminal, y)[0].shapes
-    return [Access(stub + [landing, via], cx - VIA / 2 - METAL2_ENDCAP, cx + VIA / 2 + METAL2_ENDCAP)]
+class Deferred(LayoutError):
+    """A net that Metal1 cannot finish, left for the Metal2 pass."""
 
 
 @dataclass
@@ -181,23 +187,50 @@ class Router:
         return self._join(net, options, y, "m1", HALF_WIRE)
 
     def trunk(self, net, terminals, y):
-        """Every terminal reached by a via at y and joined by one Metal2 wire, or None."""
+        """Every terminal reached by a via and joined by one Metal2 wire at y, or None. A via sits at y where the
+        terminal's metal reaches it, else at the nearest height that the metal or a gate pad reaches, joined to
+        the wire by a Metal2 drop."""
         options = []
         for terminal in terminals:
-            if terminal.kind == "gate":
-                choices = []
-                for access in gate_access(terminal, y, []):
-                    cx = snap(access.left + HALF_CONT + METAL_ENDCAP)
-                    landing = _shape("m1", net, cx - LANDING_X, y - LANDING_Y, cx + LANDING_X, y + LANDING_Y)
-                    via = _shape("via", net, cx - VIA / 2, y - VIA / 2, cx + VIA / 2, y + VIA / 2)
-                    choices.append(Access(access.shapes + [landing, via], cx - VIA / 2 - METAL2_ENDCAP,
-                                          cx + VIA / 2 + METAL2_ENDCAP))
-                options.append(choices)
-            else:
-                options.append(via_access(terminal, y))
+            choices = []
+            for height in self.landings(terminal, y):
+                if terminal.kind == "gate":
+                    for access in gate_access(terminal, height, []):
+                        cx = snap((access.left + access.right) / 2)
+                        for half_x, half_y in LANDINGS_ALONE:
+                            choices.append(self._drop(net, access.shapes, cx, height, y, half_x, half_y))
+                else:
+                    stub = metal_access(terminal, height)[0].shapes
+                    choices.append(self._drop(net, stub, terminal.centre, height, y))
+            options.append(choices)
         return self._join(net, options, y, "m2", HALF_TRUNK)
 
-    def route(self, net, terminals, prefer):
+    def landings(self, terminal, y):
+        """Heights for a terminal's via: y itself first, then heights inside the terminal's own metal or, for a
+        gate, inside its island's band, nearest first."""
+        out = [y]
+        if terminal.kind == "gate":
+            column = terminal.column
+            low = max(row.activ_y()[1] for row in column.rows if row.kind == "nmos") + METAL_SPACE + LANDING_Y
+            high = min(row.activ_y()[0] for row in column.rows if row.kind == "pmos") - METAL_SPACE - LANDING_Y
+        else:
+            low, high = terminal.y0 + LANDING_Y, terminal.y1 - LANDING_Y
+        if low <= high:
+            steps = int((high - low) / LANDING_STEP + 1e-6)
+            inside = [snap(low + k * LANDING_STEP) for k in range(steps + 1)] + [snap(high)]
+            out += sorted(inside, key=lambda h: (abs(h - y), h))[:LANDING_TRIES]
+        return list(dict.fromkeys(out))
+
+    def _drop(self, net, shapes, cx, height, y, half_x=LANDING_X, half_y=LANDING_Y):
+        via = _shape("via", net, cx - VIA / 2, height - VIA / 2, cx + VIA / 2, height + VIA / 2)
+        landing = _shape("m1", net, cx - half_x, height - half_y, cx + half_x, height + half_y)
+        extra = [landing, via]
+        if abs(height - y) > 1e-9:
+            extra.append(_shape("m2", net, cx - VIA / 2 - METAL2_ENCLOSURE, min(height, y) - HALF_TRUNK,
+                                cx + VIA / 2 + METAL2_ENCLOSURE, max(height, y) + HALF_TRUNK))
+        return Access(list(shapes) + extra, cx - VIA / 2 - METAL2_ENDCAP, cx + VIA / 2 + METAL2_ENDCAP)
+
+    def route(self, net, terminals, prefer, metal2=True):
         straps = [t for t in terminals if t.kind == "strap"]
         if len(terminals) == 1 and straps:
             return self.commit(Route(net, [], "m1"), straps)
@@ -219,12 +252,100 @@ class Router:
             if shapes is not None:
                 return self.commit(Route(net, shapes, "m1"))
 
-        for y in self.ys(low, high, prefer):
+        if not metal2:
+            raise Deferred(net)
+        for y in self.ys(low, high, prefer)[::TRUNK_STRIDE]:
             shapes = self.trunk(net, terminals, y)
             if shapes is not None:
                 return self.commit(Route(net, shapes, "m2"), straps)
         raise LayoutError(f"{self.path}: net {net}: neither Metal1 nor Metal2 reaches all {len(terminals)} of its "
                           f"terminals")
+
+    def heights(self, nets=()):
+        """Metal2 wire heights at the Metal2 pitch, keeping half a space from the cell's top and bottom edges so
+        that the rows above and below stay clear. The grid starts from the lowest via height of the shortest strap
+        among the nets, so that as many wires as possible land on it with no drop, and a second grid half a pitch
+        off follows it."""
+        pitch = METAL2_WIDTH + METAL2_SPACE
+        low = snap(METAL2_SPACE / 2 + HALF_TRUNK)
+        high = snap(self.frame.height - METAL2_SPACE / 2 - HALF_TRUNK)
+        anchors = [t.y0 + LANDING_Y for _, terminals in nets for t in terminals if t.kind == "strap"]
+        anchor = max(anchors) if anchors else low
+        out = []
+        for start in (anchor, anchor + pitch / 2):
+            while start - pitch >= low - 1e-9:
+                start -= pitch
+            y = start
+            while y <= high + 1e-9:
+                out.append(snap(y))
+                y += pitch
+        return out
+
+    def metal2(self, nets):
+        """Routes the nets that Metal1 could not finish, together, each on one Metal2 wire with drops to its
+        terminals. Each net's wire is first drawn at every height against the Metal1 already placed; then a
+        search picks one height for each net so that no two nets' shapes clash, going back over earlier choices
+        up to a fixed count of steps. Nets that span most go first and try the heights farthest from the band
+        first, which leaves the heights that the short straps of a multiplexer reach to the nets that land there."""
+        order = sorted(nets, key=lambda item: -(max(t.x1 for t in item[1]) - min(t.x0 for t in item[1])))
+        heights = self.heights(nets)
+        middle = self.frame.height / 2
+        choices, missing = [], []
+        for net, terminals in order:
+            span = max(t.x1 for t in terminals) - min(t.x0 for t in terminals)
+            outer = span > LONG_SPAN
+            found = []
+            for y in sorted(heights, key=lambda h: (-abs(h - middle) if outer else abs(h - middle), h)):
+                shapes = self.trunk(net, terminals, y)
+                if shapes is not None:
+                    found.append(shapes)
+            if not found:
+                missing.append((net, terminals))
+            choices.append(found)
+        if missing:
+            net, terminals = missing[0]
+            error = LayoutError(f"{self.path}: net {net}: no Metal2 height reaches all {len(terminals)} of its "
+                                f"terminals")
+            error.columns = sorted({t.column.index for _, every in missing for t in every if t.column is not None})
+            raise error
+
+        clashes = {}
+
+        def clash(a, i, b, j):
+            key = (a, i, b, j)
+            if key not in clashes:
+                clashes[key] = any(x.layer == y.layer and gap(x, y) < space(x, y) - 1e-9
+                                   for x in choices[a][i] for y in choices[b][j]
+                                   if x.x0 < y.x1 + 1.0 and y.x0 < x.x1 + 1.0)
+            return clashes[key]
+
+        picked = []
+        steps = [METAL2_STEPS]
+        deepest = [0]
+
+        def place(index):
+            if index == len(order):
+                return True
+            deepest[0] = max(deepest[0], index)
+            for option in range(len(choices[index])):
+                if steps[0] == 0:
+                    return False
+                steps[0] -= 1
+                if any(clash(index, option, earlier, chosen) for earlier, chosen in enumerate(picked)):
+                    continue
+                picked.append(option)
+                if place(index + 1):
+                    return True
+                picked.pop()
+            return False
+
+        if not place(0):
+            net, terminals = order[deepest[0]]
+            raise LayoutError(f"{self.path}: net {net}: no Metal2 height reaches all {len(terminals)} of its "
+                              f"terminals beside the other {len(order) - 1} Metal2 nets")
+        for index, ((net, terminals), option) in enumerate(zip(order, picked)):
+            straps = [t for t in terminals if t.kind == "strap"]
+            self.commit(Route(net, choices[index][option], "m2"), straps)
 
     def loop(self, net, strap, gate):
         """The strap's two diffusions reach the gate on two wires, one from each row, joined by a Metal1 bar on the
@@ -233,6 +354,7 @@ class Router:
         self.board.remove(strap.shape)
         try:
             for y_low in self.ys(n.y1 + METAL_SPACE + HALF_WIRE, p.y0, n.y1):
+                # the wires keep to the rows, so that the window between them holds a pad and its via
                 for y_high in self.ys(y_low + 0.5, p.y0 - METAL_SPACE - HALF_WIRE + 0.001, p.y0):
                     middle = snap((y_low + y_high) / 2)
                     for access in gate_access(gate, middle, []):
@@ -273,10 +395,14 @@ class Router:
             # a strap reaches the wires through Metal1 stubs, which other nets' wires cannot cross, so its wires
             # stay next to the rows; a gate strip reaches them in GatPoly and takes the outer tracks
             inner = bridge.kind == "strap"
+            tried = 0
             for y_up in self.ys(middle, high, middle if inner else high):
+                if tried == SPLIT_TRIES:
+                    break
                 first = self.track(net, above, y_up, bridges)
                 if first is None:
                     continue
+                tried += 1
                 trial = Board(self.board.every())
                 trial.extend(first)
                 saved, self.board = self.board, trial
