@@ -86,8 +86,9 @@ def _programmable(spec):
         out += _inverter(index, gate, output, spec["element"][index % 2])
 
     # multiplexer tree, each level followed by its select inverter
-    # Muxes run from the last to the first and input 1 comes before input 0, so that the first mux placed
-    # shares the chain's last tap and the select lines of a level stay within that level's columns.
+    # Muxes run from the last to the first and input 1 comes before input 0, so that the mux placed next to the
+    # chain takes its last taps and the tap wires nest. Each select inverter follows its level, so that the
+    # select lines of a level stay within that level's columns.
     size = spec["transmission_gate"]
     inputs = [f"t{index}" for index in range(spec["taps"])]
     for level in range(spec["select"]):
