@@ -1,5 +1,7 @@
 import os
+import shutil
 import sys
+import tempfile
 
 PCELL_LIBRARY = "SG13_dev"
 TECHNOLOGY = "sg13g2"
@@ -32,7 +34,17 @@ def load_pcells():
     for path in klayout_python_paths():
         if path not in sys.path:
             sys.path.insert(0, path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # the library writes its preprocessed modules under one fixed name in the temporary folder, so two writers
+    # started together (make -j) would remove each other's files; each import gets a folder of its own
+    private = tempfile.mkdtemp(prefix="upd-pcells-")
+    saved = tempfile.tempdir
+    tempfile.tempdir = private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     if db.Library.library_by_name(PCELL_LIBRARY) is None:
         raise KitError(f"the kit's PCell library {PCELL_LIBRARY} did not register")
