@@ -263,9 +263,9 @@ class Router:
 
     def heights(self, nets=()):
         """Metal2 wire heights at the Metal2 pitch, keeping half a space from the cell's top and bottom edges so
-        that the rows above and below stay clear. The grid starts from the lowest via height of the shortest strap
-        among the nets, so that as many wires as possible land on it with no drop, and a second grid half a pitch
-        off follows it."""
+        that the rows above and below stay clear. The grid starts from the lowest via height of the strap whose
+        metal starts highest, so that as many wires as possible land on it with no drop, and a second grid half a
+        pitch off follows it."""
         pitch = METAL2_WIDTH + METAL2_SPACE
         low = snap(METAL2_SPACE / 2 + HALF_TRUNK)
         high = snap(self.frame.height - METAL2_SPACE / 2 - HALF_TRUNK)
