@@ -272,9 +272,13 @@ class UnroutableTest(unittest.TestCase):
         terminals = [routing.Terminal("n9", "strap", 0.2, 0.36, 0.5, 3.3),
                      routing.Terminal("n9", "strap", 2.6, 2.76, 0.5, 3.3)]
         router = routing.Router(board, frame, "case.yaml")
-        with self.assertRaises(LayoutError) as caught:
+        with self.assertRaises(routing.Deferred) as caught:
             router.route("n9", terminals, 1.7)
         self.assertIn("case.yaml: net n9:", str(caught.exception))
+        with self.assertRaises(LayoutError) as caught:
+            router.metal2([("n9", terminals)])
+        self.assertIn("case.yaml: net n9:", str(caught.exception))
+        self.assertEqual(caught.exception.net, "n9")
         self.assertEqual(router.routes, [])
 
     def test_same_straps_route_without_the_sheet(self):

@@ -5,13 +5,15 @@ import sys
 from upd import circuit, kit, placement, routing, script, spec as specs, template as templates
 from upd.files import write_atomic
 from upd.placement import RAILS, Frame, Placed
-from upd.rules import (ACTIV_SPACE, METAL_AREA, Board, LayoutError, PinError, Shape, snap, up)
+from upd.rules import (ACTIV_SPACE, METAL_AREA, METAL_SPACE, Board, LayoutError, PinError, Shape, snap, up)
 from upd.routing import Terminal
 
 KEPT_LAYERS = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 WIDEN_STEP = 0.05
 WIDEN_TRIES = 24
-PIN_HALVES = (0.08, 0.1, 0.12, 0.15)
+# pin half-widths: the narrow ones at every offset first, then the wide ones, which a select line hemmed in
+# between the rail and the other select line needs to reach a grid crossing with 0.09 um2
+PIN_HALVES = ((0.08, 0.1, 0.12, 0.15), (0.08, 0.1, 0.12, 0.15, 0.2, 0.25))
 
 
 class Builder:
@@ -192,9 +194,9 @@ class Builder:
         for net, terminals in self.nets():
             band = self.bands[terminals[0].column.island]
             # wires fill the band from its lower edge up, so that what is left stays in one piece for later pads
-            prefer = snap(band[0] + 0.26)
+            prefer = snap(band[0] + METAL_SPACE + routing.HALF_WIRE)
             try:
-                layers[net] = self.router.route(net, terminals, prefer, metal2=False).layer
+                layers[net] = self.router.route(net, terminals, prefer).layer
             except routing.Deferred:
                 deferred.append((net, terminals))
             except LayoutError as error:
@@ -210,7 +212,6 @@ class Builder:
                 # is not helped by room and ends the build
                 if not hasattr(error, "columns"):
                     raise
-                error.net = str(error).split("net ")[1].split(":")[0]
                 failed.append(error)
                 columns |= set(error.columns)
         if failed:
@@ -235,22 +236,23 @@ class Builder:
         left = min(s.x0 - frame.clearance[s.layer] for s in shapes if s.layer in frame.clearance)
         start = up(-left)
         ports = [p for p in self.spec["ports"] if p not in RAILS]
-        for step in range(int(round(frame.site / 0.005))):
-            offset = snap(start + step * 0.005)
-            found = {}
-            board = Board(self.board.every())
-            for port in ports:
-                rect = self.pin(port, offset, board, shapes)
-                if rect is None:
-                    break
-                found[port] = rect
-                board.add(Shape("m1", port, *rect))
-            else:
-                return offset, found
+        for halves in PIN_HALVES:
+            for step in range(int(round(frame.site / 0.005))):
+                offset = snap(start + step * 0.005)
+                found = {}
+                board = Board(self.board.every())
+                for port in ports:
+                    rect = self.pin(port, offset, board, shapes, halves)
+                    if rect is None:
+                        break
+                    found[port] = rect
+                    board.add(Shape("m1", port, *rect))
+                else:
+                    return offset, found
         raise PinError(f"{self.path}: no placement puts every pin ({', '.join(ports)}) on the "
                        f"{frame.site:g} um track grid")
 
-    def pin(self, net, offset, board, shapes):
+    def pin(self, net, offset, board, shapes, halves):
         frame = self.frame
         pitch_x, pitch_y = frame.site, frame.pitch_y
         own = [s for s in shapes if s.layer == "m1" and s.net == net]
@@ -261,7 +263,7 @@ class Builder:
             last = math.ceil((shape.x1 + offset + 0.2) / pitch_x)
             for k in range(max(first, 1), last + 1):
                 centre = snap(k * pitch_x - offset)
-                for half in PIN_HALVES:
+                for half in halves:
                     x0, x1 = snap(centre - half), snap(centre + half)
                     if x0 < limit_left - 1e-9 or x0 >= shape.x1 - 1e-9 or x1 <= shape.x0 + 1e-9:
                         continue

@@ -1,23 +1,22 @@
 from dataclasses import dataclass, field
 
-from upd.rules import (Board, gap, space, CONT, METAL2_ENCLOSURE, METAL2_ENDCAP, METAL2_SPACE, METAL2_WIDTH, METAL_ENDCAP, METAL_SPACE, METAL_WIDTH, PAD,
-                       METAL_AREA, PATCH_HALF, VIA, VIA_ENCLOSURE, VIA_ENDCAP, LayoutError, Shape, snap, up)
+from upd.rules import (CONT, METAL2_ENCLOSURE, METAL2_ENDCAP, METAL2_SPACE, METAL2_WIDTH, METAL_AREA, METAL_ENDCAP,
+                       METAL_SPACE, METAL_WIDE_SPACE, METAL_WIDTH, PAD, PATCH_HALF, VIA, VIA_ENCLOSURE, VIA_ENDCAP,
+                       Board, LayoutError, Shape, gap, snap, space, up)
 
 HALF_WIRE = METAL_WIDTH / 2
 HALF_PAD = PAD / 2
 HALF_CONT = CONT / 2
-# the Metal1 under a via: V1.c on the sides, an end cap above and below, and wide enough for M1.d where it stands
-# alone on a gate contact
+# the Metal1 under a via: V1.c on the sides and an end cap above and below
 LANDING_Y = VIA / 2 + VIA_ENDCAP
 LANDING_X = VIA / 2 + VIA_ENCLOSURE
 # a landing that stands alone on a gate contact is wide or tall enough for M1.d
 LANDINGS_ALONE = ((up(METAL_AREA / (4 * LANDING_Y)), LANDING_Y), (LANDING_X, up(METAL_AREA / (4 * LANDING_X))))
 HALF_TRUNK = METAL2_WIDTH / 2
 Y_STEP = 0.01
-# upper wires of a split net that are tried against every lower wire, and every fifth height for the Metal2 wire
-# of a net routed alone, which bound the time that a net with no route takes
+# upper wires of a split net that are tried against every lower wire, which bound the time that a net with no
+# Metal1 route takes
 SPLIT_TRIES = 8
-TRUNK_STRIDE = 5
 # steps of the search over all Metal2 nets, and the span past which a net tries the outer heights first
 METAL2_STEPS = 200000
 LONG_SPAN = 4.0
@@ -98,15 +97,17 @@ def gate_access(terminal, y, remote):
         else:
             centres = [snap(g1 - HALF_PAD), snap(g0 + HALF_PAD), snap((g0 + g1) / 2),
                        snap(g0 - HALF_PAD), snap(g1 + HALF_PAD)]
-        for cx in centres:
-            pad = _shape("poly", net, min(cx - HALF_PAD, g0), y - HALF_PAD, max(cx + HALF_PAD, g1), y + HALF_PAD)
-            out.append(Access(extension + [pad, _contact(net, cx, y)], cx - HALF_CONT - METAL_ENDCAP,
-                              cx + HALF_CONT + METAL_ENDCAP))
-        # the same pads with the M1.c1 end caps above and below, for a contact between two straps
-        for cx in centres:
-            pad = _shape("poly", net, min(cx - HALF_PAD, g0), y - HALF_PAD, max(cx + HALF_PAD, g1), y + HALF_PAD)
-            patch = _shape("m1", net, cx - HALF_CONT, y - PATCH_HALF, cx + HALF_CONT, y + PATCH_HALF)
-            out.append(Access(extension + [pad, _contact(net, cx, y), patch], cx - HALF_CONT, cx + HALF_CONT))
+        # each pad with the M1.c1 end caps beside the contact, then above and below it for a contact between
+        # two straps
+        for patched in (False, True):
+            for cx in centres:
+                pad = _shape("poly", net, min(cx - HALF_PAD, g0), y - HALF_PAD, max(cx + HALF_PAD, g1), y + HALF_PAD)
+                shapes = extension + [pad, _contact(net, cx, y)]
+                if patched:
+                    shapes.append(_shape("m1", net, cx - HALF_CONT, y - PATCH_HALF, cx + HALF_CONT, y + PATCH_HALF))
+                    out.append(Access(shapes, cx - HALF_CONT, cx + HALF_CONT))
+                else:
+                    out.append(Access(shapes, cx - HALF_CONT - METAL_ENDCAP, cx + HALF_CONT + METAL_ENDCAP))
 
     for other in remote:
         strip = min(terminal.strips, key=lambda s: abs((s[0] + s[1]) / 2 - other.centre))
@@ -134,8 +135,8 @@ class Route:
 
 
 class Router:
-    """Routes one net at a time over the shapes placed so far: one Metal1 wire at some height, else two Metal1 wires
-    above and below the rows joined through a strap or a gate strip, else one Metal2 wire on vias."""
+    """Routes one net at a time on Metal1 over the shapes placed so far, then the nets that Metal1 could not finish
+    together on Metal2."""
 
     def __init__(self, board, frame, path):
         self.board = board
@@ -151,8 +152,9 @@ class Router:
         return sorted(values, key=lambda y: (abs(y - prefer), y))
 
     def limits(self):
-        bottom = self.frame.rails["VSS"][1] + METAL_SPACE + HALF_WIRE + 0.04
-        top = self.frame.rails["VDD"][0] - METAL_SPACE - HALF_WIRE - 0.04
+        # a wire runs along a rail for more than 1 um, so it keeps M1.e from it
+        bottom = self.frame.rails["VSS"][1] + METAL_WIDE_SPACE + HALF_WIRE
+        top = self.frame.rails["VDD"][0] - METAL_WIDE_SPACE - HALF_WIRE
         return snap(bottom), snap(top)
 
     def _join(self, net, options, y, layer, half):
@@ -230,7 +232,8 @@ class Router:
                                 cx + VIA / 2 + METAL2_ENCLOSURE, max(height, y) + HALF_TRUNK))
         return Access(list(shapes) + extra, cx - VIA / 2 - METAL2_ENDCAP, cx + VIA / 2 + METAL2_ENDCAP)
 
-    def route(self, net, terminals, prefer, metal2=True):
+    def route(self, net, terminals, prefer):
+        """Routes a net on Metal1, or raises Deferred for the Metal2 pass."""
         straps = [t for t in terminals if t.kind == "strap"]
         if len(terminals) == 1 and straps:
             return self.commit(Route(net, [], "m1"), straps)
@@ -251,15 +254,7 @@ class Router:
             shapes = self.loop(net, straps[0], next(t for t in terminals if t.kind == "gate"))
             if shapes is not None:
                 return self.commit(Route(net, shapes, "m1"))
-
-        if not metal2:
-            raise Deferred(net)
-        for y in self.ys(low, high, prefer)[::TRUNK_STRIDE]:
-            shapes = self.trunk(net, terminals, y)
-            if shapes is not None:
-                return self.commit(Route(net, shapes, "m2"), straps)
-        raise LayoutError(f"{self.path}: net {net}: neither Metal1 nor Metal2 reaches all {len(terminals)} of its "
-                          f"terminals")
+        raise Deferred(f"{self.path}: net {net}: no Metal1 route reaches all {len(terminals)} of its terminals")
 
     def heights(self, nets=()):
         """Metal2 wire heights at the Metal2 pitch, keeping half a space from the cell's top and bottom edges so
@@ -306,6 +301,7 @@ class Router:
             net, terminals = missing[0]
             error = LayoutError(f"{self.path}: net {net}: no Metal2 height reaches all {len(terminals)} of its "
                                 f"terminals")
+            error.net = net
             error.columns = sorted({t.column.index for _, every in missing for t in every if t.column is not None})
             raise error
 
@@ -341,8 +337,10 @@ class Router:
 
         if not place(0):
             net, terminals = order[deepest[0]]
-            raise LayoutError(f"{self.path}: net {net}: no Metal2 height reaches all {len(terminals)} of its "
-                              f"terminals beside the other {len(order) - 1} Metal2 nets")
+            error = LayoutError(f"{self.path}: net {net}: no Metal2 height reaches all {len(terminals)} of its "
+                                f"terminals beside the other {len(order) - 1} Metal2 nets")
+            error.net = net
+            raise error
         for index, ((net, terminals), option) in enumerate(zip(order, picked)):
             straps = [t for t in terminals if t.kind == "strap"]
             self.commit(Route(net, choices[index][option], "m2"), straps)
@@ -358,7 +356,7 @@ class Router:
                 for y_high in self.ys(y_low + 0.5, p.y0 - METAL_SPACE - HALF_WIRE + 0.001, p.y0):
                     middle = snap((y_low + y_high) / 2)
                     for access in gate_access(gate, middle, []):
-                        cx = snap(access.left + HALF_CONT + METAL_ENDCAP)
+                        cx = snap((access.left + access.right) / 2)
                         x0, x1 = min(strap.x0, cx - HALF_WIRE), max(strap.x1, cx + HALF_WIRE)
                         shapes = access.shapes + [
                             _shape("m1", net, n.x0, n.y1 - 0.01, n.x1, y_low + HALF_WIRE),
@@ -383,11 +381,11 @@ class Router:
         return route
 
     def split(self, net, terminals, low, high, bridges):
-        bridges = [t for t in terminals if t.kind == "strap" or (t.kind == "gate" and t.row is None)]
-        if not bridges or len(terminals) < 3:
+        joints = [t for t in terminals if t.kind == "strap" or (t.kind == "gate" and t.row is None)]
+        if not joints or len(terminals) < 3:
             return None
         middle = snap((low + high) / 2)
-        for bridge in bridges:
+        for bridge in joints:
             above = [t for t in terminals if t is bridge or (t is not bridge and side(t) == "up")]
             below = [t for t in terminals if t is bridge or (t is not bridge and side(t) == "down")]
             if len(above) < 2 or len(below) < 2:

@@ -55,7 +55,7 @@ The pins A, S0 to S2, X and Y are Metal1 shapes centred on the 0.48 um tracks th
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
 | upd_dly4_1 | 9 | 8 | none |
-| upd_ptap2_1 | 19 | 18 | t0, m0_0 |
+| upd_ptap2_1 | 18 | 18 | t0, m0_0 |
 | upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0); the taps alone and the level outputs alone each find heights, but together they do not, because the taps land on the short straps of the level-0 muxes where the level outputs start (m0_0 is where the search ends) |
 
 These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
