@@ -14,6 +14,9 @@ VIEWS := build/views
 VIEW_KINDS := sch spice py lef
 MODEL_KINDS := v md svg
 
+# characterisation sessions run one a core; CI plans for 2 cores
+JOBS ?= 2
+
 # the corners of signoff/upd.limits.toml and their Liberty files
 CORNERS := tt ss
 LIBERTY_tt := upd_tt_1p20V_27C.lib
@@ -22,7 +25,7 @@ COMMITTED_TT := liberty/$(LIBERTY_tt)
 COMMITTED_SS := liberty/$(LIBERTY_ss)
 CHARACTERISER := upd/characterise.py upd/corner.py upd/spec.py signoff/upd.limits.toml .spiceinit
 
-.PHONY: all views case-views cases case-misses update test unit signoff sizing clean characterise liberty models
+.PHONY: all views cell-views case-views cases case-misses update test unit signoff sizing clean characterise liberty models
 .DELETE_ON_ERROR:
 
 all: views liberty models
@@ -52,6 +55,12 @@ endef
 
 $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),specs,$(VIEWS),build/gds,views)))
 
+# the stage-order bench is written from every spec, so that a delay cell added later joins it
+$(VIEWS)/benches/order.sp: $(SPECS) $(GENERATOR)
+	$(PYTHON) -m upd.bench $(SPECS) --out $@
+
+views: $(VIEWS)/benches/order.sp
+
 # extraction, characterisation and the views read from the committed Liberty
 define model_rules
 build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice
@@ -76,7 +85,9 @@ endef
 $(foreach cell,$(LIBRARY_CELLS),$(eval $(call model_rules,$(cell))))
 
 # CORNER=NAME limits the characterisation to one corner
-characterise: $(foreach corner,$(if $(CORNER),$(CORNER),$(CORNERS)),$(foreach cell,$(LIBRARY_CELLS),build/char/$(corner)/$(cell).json))
+# the programmable cells have an arc for each code, so their sessions are the longest and start first
+CHARACTERISE_ORDER := $(filter upd_pdly%,$(LIBRARY_CELLS)) $(filter-out upd_pdly%,$(LIBRARY_CELLS))
+characterise: $(foreach corner,$(if $(CORNER),$(CORNER),$(CORNERS)),$(foreach cell,$(CHARACTERISE_ORDER),build/char/$(corner)/$(cell).json))
 
 $(foreach corner,$(CORNERS),$(eval \
 build/liberty/$(LIBERTY_$(corner)): $(foreach cell,$(LIBRARY_CELLS),build/char/$(corner)/$(cell).json $(VIEWS)/cells/$(cell)/$(cell).lef) upd/liberty.py ; \
@@ -105,6 +116,14 @@ case-misses:
 	  fi; \
 	done
 
+# remakes the schematic, netlist, layout script, GDS and LEF of the cells named by CELL and copies them over the
+# committed ones; a planted fault's build uses it, so that only the patched cell is remade
+cell-views: views
+	@test -n "$(CELL)" || { echo "error: cell-views needs CELL=NAME" >&2; exit 1; }
+	@for cell in $(CELL); do \
+	  for kind in $(VIEW_KINDS); do cp $(VIEWS)/cells/$$cell/$$cell.$$kind cells/$$cell/$$cell.$$kind; done; \
+	done
+
 # copies the views and Liberty just built over the committed ones, then builds the Verilog and datasheets
 # from the committed Liberty and copies them too
 update: views liberty
@@ -112,6 +131,7 @@ update: views liberty
 	  mkdir -p cells/$$cell; \
 	  for kind in $(VIEW_KINDS); do cp $(VIEWS)/cells/$$cell/$$cell.$$kind cells/$$cell/$$cell.$$kind; done; \
 	done
+	cp $(VIEWS)/benches/order.sp benches/order.sp
 	@mkdir -p liberty
 	cp $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner))) liberty/
 	$(MAKE) --no-print-directory models
@@ -124,6 +144,8 @@ unit: build/extracted/upd_dly4_1.spice
 	$(PYTHON) -m unittest discover -s tests -t .
 	$(PYTHON) -m upd.template --check $(TEMPLATE)
 	$(PYTHON) -m upd.spec $(SPECS)
+	$(PYTHON) -m upd.holdfix --early $(COMMITTED_TT) --late $(COMMITTED_SS)
+	$(PYTHON) -m upd.codes $(COMMITTED_TT) $(COMMITTED_SS)
 
 signoff: views liberty models
 	signoff run signoff/upd.toml
@@ -133,7 +155,7 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit && echo "== make unit: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory views && echo "== make views: $$(( $$(date +%s) - start )) s"
 	@for corner in $(CORNERS); do \
-	  start=$$(date +%s); $(MAKE) --no-print-directory characterise CORNER=$$corner || exit 1; \
+	  start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) characterise CORNER=$$corner || exit 1; \
 	  echo "== make characterise CORNER=$$corner: $$(( $$(date +%s) - start )) s"; \
 	done
 	@start=$$(date +%s); $(MAKE) --no-print-directory liberty models && echo "== make liberty models: $$(( $$(date +%s) - start )) s"
@@ -144,6 +166,7 @@ test:
 clean:
 	rm -rf build
 
-# schematic-level delay of upd_dly4_1 beside the kit's sg13g2_dlygate4sd3_1 at the comparison point
+# schematic-level delays of upd_dly4_1 and upd_hold1_1 beside their kit cells at the comparison point
 sizing:
 	ngspice -b studies/dly4_schematic.sp | grep -A2 '^cell '
+	ngspice -b studies/hold1_schematic.sp | grep -A2 '^cell '

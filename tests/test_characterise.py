@@ -7,6 +7,11 @@ from upd import characterise, corner, liberty, spec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_dly4_1.yaml")
+PROGRAMMABLE = os.path.join(ROOT, "specs", "upd_pdly4_1.yaml")
+# the committed schematic netlist, which needs no extraction; the select logic is the same as after layout
+PROGRAMMABLE_NETLIST = os.path.join(ROOT, "cells", "upd_pdly4_1", "upd_pdly4_1.spice")
+TWO_TAPS = os.path.join(ROOT, "tests", "cases", "layout", "upd_ptap2_1.yaml")
+EIGHT_TAPS = os.path.join(ROOT, "tests", "cases", "layout", "upd_ptap8_1.yaml")
 # made by `make unit`, which extracts the cell with signoff extract first
 NETLIST = os.path.join(ROOT, "build", "extracted", "upd_dly4_1.spice")
 LIMITS = os.path.join(ROOT, "signoff", "upd.limits.toml")
@@ -81,7 +86,8 @@ class ParseTest(unittest.TestCase):
         return characterise.parse(text, self.spec, self.arcs, self.chosen, "session")
 
     def test_whole_session(self):
-        points, leakage = self.parse(self.session())
+        points, selects, leakage = self.parse(self.session())
+        self.assertEqual(selects, {})
         self.assertEqual(list(points), [(0, 1, 1)])
         self.assertEqual(sorted(leakage), [(0,), (1,)])
 
@@ -113,7 +119,7 @@ class SettleTest(unittest.TestCase):
         point = dict(zip(characterise.POINT_FIELDS, (5e-10, 1e-10, 5e-10, 1e-10, -2e-14, -2e-14,
                                                       -1.8e-15, 1.8e-15, level_first, level_second)))
         leakage = {(0,): -2e-10, (1,): -1.9e-10}
-        return characterise.tables(self.spec, self.corner, self.arcs, [COMPARISON], {(0, 1, 1): point},
+        return characterise.tables(self.spec, self.corner, self.arcs, [COMPARISON], {(0, 1, 1): point}, {},
                                    leakage, "tables")
 
     def test_settled_just_inside(self):
@@ -135,6 +141,157 @@ class SettleTest(unittest.TestCase):
         _, pins, _ = self.tables(self.corner["vdd"], 0.0)
         self.assertAlmostEqual(pins["A"]["rise_capacitance"][0], 1.8e-15 / 1.2 * 1e12)
         self.assertAlmostEqual(pins["A"]["fall_capacitance"][0], 1.8e-15 / 1.2 * 1e12)
+
+
+class CodeArcsTest(unittest.TestCase):
+    def test_one_arc_for_each_code(self):
+        found = characterise.arcs(spec.load(PROGRAMMABLE))
+        self.assertEqual([arc[4] for arc in found], ["!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0"])
+        self.assertEqual([arc[3] for arc in found], [{"S1": 0, "S0": 0}, {"S1": 0, "S0": 1},
+                                                     {"S1": 1, "S0": 0}, {"S1": 1, "S0": 1}])
+        self.assertEqual({arc[:3] for arc in found}, {("A", "X", "positive_unate")})
+
+    def test_other_select_widths(self):
+        self.assertEqual([arc[4] for arc in characterise.arcs(spec.load(TWO_TAPS))], ["!S0", "S0"])
+        eight = characterise.arcs(spec.load(EIGHT_TAPS))
+        self.assertEqual(len(eight), 8)
+        self.assertEqual((eight[0][4], eight[5][4]), ("!S2&!S1&!S0", "S2&!S1&S0"))
+
+    def test_chain_has_no_condition(self):
+        self.assertEqual(characterise.arcs(spec.load(SPEC)), [("A", "X", "positive_unate", {}, "")])
+
+    def test_verilog_condition(self):
+        cell = spec.load(PROGRAMMABLE)
+        self.assertEqual(characterise.condition(cell, characterise.code_levels(cell, 2), " && "), "S1 && !S0")
+        self.assertEqual(characterise.condition(cell, {"A": 1, "S0": 1, "S1": 0}), "A&!S1&S0")
+
+
+class CodeDeckTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        cls.spec = spec.load(PROGRAMMABLE)
+        cls.text, _, _ = characterise.deck(cls.spec, PROGRAMMABLE_NETLIST, corner.load("tt", LIMITS),
+                                           points=[COMPARISON])
+        cls.lines = cls.text.splitlines()
+
+    def test_saves_only_measured_nodes(self):
+        self.assertIn("save i(va) i(vdd) i(vs0) i(vs1) v(A) v(X)", self.lines)
+
+    def test_each_code_sets_its_selects_before_its_points(self):
+        for code, (s1, s0) in enumerate(((0, 0), (0, 1), (1, 0), (1, 1))):
+            with self.subTest(code=code):
+                point = self.lines.index(f"* point {code} 1 1")
+                self.assertEqual(self.lines[point - 2:point], [
+                    f"alter @vs1[pulse] = [ {1.2 * s1:g} {1.2 * s1:g} 1n 1n 1n 1n 4n ]",
+                    f"alter @vs0[pulse] = [ {1.2 * s0:g} {1.2 * s0:g} 1n 1n 1n 1n 4n ]"])
+
+    def test_select_transients_with_a_settled(self):
+        for pin in ("S0", "S1"):
+            for number in range(4):
+                with self.subTest(pin=pin, state=number):
+                    start = self.lines.index(f"* select {pin} {number}")
+                    block = self.lines[start:self.lines.index("destroy all", start)]
+                    held = [line for line in block if line.startswith("alter @va[pulse]")]
+                    self.assertEqual(len(held), 1)
+                    self.assertRegex(held[0], r"\[ (0 0|1\.2 1\.2) ")
+                    self.assertTrue(any(line.startswith(f"alter @v{pin.lower()}[pulse] = [ 0 1.2 ")
+                                        for line in block))
+        self.assertNotIn("* select S2 0", self.lines)
+
+    def test_leakage_of_every_input_state(self):
+        self.assertEqual(len([line for line in self.lines if line.startswith("echo \"upd_leakage ")]), 8)
+
+
+class CodeParseTest(unittest.TestCase):
+    def setUp(self):
+        self.spec = spec.load(PROGRAMMABLE)
+        self.arcs = characterise.arcs(self.spec)
+
+    def session(self, selects=None, extra=()):
+        values = " ".join(["1e-10"] * len(characterise.POINT_FIELDS))
+        lines = [f"upd_point {code} 1 1 {values}" for code in range(4)]
+        if selects is None:
+            selects = [f"upd_select {pin} {number} -7.9e-15 7.9e-15" for pin in ("S1", "S0") for number in range(4)]
+        lines += selects
+        lines += [f"upd_leakage A={state & 1} S0={state >> 1 & 1} S1={state >> 2} -3e-10" for state in range(8)]
+        lines += list(extra) + ["upd_done"]
+        return "\n".join(lines) + "\n"
+
+    def parse(self, text):
+        return characterise.parse(text, self.spec, self.arcs, [COMPARISON], "session")
+
+    def test_whole_session(self):
+        points, selects, leakage = self.parse(self.session())
+        self.assertEqual(sorted(points), [(code, 1, 1) for code in range(4)])
+        self.assertEqual(sorted(selects), [(pin, number) for pin in ("S0", "S1") for number in range(4)])
+        self.assertEqual(len(leakage), 8)
+
+    def test_missing_select_transient(self):
+        selects = [f"upd_select {pin} {number} -7.9e-15 7.9e-15" for pin in ("S1", "S0") for number in range(4)]
+        with self.assertRaisesRegex(characterise.CharacteriseError, r"7 of 8 select transients .*select S0 3"):
+            self.parse(self.session(selects=selects[:-1]))
+
+    def test_unknown_select_transient(self):
+        with self.assertRaisesRegex(characterise.CharacteriseError, "select S2 0 is missing or unknown"):
+            self.parse(self.session(extra=["upd_select S2 0 -7.9e-15 7.9e-15"]))
+
+    def test_garbled_select_line(self):
+        with self.assertRaisesRegex(characterise.CharacteriseError, "unparsed result line"):
+            self.parse(self.session(extra=["upd_select S0 1 -7.9e-15 charge_fall"]))
+
+    def test_missing_code(self):
+        text = self.session().replace("upd_point 2 1 1", "upd_point 2 1 2")
+        with self.assertRaisesRegex(characterise.CharacteriseError, "no result for arc 2"):
+            self.parse(text)
+
+
+class CodeTablesTest(unittest.TestCase):
+    def test_select_capacitance_and_leakage_states(self):
+        cell = spec.load(PROGRAMMABLE)
+        tt = corner.load("tt", LIMITS)
+        arcs = characterise.arcs(cell)
+        points = {}
+        for code in range(4):
+            delay = (5 + code) * 1e-10
+            points[(code, 1, 1)] = dict(zip(characterise.POINT_FIELDS, (delay, 1e-10, delay, 1e-10, -2e-14, -2e-14,
+                                                                        -3.6e-15, 3.6e-15, 1.2, 0.0)))
+        # S0 delivers more charge into its rising edge in the first state than in the last
+        selects = {(pin, number): (-(7.2 + number) * 1e-15 if pin == "S0" else -4.8e-15, 4.8e-15)
+                   for pin in ("S0", "S1") for number in range(4)}
+        leakage = {(state & 1, state >> 1 & 1, state >> 2): -(2 + state) * 1e-10 for state in range(8)}
+        result_arcs, pins, states = characterise.tables(cell, tt, arcs, [COMPARISON], points, selects, leakage,
+                                                        "tables")
+        self.assertEqual([arc["when"] for arc in result_arcs], ["!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0"])
+        for arc, delay in zip(result_arcs, (0.5, 0.6, 0.7, 0.8)):
+            self.assertAlmostEqual(arc["cell_rise"][1][1], delay)
+        self.assertAlmostEqual(pins["S0"]["rise_capacitance"][0], 7.2e-15 / 1.2 * 1e12)
+        self.assertAlmostEqual(pins["S0"]["rise_capacitance"][3], 10.2e-15 / 1.2 * 1e12)
+        self.assertAlmostEqual(pins["S1"]["fall_capacitance"][2], 4.8e-15 / 1.2 * 1e12)
+        self.assertEqual(len(pins["A"]["rise_capacitance"]), 4)
+        self.assertEqual([state["when"] for state in states][:3], ["!A&!S1&!S0", "!A&!S1&S0", "!A&S1&!S0"])
+        self.assertEqual(states[4]["when"], "A&!S1&!S0")
+        # !A&!S1&S0 is state 2 of the count above, where S0 is the second bit
+        self.assertAlmostEqual(states[1]["value"], 1.2 * 4e-10 * 1e12)
+
+
+class CodeRunTest(unittest.TestCase):
+    def test_codes_at_the_comparison_point(self):
+        out = os.path.join(temporary_folder(self), "upd_pdly4_1.json")
+        progress = io.StringIO()
+        data = characterise.run(PROGRAMMABLE, PROGRAMMABLE_NETLIST, "tt", out, LIMITS, points=[COMPARISON],
+                                progress=progress)
+        self.assertIn("upd_pdly4_1 at tt: 4 points in", progress.getvalue())
+        for key in ("cell_rise", "cell_fall"):
+            delays = [arc[key][COMPARISON[0]][COMPARISON[1]] for arc in data["arcs"]]
+            with self.subTest(table=key):
+                self.assertEqual(delays, sorted(set(delays)))
+        for pin in ("S0", "S1"):
+            for key in ("rise_capacitance", "fall_capacitance"):
+                with self.subTest(pin=pin, key=key):
+                    self.assertEqual(len(data["pins"][pin][key]), 4)
+                    self.assertGreater(min(data["pins"][pin][key]), 0.001)
+                    self.assertLess(max(data["pins"][pin][key]), 0.02)
+        self.assertEqual(len(data["leakage"]), 8)
 
 
 class RunTest(unittest.TestCase):

@@ -6,7 +6,7 @@ import tempfile
 import unittest
 import xml.etree.ElementTree as ElementTree
 
-from upd import characterise, kit, liberty
+from upd import characterise, datasheet, kit, liberty, spec as specs
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELL = "upd_dly4_1"
@@ -20,17 +20,17 @@ KIT_SS = "sg13g2_stdcell_slow_1p08V_125C.lib"
 SVG = "{http://www.w3.org/2000/svg}"
 
 
-def datasheet(folder, spec=SPEC, tt=TT, ss=SS, lef=LEF):
-    out = os.path.join(folder, f"{CELL}.md")
+def run_datasheet(folder, spec=SPEC, tt=TT, ss=SS, lef=LEF, cell=CELL):
+    out = os.path.join(folder, f"{cell}.md")
     result = subprocess.run([sys.executable, "-m", "upd.datasheet", spec, "--tt", tt, "--ss", ss, "--lef", lef,
                              "--out", out], cwd=ROOT, capture_output=True, text=True, timeout=120)
     return result, out
 
 
-def comparison(path, name):
+def comparison(path, name, pin="A", when=None):
     library = liberty.read(path)
     group = liberty.cell(library, name, path)
-    timing = liberty.arc(group, "X", "A", path)
+    timing = liberty.arc(group, "X", pin, path, when)
     transition = characterise.TRANSITIONS_NS[characterise.COMPARISON[0]]
     load = characterise.LOADS_PF[characterise.COMPARISON[1]]
     delays = [liberty.lookup(timing.one(key, where=path), transition, load, path)
@@ -66,7 +66,7 @@ class DatasheetTest(unittest.TestCase):
         folder = tempfile.TemporaryDirectory()
         cls.addClassCleanup(folder.cleanup)
         cls.root = folder.name
-        result, out = datasheet(os.path.join(cls.root, "first"))
+        result, out = run_datasheet(os.path.join(cls.root, "first"))
         if result.returncode != 0:
             raise AssertionError(result.stdout + result.stderr)
         with open(out, encoding="utf-8") as handle:
@@ -118,7 +118,7 @@ class DatasheetTest(unittest.TestCase):
 
     # rebuild
     def test_two_runs_are_identical(self):
-        result, out = datasheet(self.temporary())
+        result, out = run_datasheet(self.temporary())
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
         for extension in (".md", ".svg"):
             with open(os.path.splitext(self.out)[0] + extension, "rb") as handle:
@@ -141,7 +141,7 @@ class DatasheetTest(unittest.TestCase):
             text = handle.read()
         with open(path, "w", encoding="utf-8") as handle:
             handle.write(text.replace(f"cell ({CELL})", "cell (upd_other_1)"))
-        result, out = datasheet(os.path.join(folder, "out"), tt=path)
+        result, out = run_datasheet(os.path.join(folder, "out"), tt=path)
         self.assertFails(result, out, path, CELL)
 
     def test_garbled_liberty(self):
@@ -151,7 +151,7 @@ class DatasheetTest(unittest.TestCase):
             text = handle.read()
         with open(path, "w", encoding="utf-8") as handle:
             handle.write(text[:len(text) // 2])
-        result, out = datasheet(os.path.join(folder, "out"), ss=path)
+        result, out = run_datasheet(os.path.join(folder, "out"), ss=path)
         self.assertFails(result, out, path)
 
     def test_spec_without_kit_cell(self):
@@ -161,8 +161,160 @@ class DatasheetTest(unittest.TestCase):
             lines = [line for line in handle if not line.startswith("nearest_kit_cell:")]
         with open(path, "w", encoding="utf-8") as handle:
             handle.writelines(lines)
-        result, out = datasheet(os.path.join(folder, "out"), spec=path)
+        result, out = run_datasheet(os.path.join(folder, "out"), spec=path)
         self.assertFails(result, out, path, "nearest_kit_cell")
+
+
+PROGRAMMABLE = "upd_pdly4_1"
+CODES = ("!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0")
+KIT_FOLDER = os.path.join("libs.ref", "sg13g2_stdcell", "lib")
+
+
+def kit_path(name):
+    return os.path.join(kit.root(), KIT_FOLDER, name)
+
+
+class KitChainTest(unittest.TestCase):
+    def test_four_elements_and_one_mux(self):
+        spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
+        self.assertEqual(datasheet.kit_tree(spec), [("sg13g2_mux4_1", 4, 1)])
+        for corner, name in (("tt", KIT_TT), ("ss", KIT_SS)):
+            path = kit_path(name)
+            chain = datasheet.kit_chain(liberty.read(path), spec, path)
+            (_, _), element_area = comparison(path, "sg13g2_dlygate4sd1_1")
+            (_, _), mux_area = comparison(path, "sg13g2_mux4_1", "A0")
+            self.assertAlmostEqual(chain["area"], 4 * element_area + mux_area)
+            element, _ = comparison(path, "sg13g2_dlygate4sd1_1")
+            for code in range(4):
+                mux, _ = comparison(path, "sg13g2_mux4_1", f"A{code}")
+                with self.subTest(corner=corner, code=code):
+                    for index, key in enumerate(("cell_rise", "cell_fall")):
+                        self.assertAlmostEqual(chain["codes"][code][key], (code + 1) * element[index] + mux[index])
+            self.assertEqual(chain["timing"]["A"], {key: max(code[key] for code in chain["codes"])
+                                                    for key in ("cell_rise", "cell_fall")})
+
+    def test_hand_sum_at_tt(self):
+        # sg13g2_dlygate4sd1_1 and sg13g2_mux4_1 at the comparison point of the kit's typical library
+        path = kit_path(KIT_TT)
+        (element_rise, _), _ = comparison(path, "sg13g2_dlygate4sd1_1")
+        (mux_rise, _), _ = comparison(path, "sg13g2_mux4_1", "A2")
+        spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
+        chain = datasheet.kit_chain(liberty.read(path), spec, path)
+        self.assertAlmostEqual(chain["codes"][2]["cell_rise"], 3 * element_rise + mux_rise)
+        self.assertNotAlmostEqual(chain["codes"][2]["cell_rise"], chain["codes"][1]["cell_rise"])
+
+    def test_eight_taps(self):
+        spec = specs.load(os.path.join(ROOT, "tests", "cases", "layout", "upd_ptap8_1.yaml"))
+        spec["nearest_kit_cell"] = "sg13g2_dlygate4sd1_1"
+        self.assertEqual(datasheet.kit_tree(spec), [("sg13g2_mux4_1", 4, 2), ("sg13g2_mux2_1", 2, 1)])
+        path = kit_path(KIT_TT)
+        chain = datasheet.kit_chain(liberty.read(path), spec, path)
+        (element, _), _ = comparison(path, "sg13g2_dlygate4sd1_1")
+        (mux4, _), _ = comparison(path, "sg13g2_mux4_1", "A1")
+        (mux2, _), _ = comparison(path, "sg13g2_mux2_1", "A1")
+        self.assertAlmostEqual(chain["codes"][5]["cell_rise"], 6 * element + mux4 + mux2)
+
+    def test_slowest_code_of_each_edge(self):
+        # code 2 is the slowest rise and code 3 the slowest fall of this stand-in
+        spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
+        path = os.path.join(ROOT, "tests", "cases", "codes", "kit_chain.lib")
+        chain = datasheet.kit_chain(liberty.read(path), spec, path)
+        self.assertAlmostEqual(chain["area"], 4 * 14.5 + 38.1)
+        self.assertEqual([round(code["cell_rise"], 6) for code in chain["codes"]], [0.3, 0.5, 1.5, 0.9])
+        self.assertEqual([round(code["cell_fall"], 6) for code in chain["codes"]], [0.4, 0.7, 1.0, 1.3])
+        self.assertAlmostEqual(chain["timing"]["A"]["cell_rise"], 1.5)
+        self.assertAlmostEqual(chain["timing"]["A"]["cell_fall"], 1.3)
+
+    def test_least_step_wherever_it_lies(self):
+        spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
+        for delays, least in (((0.1, 0.18, 0.33, 0.5), "80.0"), ((0.1, 0.25, 0.33, 0.5), "80.0"),
+                              ((0.1, 0.25, 0.4, 0.48), "80.0"), ((0.1, 0.25, 0.4, 0.39), "-10.0")):
+            figure = {"codes": [{"cell_rise": delay, "cell_fall": 2 * delay} for delay in delays]}
+            both = {corner: figure for corner in ("tt", "ss")}
+            with self.subTest(delays=delays):
+                found = datasheet.code_rows(spec, both, both)
+                self.assertEqual(found[-1][0], "Least step")
+                self.assertEqual(found[-1][3], least)
+                self.assertEqual(found[-1][4], f"{2 * float(least):.1f}")
+                self.assertEqual(found[2][:3], ["2", "1", "0"])
+
+    def test_kit_cell_missing(self):
+        spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
+        spec["nearest_kit_cell"] = "sg13g2_nokit_1"
+        path = kit_path(KIT_TT)
+        with self.assertRaisesRegex(datasheet.DatasheetError, "0 cells sg13g2_nokit_1"):
+            datasheet.kit_chain(liberty.read(path), spec, path)
+
+
+class ProgrammableTest(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        folder = tempfile.TemporaryDirectory()
+        cls.addClassCleanup(folder.cleanup)
+        result, out = run_datasheet(folder.name, spec=f"specs/{PROGRAMMABLE}.yaml",
+                                    lef=f"cells/{PROGRAMMABLE}/{PROGRAMMABLE}.lef", cell=PROGRAMMABLE)
+        if result.returncode != 0:
+            raise AssertionError(result.stdout + result.stderr)
+        with open(out, encoding="utf-8") as handle:
+            cls.page = handle.read()
+        cls.out = out
+
+    def test_select_pins(self):
+        found = rows(section(self.page, "Pins"))
+        for pin in ("S0", "S1"):
+            with self.subTest(pin=pin):
+                for column, path in ((2, TT), (3, SS)):
+                    group = liberty.cell(liberty.read(os.path.join(ROOT, path)), PROGRAMMABLE, path).one("pin", pin)
+                    self.assertEqual(found[pin][1], "input")
+                    self.assertEqual(found[pin][column], f"{float(group.attributes['capacitance']) * 1000:.3f}")
+
+    def test_code_delays_and_least_step(self):
+        found = rows(section(self.page, "Select codes"))
+        columns = {}
+        for corner, path in (("tt", TT), ("ss", SS)):
+            columns[corner] = [comparison(os.path.join(ROOT, path), PROGRAMMABLE, when=when)[0] for when in CODES]
+        for code, when in enumerate(CODES):
+            with self.subTest(code=code):
+                row = found[str(code)]
+                self.assertEqual(row[1:3], [str(code >> 1), str(code & 1)])
+                self.assertEqual(row[3:7], [f"{value * 1000:.1f}" for corner in ("tt", "ss")
+                                            for value in columns[corner][code]])
+        steps = [min(columns[corner][code][edge] - columns[corner][code - 1][edge] for code in range(1, 4))
+                 for corner in ("tt", "ss") for edge in (0, 1)]
+        self.assertEqual(found["Least step"][3:7], [f"{step * 1000:.1f}" for step in steps])
+
+    def test_kit_chain_columns(self):
+        found = rows(section(self.page, "Select codes"))
+        element, _ = comparison(kit_path(KIT_TT), "sg13g2_dlygate4sd1_1")
+        mux, _ = comparison(kit_path(KIT_TT), "sg13g2_mux4_1", "A3")
+        self.assertEqual(found["3"][7:9], [f"{(4 * element[edge] + mux[edge]) * 1000:.1f}" for edge in (0, 1)])
+        figures = rows(section(self.page, "Figures"))
+        (_, _), element_area = comparison(kit_path(KIT_TT), "sg13g2_dlygate4sd1_1")
+        (_, _), mux_area = comparison(kit_path(KIT_TT), "sg13g2_mux4_1", "A0")
+        self.assertEqual(float(figures["Area (um2)"][3]), round(4 * element_area + mux_area, 4))
+        self.assertIn("takes every kit cell at the comparison point's input transition and load", self.page)
+
+    def test_slowest_code_in_figures(self):
+        figures = rows(section(self.page, "Figures"))
+        (rise, fall), _ = comparison(os.path.join(ROOT, TT), PROGRAMMABLE)
+        self.assertEqual(figures["Rise delay, slowest code (ps)"][1], f"{rise * 1000:.1f}")
+        self.assertEqual(figures["Fall delay, slowest code (ps)"][1], f"{fall * 1000:.1f}")
+        self.assertIn("of the slowest code of upd_pdly4_1 (the unconditional arc)", self.page)
+
+    def test_code_changes_only_while_a_is_settled(self):
+        self.assertIn("The code may change only while A is settled.", self.page)
+        self.assertIn("can put a false pulse on X", self.page)
+
+    def test_names_the_runs(self):
+        first = self.page.splitlines()[0]
+        kit_file = f"$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/{KIT_TT}"
+        for path in (f"specs/{PROGRAMMABLE}.yaml", TT, SS, kit_file):
+            self.assertIn(path, first)
+        self.assertIn("`make liberty` writes from ngspice runs of `python3 -m upd.characterise`", self.page)
+
+    def test_plot_of_the_slowest_code(self):
+        tree = ElementTree.parse(os.path.splitext(self.out)[0] + ".svg")
+        self.assertEqual(len(tree.getroot().findall(f"{SVG}polyline")), 4)
 
 
 if __name__ == "__main__":

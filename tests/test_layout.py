@@ -205,6 +205,7 @@ class RowLimitTest(unittest.TestCase):
 
 
 PTAP2 = "tests/cases/layout/upd_ptap2_1.yaml"
+HOLD = "specs/upd_hold1_1.yaml"
 
 
 def built(path):
@@ -339,6 +340,58 @@ class Metal2Test(unittest.TestCase):
         self.assertAlmostEqual(vias[0], 1.9 - routing.LANDING_Y, places=3)
         self.assertAlmostEqual(vias[1], 3.0, places=3)
         self.assertTrue(any(s.layer == "m2" and s.y1 - s.y0 > 1.0 for s in shapes))
+
+
+    def test_drop_ends_in_an_endcap(self):
+        # M2.c1: the drop encloses its via by M2.c at the sides, so its far end must reach the endcap
+        from upd import routing
+        from upd.rules import METAL2_ENDCAP, Shape
+        router = self.router([Shape("m1", "other", 2.8, 2.3, 3.4, 2.46)])
+        terminals = [routing.Terminal("c", "strap", 0.2, 0.36, 0.5, 3.3),
+                     routing.Terminal("c", "strap", 3.0, 3.16, 1.2, 1.9)]
+        shapes = router.trunk("c", terminals, 3.0)
+        metal2 = db.Region()
+        for s in shapes:
+            if s.layer == "m2":
+                metal2.insert(db.Box(*(round(v * 1000) for v in (s.x0, s.y0, s.x1, s.y1))))
+        cap = round(METAL2_ENDCAP * 1000)
+        for via in (s for s in shapes if s.layer == "via"):
+            box = db.Box(*(round(v * 1000) for v in (via.x0, via.y0, via.x1, via.y1)))
+            with self.subTest(via=(via.x0, via.y0)):
+                ends = [db.Region(box.enlarged(cap, 0)), db.Region(box.enlarged(0, cap))]
+                self.assertTrue(any((end - metal2).is_empty() for end in ends))
+
+
+class PinTest(unittest.TestCase):
+    def builder(self):
+        from upd import layout, spec, template
+        return layout.Builder(spec.load(os.path.join(ROOT, HOLD)), template.load(os.path.join(ROOT, TEMPLATE)))
+
+    def pad_pin(self, right, extended):
+        # a pad whose right edge lies `right` um left of the track pin at 0.48 um (0.40 to 0.56 um)
+        from upd.rules import Board, Shape
+        pad = Shape("m1", "A", round(right - 0.16, 3), 1.3, right, 1.62)
+        return self.builder().pin("A", 0.0, Board([pad]), [pad], (0.08,), extended)
+
+    def test_stub_at_its_reach(self):
+        rect, stub = self.pad_pin(0.30, True)
+        self.assertEqual((rect[0], rect[2]), (0.4, 0.56))
+        self.assertIsNotNone(stub)
+        self.assertLessEqual(stub.x0, 0.30)
+        self.assertGreaterEqual(stub.x1, 0.40)
+        self.assertGreaterEqual(round(stub.y1 - stub.y0, 3), 0.16)
+
+    def test_no_stub_past_its_reach(self):
+        self.assertIsNone(self.pad_pin(0.295, True))
+
+    def test_no_stub_in_plain_search(self):
+        self.assertIsNone(self.pad_pin(0.30, False))
+
+    def test_hold_cell_in_seven_sites(self):
+        # sg13g2_dlygate4sd1_1 takes 14.52 um2, and 8 sites would be 15.12 um2; the pin of A needs its stub
+        builder = built(HOLD)
+        self.assertEqual(builder.sites, 7)
+        self.assertIsNotNone(builder.pin_stubs["A"])
 
 
 class SelectPinTest(unittest.TestCase):

@@ -1,6 +1,7 @@
-import copy
 import json
 import os
+import re
+import subprocess
 import tempfile
 import unittest
 
@@ -8,6 +9,9 @@ from upd import characterise, corner, liberty
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_dly4_1.yaml")
+PROGRAMMABLE = os.path.join(ROOT, "specs", "upd_pdly4_1.yaml")
+COMMITTED = [os.path.join(ROOT, "liberty", name) for name in ("upd_tt_1p20V_27C.lib", "upd_ss_1p08V_125C.lib")]
+CODES = ("!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0")
 LIMITS = os.path.join(ROOT, "signoff", "upd.limits.toml")
 GARBLED = os.path.join(ROOT, "tests", "cases", "char", "upd_dly4_1_garbled.json")
 TT_NAME = "upd_tt_1p20V_27C.lib"
@@ -40,6 +44,19 @@ def characterisation(arcs=None, rise=0.0015, fall=0.0015):
     }
 
 
+def programmable(arcs=None):
+    """A characterisation of upd_pdly4_1 whose code k has the delay 0.5 + 0.2 k ns everywhere."""
+    data = characterisation(arcs if arcs is not None else [arc(when, 0.5 + 0.2 * code)
+                                                          for code, when in enumerate(CODES)])
+    data["cell"] = "upd_pdly4_1"
+    data["spec"] = PROGRAMMABLE
+    data["pins"]["S0"] = {"rise_capacitance": [0.0066, 0.0065], "fall_capacitance": [0.0067, 0.0066]}
+    data["pins"]["S1"] = {"rise_capacitance": [0.0037], "fall_capacitance": [0.0037]}
+    data["leakage"] = [{"when": ("A" if state >> 2 else "!A") + "&" + CODES[state & 3], "value": 300.0 + state}
+                       for state in range(8)]
+    return data
+
+
 class WriterTest(unittest.TestCase):
     def setUp(self):
         folder = tempfile.TemporaryDirectory()
@@ -62,8 +79,8 @@ class WriterTest(unittest.TestCase):
             self.write(*paths, out=out)
         self.assertFalse(os.path.exists(os.path.dirname(self.out)) and os.listdir(os.path.dirname(self.out)))
 
-    def timings(self, library):
-        pin = liberty.cell(library, "upd_dly4_1", "test").one("pin", "X")
+    def timings(self, library, name="upd_dly4_1"):
+        pin = liberty.cell(library, name, "test").one("pin", "X")
         return {timing.attributes.get("when", ""): timing for timing in pin.find("timing")}
 
     def test_one_arc(self):
@@ -110,26 +127,82 @@ class WriterTest(unittest.TestCase):
         self.assertFalse(os.path.exists(wrong))
 
     # the slowest code is the unconditional arc
-    def slowest_of(self, first, second):
-        data = characterisation(arcs=[first, second])
-        return self.timings(self.write(self.save(data)))
+    def slowest_of(self, arcs):
+        return self.timings(self.write(self.save(programmable(arcs), "upd_pdly4_1.json")), "upd_pdly4_1")
 
-    def test_slowest_when_in_both_orders(self):
-        early, late = arc("!S0", 0.4), arc("S0", 0.6)
-        early["cell_fall"][0][0] = 0.9
-        for order in ((early, late), (late, early)):
+    def test_slowest_code_in_both_orders(self):
+        arcs = [arc(when, 0.5 + 0.2 * code) for code, when in enumerate(CODES)]
+        # code 0 is the greatest at one entry of cell_fall and code 3 everywhere else
+        arcs[0]["cell_fall"][0][0] = 1.9
+        arcs[2]["rise_transition"][6][6] = 2.2
+        for order in (arcs, arcs[::-1]):
             with self.subTest(first=order[0]["when"]):
-                timings = self.slowest_of(*order)
-                self.assertEqual(sorted(timings), ["", "!S0", "S0"])
+                timings = self.slowest_of(order)
+                self.assertEqual(sorted(timings), sorted(["", *CODES]))
                 plain = timings[""]
-                self.assertEqual(liberty.lookup(plain.one("cell_rise"), 0.0186, 0.001, "test"), 0.6)
-                self.assertEqual(liberty.lookup(plain.one("cell_fall"), 0.0186, 0.001, "test"), 0.9)
-                self.assertEqual(liberty.lookup(plain.one("cell_fall"), 0.0966, 0.001, "test"), 0.6)
-                self.assertEqual(liberty.lookup(timings["!S0"].one("cell_rise"), 0.0186, 0.001, "test"), 0.4)
+                self.assertEqual(liberty.lookup(plain.one("cell_rise"), 0.0186, 0.001, "test"), 1.1)
+                self.assertEqual(liberty.lookup(plain.one("cell_fall"), 0.0186, 0.001, "test"), 1.9)
+                self.assertEqual(liberty.lookup(plain.one("cell_fall"), 0.0966, 0.001, "test"), 1.1)
+                self.assertEqual(liberty.lookup(plain.one("rise_transition"), 2.5074, 0.3, "test"), 2.2)
+                self.assertEqual(liberty.lookup(plain.one("rise_transition"), 1.263, 0.3, "test"), 1.1)
+                self.assertEqual(liberty.lookup(timings["!S1&!S0"].one("cell_rise"), 0.0186, 0.001, "test"), 0.5)
+
+    def test_codes_in_code_order_with_sdf_conditions(self):
+        library = self.write(self.save(programmable(list(reversed([arc(when, 0.5 + 0.2 * code)
+                                                                    for code, when in enumerate(CODES)]))),
+                                       "upd_pdly4_1.json"))
+        pin = liberty.cell(library, "upd_pdly4_1", "test").one("pin", "X")
+        found = [(timing.attributes.get("when", ""), timing.attributes.get("sdf_cond", ""))
+                 for timing in pin.find("timing")]
+        self.assertEqual(found, [("!S1&!S0", "!S1 && !S0"), ("!S1&S0", "!S1 && S0"), ("S1&!S0", "S1 && !S0"),
+                                 ("S1&S0", "S1 && S0"), ("", "")])
+        powers = [group.attributes.get("when", "") for group in pin.find("internal_power")]
+        self.assertEqual(powers, [*CODES, ""])
+
+    def test_select_pins_and_leakage_states(self):
+        group = liberty.cell(self.write(self.save(programmable(), "upd_pdly4_1.json")), "upd_pdly4_1", "test")
+        for name, capacitance in (("S0", 0.00665), ("S1", 0.0037)):
+            with self.subTest(pin=name):
+                pin = group.one("pin", name)
+                self.assertEqual(pin.attributes["direction"], "input")
+                self.assertAlmostEqual(float(pin.attributes["capacitance"]), capacitance)
+                self.assertEqual(pin.find("timing"), [])
+        related = {timing.attributes["related_pin"] for timing in group.one("pin", "X").find("timing")}
+        self.assertEqual(related, {"A"})
+        states = [state.attributes["when"] for state in group.find("leakage_power")]
+        self.assertEqual(len(set(states)), 8)
+        self.assertIn("A&S1&!S0", states)
+
+    def test_programmable_footprint(self):
+        group = liberty.cell(self.write(self.save(programmable(), "upd_pdly4_1.json")), "upd_pdly4_1", "test")
+        footprint = group.attributes["cell_footprint"]
+        self.assertEqual(footprint, "PROG4")
+        # hold repair takes any footprint that contains DEL, DLY or dlygate
+        self.assertNotRegex(footprint.lower(), "del|dly|dlygate")
+
+    def test_missing_code(self):
+        arcs = [arc(when, 0.5 + 0.2 * code) for code, when in enumerate(CODES) if code != 2]
+        self.assertFails(r"no arc from A when S1&!S0 \(code 2\)", self.save(programmable(arcs), "upd_pdly4_1.json"))
+
+    def test_code_twice(self):
+        arcs = [arc(when, 0.5) for when in CODES] + [arc("S1&S0", 0.9)]
+        self.assertFails("two arcs when S1&S0", self.save(programmable(arcs), "upd_pdly4_1.json"))
+
+    def test_when_that_is_no_code(self):
+        arcs = [arc(when, 0.5) for when in CODES] + [arc("S0&S1", 0.9)]
+        self.assertFails("arc when S0&S1, which is no select code", self.save(programmable(arcs), "upd_pdly4_1.json"))
+
+    def test_arc_from_a_select_pin(self):
+        data = programmable()
+        data["arcs"].append(dict(arc(), related_pin="S0"))
+        self.assertFails("the select pin S0 has a timing arc", self.save(data, "upd_pdly4_1.json"))
 
     def test_arcs_with_and_without_when(self):
-        data = characterisation(arcs=[arc(""), arc("S0")])
-        self.assertFails("with and without when", self.save(data))
+        data = programmable([arc(when, 0.5) for when in CODES] + [arc("")])
+        self.assertFails("with and without when", self.save(data, "upd_pdly4_1.json"))
+
+    def test_chain_with_a_condition(self):
+        self.assertFails("where one arc without when was expected", self.save(characterisation(arcs=[arc("S0")])))
 
     # the larger edge is the pin's capacitance
     def test_capacitance_in_both_orders(self):
@@ -143,6 +216,80 @@ class WriterTest(unittest.TestCase):
     def test_capacitance_not_positive(self):
         data = characterisation(fall=0.0)
         self.assertFails(r"pins\.A\.fall_capacitance: 0.0 pF is not a capacitance", self.save(data))
+
+
+def complaints(path):
+    """What OpenSTA and Yosys say on reading a Liberty file, as signoff's liberty check reads them."""
+    script = f'read_liberty "{path}"\nputs "CELLS [llength [get_lib_cells */*]]"\nexit\n'
+    with tempfile.NamedTemporaryFile("w", suffix=".tcl", delete=False) as handle:
+        handle.write(script)
+    try:
+        sta = subprocess.run(["sta", "-no_splash", "-exit", handle.name], capture_output=True, text=True, timeout=120)
+    finally:
+        os.unlink(handle.name)
+    said = re.findall(r"(?im)^\[?(?:warning|error).*", sta.stdout + sta.stderr)
+    if sta.returncode != 0 or "CELLS 0" in sta.stdout or "CELLS " not in sta.stdout:
+        said.append(f"OpenSTA exited with {sta.returncode} and printed {sta.stdout[-200:]!r}")
+    yosys = subprocess.run(["yosys", "-q", "-p", f'read_liberty -lib "{path}"'], capture_output=True, text=True,
+                           timeout=120)
+    said += re.findall(r"(?im)^.*(?:warning|error).*", yosys.stdout + yosys.stderr)
+    if yosys.returncode != 0:
+        said.append(f"Yosys exited with {yosys.returncode}")
+    return said
+
+
+class ReadersTest(unittest.TestCase):
+    def test_committed_files(self):
+        for path in COMMITTED:
+            with self.subTest(path=os.path.basename(path)):
+                self.assertEqual(complaints(path), [])
+
+    def test_written_programmable_cell(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        paths = []
+        for name, data in (("upd_dly4_1.json", characterisation()), ("upd_pdly4_1.json", programmable())):
+            paths.append(os.path.join(folder.name, name))
+            with open(paths[-1], "w", encoding="utf-8") as handle:
+                json.dump(data, handle)
+        out = os.path.join(folder.name, TT_NAME)
+        liberty.write("tt", paths, ROOT, out, LIMITS)
+        self.assertEqual(complaints(out), [])
+
+    def test_case_analysis_picks_the_code(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        data = os.path.join(folder.name, "upd_pdly4_1.json")
+        with open(data, "w", encoding="utf-8") as handle:
+            json.dump(programmable(), handle)
+        out = os.path.join(folder.name, TT_NAME)
+        liberty.write("tt", [data], ROOT, out, LIMITS)
+        netlist = os.path.join(ROOT, "tests", "cases", "codes", "pdly4_top.v")
+        for code in (0, 1, 2, 3, None):
+            held = "" if code is None else (f"set_case_analysis {code >> 1} [get_ports s1]\n"
+                                            f"set_case_analysis {code & 1} [get_ports s0]\n")
+            script = os.path.join(folder.name, "case.tcl")
+            with open(script, "w", encoding="utf-8") as handle:
+                handle.write(f'read_liberty "{out}"\nread_verilog "{netlist}"\nlink_design pdly4_top\n'
+                             f"create_clock -name virtual -period 10\n{held}"
+                             f"set_input_delay 0 -clock virtual [get_ports din]\n"
+                             f"set_output_delay 0 -clock virtual [get_ports dout]\n"
+                             f"report_checks -path_delay max -digits 4\nexit\n")
+            result = subprocess.run(["sta", "-no_splash", "-exit", script], capture_output=True, text=True,
+                                    timeout=120)
+            arrival = re.search(r"^\s*([\d.]+)\s+[\d.]+ [v^] delay/X \(upd_pdly4_1\)", result.stdout, re.M)
+            with self.subTest(code=code):
+                self.assertIsNotNone(arrival, result.stdout + result.stderr)
+                self.assertAlmostEqual(float(arrival.group(1)), 0.5 + 0.2 * (3 if code is None else code))
+
+    def test_a_complaint_is_seen(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        out = os.path.join(folder.name, "broken.lib")
+        with open(out, "w", encoding="utf-8") as handle:
+            handle.write("library (broken) {\n  cell (a) {\n    area : 1;\n    pin (X) { direction : sideways; }\n"
+                         "  }\n}\n")
+        self.assertNotEqual(complaints(out), [])
 
 
 class ReaderTest(unittest.TestCase):

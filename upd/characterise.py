@@ -37,16 +37,48 @@ class CharacteriseError(Exception):
     pass
 
 
+def select_pins(spec):
+    """The select pins of a programmable cell, most significant first; none for a chain."""
+    if spec["class"] != "programmable":
+        return []
+    return [f"S{bit}" for bit in reversed(range(spec["select"]))]
+
+
+def code_levels(spec, code):
+    return {pin: (code >> int(pin[1:])) & 1 for pin in select_pins(spec)}
+
+
+def condition(spec, levels, joiner="&"):
+    """A state as Liberty's `when` names it (joiner "&") or as a Verilog condition (joiner " && "): the data
+    inputs first, then the select pins from the most significant."""
+    order = [pin for pin in spec["inputs"] if pin not in select_pins(spec)] + select_pins(spec)
+    return joiner.join(pin if levels[pin] else f"!{pin}" for pin in order if pin in levels)
+
+
+def code_when(spec, code):
+    return condition(spec, code_levels(spec, code))
+
+
 def arcs(spec):
     """The arcs of a cell as (related pin, output pin, sense, side levels, when)."""
     function = spec["function"]
     output = spec["output"]
     inputs = spec["inputs"]
+    selects = select_pins(spec)
+    if selects and function == "A" and inputs == ["A", *reversed(selects)]:
+        return [("A", output, "positive_unate", code_levels(spec, code), code_when(spec, code))
+                for code in range(2 ** len(selects))]
     if inputs == ["A"] and function == "A":
         return [("A", output, "positive_unate", {}, "")]
     if inputs == ["A"] and function == "!A":
         return [("A", output, "negative_unate", {}, "")]
     raise CharacteriseError(f"{spec['path']}: function: no arcs are known for {output} = {function}")
+
+
+def side_states(spec, pin):
+    """Every level of the inputs other than pin, as mappings in a fixed order."""
+    others = [other for other in spec["inputs"] if other != pin]
+    return [{other: (state >> bit) & 1 for bit, other in enumerate(others)} for state in range(2 ** len(others))]
 
 
 def ramp_ns(transition_ns):
@@ -105,14 +137,46 @@ def _point_lines(arc_index, arc, i, j, corner, step_ps):
     return lines
 
 
+def _level_lines(levels, vdd):
+    lines = []
+    for pin, level in levels.items():
+        value = vdd * level
+        lines.append(f"alter @v{pin.lower()}[pulse] = [ {value:g} {value:g} 1n 1n 1n 1n 4n ]")
+    return lines
+
+
+def _select_lines(spec, corner, step_ps):
+    # each select pin rises and falls once in every state of the other inputs; with A settled every tap has
+    # one level, so X holds and only the pin's own charge is measured
+    vdd = corner["vdd"]
+    transition = TRANSITIONS_NS[COMPARISON[0]]
+    ramp = ramp_ns(transition)
+    first, second, end = window(transition)
+    width = second - first - ramp
+    lines = []
+    for pin in select_pins(spec):
+        source = f"v{pin.lower()}"
+        for number, levels in enumerate(side_states(spec, pin)):
+            lines.append(f"* select {pin} {number}")
+            lines += _level_lines(levels, vdd)
+            lines += [
+                f"alter @{source}[pulse] = [ 0 {vdd:g} {first:.6g}n {ramp:.6g}n {ramp:.6g}n {width:.6g}n "
+                f"{2 * end:.6g}n ]",
+                f"tran {step_ps:g}p {end + TAIL_NS:.6g}n",
+                f"meas tran charge_rise integ i({source}) from={first:.6g}n to={second:.6g}n",
+                f"meas tran charge_fall integ i({source}) from={second:.6g}n to={end:.6g}n",
+                f"echo \"upd_select {pin} {number} $&charge_rise $&charge_fall\"",
+                "destroy all",
+            ]
+    return lines
+
+
 def _leakage_lines(spec, corner):
     vdd = corner["vdd"]
     lines = []
     for state in range(2 ** len(spec["inputs"])):
         levels = {pin: (state >> bit) & 1 for bit, pin in enumerate(spec["inputs"])}
-        for pin, level in levels.items():
-            value = vdd * level
-            lines.append(f"alter @v{pin.lower()}[pulse] = [ {value:g} {value:g} 1n 1n 1n 1n 4n ]")
+        lines += _level_lines(levels, vdd)
         lines += ["op", "let supply = i(vdd)",
                   "echo \"upd_leakage " + " ".join(f"{pin}={level}" for pin, level in levels.items())
                   + " $&supply\"",
@@ -137,12 +201,14 @@ def deck(spec, netlist, corner, step_ps=STEP_PS, points=None):
     lines.append(f"cload {spec['output']} 0 1f")
 
     cell_arcs = arcs(spec)
-    saved = {f"v({pin})" for pin in spec["inputs"]} | {f"v({spec['output']})", "i(vdd)"}
+    saved = {f"v({arc[0]})" for arc in cell_arcs} | {f"v({spec['output']})", "i(vdd)"}
     saved |= {f"i(v{pin.lower()})" for pin in spec["inputs"]}
     lines += [".control", "save " + " ".join(sorted(saved))]
     for arc_index, arc in enumerate(cell_arcs):
+        lines += _level_lines(arc[3], vdd)
         for i, j in chosen:
             lines += _point_lines(arc_index, arc, i, j, corner, step_ps)
+    lines += _select_lines(spec, corner, step_ps)
     lines += _leakage_lines(spec, corner)
     lines += ["echo \"upd_done\"", ".endc", ".end"]
     return "\n".join(lines) + "\n", cell_arcs, chosen
@@ -151,11 +217,14 @@ def deck(spec, netlist, corner, step_ps=STEP_PS, points=None):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 POINT_LINE = re.compile(rf"^upd_point (\d+) (\d+) (\d+)((?: {NUMBER}){{{len(POINT_FIELDS)}}})\s*$")
 LEAKAGE_LINE = re.compile(rf"^upd_leakage ((?:[A-Z][A-Z0-9_]*=[01] ?)+) ({NUMBER})\s*$")
+SELECT_LINE = re.compile(rf"^upd_select (S\d+) (\d+) ({NUMBER}) ({NUMBER})\s*$")
 
 
 def parse(text, spec, cell_arcs, chosen, where):
-    """Reads the upd_point and upd_leakage lines of a session; any other upd_ line or a missing one fails."""
+    """Reads the upd_point, upd_select and upd_leakage lines of a session; any other upd_ line or a missing one
+    fails."""
     points = {}
+    selects = {}
     leakage = {}
     done = False
     for number, line in enumerate(text.splitlines(), 1):
@@ -165,6 +234,10 @@ def parse(text, spec, cell_arcs, chosen, where):
         if match:
             key = tuple(int(part) for part in match.group(1, 2, 3))
             points[key] = dict(zip(POINT_FIELDS, (float(value) for value in match.group(4).split())))
+            continue
+        match = SELECT_LINE.match(line)
+        if match:
+            selects[(match.group(1), int(match.group(2)))] = (float(match.group(3)), float(match.group(4)))
             continue
         match = LEAKAGE_LINE.match(line)
         if match:
@@ -181,12 +254,18 @@ def parse(text, spec, cell_arcs, chosen, where):
         arc, i, j = missing[0]
         raise CharacteriseError(f"{where}: no result for arc {arc} at transition {TRANSITIONS_NS[i]} ns and "
                                 f"load {LOADS_PF[j]} pF ({len(missing)} points missing); a measure failed")
+    wanted = [(pin, number) for pin in select_pins(spec) for number in range(len(side_states(spec, pin)))]
+    missing = [key for key in wanted if key not in selects]
+    if missing or len(selects) != len(wanted):
+        pin, number = missing[0] if missing else sorted(set(selects) - set(wanted))[0]
+        raise CharacteriseError(f"{where}: {len(wanted) - len(missing)} of {len(wanted)} select transients were "
+                                f"measured (select {pin} {number} is missing or unknown); a measure failed")
     states = 2 ** len(spec["inputs"])
     if len(leakage) != states:
         raise CharacteriseError(f"{where}: {len(leakage)} of {states} leakage states were measured")
     if not done:
         raise CharacteriseError(f"{where}: the session did not reach its end")
-    return points, leakage
+    return points, selects, leakage
 
 
 def _table(values, chosen):
@@ -196,7 +275,7 @@ def _table(values, chosen):
     return full
 
 
-def tables(spec, corner, cell_arcs, chosen, points, leakage, where):
+def tables(spec, corner, cell_arcs, chosen, points, selects, leakage, where):
     """Liberty units: ns, pF, pJ and pW. Supplies deliver charge as negative source current."""
     vdd = corner["vdd"]
     output = spec["output"]
@@ -205,6 +284,7 @@ def tables(spec, corner, cell_arcs, chosen, points, leakage, where):
     capacitance = {pin: {"rise": [], "fall": []} for pin in spec["inputs"]}
     for arc_index, arc in enumerate(cell_arcs):
         related, _, sense, sides, when = arc
+        label = f"arc {related} to {output}" + (f" when {when}" if when else "")
         rising_first = sense == "positive_unate"
         columns = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                                          "rise_power", "fall_power")}
@@ -215,7 +295,7 @@ def tables(spec, corner, cell_arcs, chosen, points, leakage, where):
                                 ("level_second", 0.0 if rising_first else 1.0)):
                 if abs(point[name] / vdd - share) > SETTLED_SHARE:
                     raise CharacteriseError(
-                        f"{where}: {output} did not settle within {SETTLE_NS} ns at transition "
+                        f"{where}: {label}: {output} did not settle within {SETTLE_NS} ns at transition "
                         f"{TRANSITIONS_NS[i]} ns and load {LOADS_PF[j]} pF ({point[name]:.3f} V)")
             state_high = _state(spec, sides, related, 1)
             state_low = _state(spec, sides, related, 0)
@@ -240,20 +320,28 @@ def tables(spec, corner, cell_arcs, chosen, points, leakage, where):
             if name.startswith("cell_") or name.endswith("_transition"):
                 low = min(values)
                 if low <= 0:
-                    raise CharacteriseError(f"{where}: arc {related} to {output}: {name} of {low} ns "
+                    raise CharacteriseError(f"{where}: {label}: {name} of {low} ns "
                                             f"is not a delay")
         entry = {"related_pin": related, "pin": output, "timing_sense": sense, "when": when, "sides": sides}
         entry.update({name: _table(values, chosen) for name, values in columns.items()})
         result_arcs.append(entry)
 
+    # a select source delivers charge as the input source does
+    for pin in select_pins(spec):
+        for number in range(len(side_states(spec, pin))):
+            rise, fall = selects[(pin, number)]
+            capacitance[pin]["rise"].append(-rise / vdd * 1e12)
+            capacitance[pin]["fall"].append(fall / vdd * 1e12)
+
     pins = {}
     for pin in spec["inputs"]:
         pins[pin] = {"rise_capacitance": capacitance[pin]["rise"], "fall_capacitance": capacitance[pin]["fall"]}
+    order = [pin for pin in spec["inputs"] if pin not in select_pins(spec)] + select_pins(spec)
     states = []
-    for state, power in sorted(leak_w.items()):
-        when = "&".join(pin if level else f"!{pin}" for pin, level in zip(spec["inputs"], state))
-        states.append({"when": when, "value": power * 1e12})
-    return result_arcs, pins, states
+    for state, power in leak_w.items():
+        levels = dict(zip(spec["inputs"], state))
+        states.append(([levels[pin] for pin in order], {"when": condition(spec, levels), "value": power * 1e12}))
+    return result_arcs, pins, [state for _, state in sorted(states, key=lambda item: item[0])]
 
 
 def _state(spec, sides, related, level):
@@ -304,8 +392,8 @@ def run(spec_path, netlist, corner_name, out, limits=corners.LIMITS, step_ps=STE
             line = output[:found.start()].count("\n") + 1
             raise CharacteriseError(f"{where}: {log_path}: line {line}: ngspice reported "
                                     f"{output.splitlines()[line - 1].strip()!r}")
-    points_found, leakage = parse(output, spec, cell_arcs, chosen, f"{where}: {log_path}")
-    result_arcs, pins, states = tables(spec, corner, cell_arcs, chosen, points_found, leakage, where)
+    points_found, selects, leakage = parse(output, spec, cell_arcs, chosen, f"{where}: {log_path}")
+    result_arcs, pins, states = tables(spec, corner, cell_arcs, chosen, points_found, selects, leakage, where)
     data = {
         "generator": "python3 -m upd.characterise",
         "cell": spec["cell"],

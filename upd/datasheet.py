@@ -13,7 +13,9 @@ KIT_FOLDER = ("libs.ref", "sg13g2_stdcell", "lib")
 KIT_SHOWN = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/"
 CURVES = ("cell_rise", "cell_fall")
 
-CLASS_NAMES = {"delay": "delay cell", "hold": "hold-fix cell"}
+CLASS_NAMES = {"delay": "delay cell", "hold": "hold-fix cell", "programmable": "programmable delay cell"}
+# the kit's multiplexers that stand in for the select tree of a programmable cell, by select bits
+KIT_MUXES = {2: ("sg13g2_mux4_1", 4), 1: ("sg13g2_mux2_1", 2)}
 COUNT_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven",
                "twelve")
 DIRECTIONS = {"I": "input", "O": "output", "B": "supply"}
@@ -41,8 +43,11 @@ def _number(group, key, where):
     return value
 
 
-def figures(library, name, inputs, path):
-    """One cell's figures at the comparison point of one Liberty file, in Liberty units (ns, pF, pJ, pW)."""
+def figures(library, name, inputs, path, timed=None, conditions=()):
+    """One cell's figures at the comparison point of one Liberty file, in Liberty units (ns, pF, pJ, pW): the
+    capacitance of each of inputs, the unconditional arc from each of timed (every input unless given), and the
+    delays of each (related pin, when) of conditions."""
+    timed = inputs if timed is None else timed
     found = library.find("cell", name)
     if not found:
         raise DatasheetError(f"{path}: no cell {name}")
@@ -68,6 +73,7 @@ def figures(library, name, inputs, path):
         "timing": {},
         "energy": {},
         "curves": {},
+        "codes": [],
     }
     for state in cell.find("leakage_power"):
         result["states"].append((state.attributes.get("when", ""), _number(state, "value", f"{where}: leakage_power")))
@@ -79,6 +85,7 @@ def figures(library, name, inputs, path):
             raise DatasheetError(f"{where}: no input pin {pin}")
         result["capacitance"][pin] = _number(found[0], "capacitance", pin_where)
 
+    for pin in timed:
         timing = liberty.arc(cell, output.name, pin, where)
         tables = {key: timing.one(key, where=f"{where}: arc {pin} to {output.name}") for key in liberty.TABLES}
         result["timing"][pin] = {key: liberty.lookup(group, transition, load, f"{where}: {key}")
@@ -86,17 +93,76 @@ def figures(library, name, inputs, path):
         result["curves"][pin] = {key: [liberty.lookup(tables[key], transition, point, f"{where}: {key}")
                                        for point in characterise.LOADS_PF] for key in CURVES}
 
-        powers = [group for group in output.find("internal_power") if group.attributes.get("related_pin") == pin]
+        powers = [group for group in output.find("internal_power")
+                  if group.attributes.get("related_pin") == pin and "when" not in group.attributes]
         if len(powers) != 1:
             raise DatasheetError(f"{where}: {len(powers)} internal_power groups of {output.name} related to {pin} "
                                  f"where one was expected")
         result["energy"][pin] = sum(liberty.lookup(powers[0].one(key, where=f"{where}: internal_power"),
                                                    transition, load, f"{where}: {key}") for key in liberty.POWER_TABLES)
+
+    for pin, when in conditions:
+        timing = liberty.arc(cell, output.name, pin, where, when)
+        result["codes"].append({key: liberty.lookup(timing.one(key, where=f"{where}: arc {pin} to {output.name} when "
+                                                                             f"{when}"), transition, load,
+                                                    f"{where}: {key} when {when}") for key in CURVES})
     return result
 
 
-def corner_figures(paths, name, inputs):
-    return {corner: figures(liberty.read(paths[corner]), name, inputs, paths[corner]) for corner in CORNERS}
+def corner_figures(paths, name, inputs, timed=None, conditions=()):
+    return {corner: figures(liberty.read(paths[corner]), name, inputs, paths[corner], timed, conditions)
+            for corner in CORNERS}
+
+
+def kit_tree(spec):
+    """The kit's multiplexers that stand in for the select tree, as (cell, inputs, count), from the first level."""
+    levels, bits, taps = [], spec["select"], spec["taps"]
+    while bits:
+        width = 2 if bits >= 2 else 1
+        name, size = KIT_MUXES[width]
+        taps //= size
+        levels.append((name, size, taps))
+        bits -= width
+    return levels
+
+
+def kit_chain(library, spec, path):
+    """The kit chain of a programmable cell at the comparison point: a kit delay cell for each element and the
+    kit multiplexers of kit_tree, with the delay of each code summed from the cells' own tables."""
+    element = spec["nearest_kit_cell"]
+    transition, load = comparison_point()
+    cells = {}
+    for name in [element] + [name for name, _, _ in kit_tree(spec)]:
+        found = library.find("cell", name)
+        if len(found) != 1:
+            raise DatasheetError(f"{path}: {len(found)} cells {name} where one was expected")
+        cells[name] = found[0]
+
+    def delays(name, pin):
+        timing = liberty.arc(cells[name], "X", pin, f"{path}: cell {name}")
+        return {key: liberty.lookup(timing.one(key, where=f"{path}: cell {name}"), transition, load,
+                                    f"{path}: cell {name}: {key}") for key in CURVES}
+
+    step = delays(element, "A")
+    area = spec["taps"] * _number(cells[element], "area", f"{path}: cell {element}")
+    area += sum(count * _number(cells[name], "area", f"{path}: cell {name}") for name, _, count in kit_tree(spec))
+    codes = []
+    for code in range(spec["taps"]):
+        total = {key: (code + 1) * step[key] for key in CURVES}
+        shift = 0
+        for name, size, _ in kit_tree(spec):
+            mux = delays(name, f"A{(code >> shift) & (size - 1)}")
+            total = {key: total[key] + mux[key] for key in CURVES}
+            shift += size.bit_length() - 1
+        codes.append(total)
+    return {
+        "library": library.name,
+        "voltage": _number(library, "nom_voltage", path),
+        "temperature": _number(library, "nom_temperature", path),
+        "area": area,
+        "timing": {"A": {key: max(code[key] for code in codes) for key in CURVES}},
+        "codes": codes,
+    }
 
 
 def delay_per_area(figure, inputs, area):
@@ -153,6 +219,8 @@ def and_list(items):
 # page
 
 def description(spec):
+    if spec["class"] == "programmable":
+        return programmable_description(spec)
     count = len(spec["stages"])
     inverting = spec["function"] == "!A"
     kind = CLASS_NAMES[spec["class"]]
@@ -161,6 +229,17 @@ def description(spec):
     return (f"{spec['cell']} is {'an inverting' if inverting else 'a non-inverting'} {kind} of drive strength "
             f"{spec['drive']}. It is built from {stages} in series, and its output {spec['output']} {follows} "
             f"the input A, so {spec['output']} = {spec['function']}.")
+
+
+def programmable_description(spec):
+    selects = characterise.select_pins(spec)
+    taps = spec["taps"]
+    return (f"{spec['cell']} is a {CLASS_NAMES[spec['class']]} of drive strength {spec['drive']}. A chain of "
+            f"{count_words(taps)} delay elements, each a pair of inverter stages, has a tap after every element. A "
+            f"tree of transmission-gate multiplexers passes the tap chosen by the select code to a pair of drive "
+            f"stages, so {spec['output']} = {spec['function']} for every code and each step of the code adds one "
+            f"delay element. The code is the binary value of {' '.join(selects)}, with S0 as the least significant "
+            f"bit, and code 0 selects the first tap.")
 
 
 def pin_table(spec, cell):
@@ -172,29 +251,63 @@ def pin_table(spec, cell):
     return table(["Pin", "Direction", "Capacitance tt (fF)", "Capacitance ss (fF)"], rows)
 
 
+def timed_pins(spec):
+    return [pin for pin in spec["inputs"] if pin not in characterise.select_pins(spec)]
+
+
+def kit_label(spec):
+    return "kit chain" if spec["class"] == "programmable" else spec["nearest_kit_cell"]
+
+
+def kit_phrase(spec):
+    return "the kit chain" if spec["class"] == "programmable" else spec["nearest_kit_cell"]
+
+
 def figure_rows(spec, cell, kit_cell, area):
+    """The figures table. A kit chain has no figure of its own for slew, energy and leakage, so those cells stay
+    empty."""
     columns = [cell[corner] for corner in CORNERS] + [kit_cell[corner] for corner in CORNERS]
     areas = [area, area] + [kit_cell[corner]["area"] for corner in CORNERS]
     rows = [["Conditions"] + [f"{fixed(figure['voltage'], 2)} V, {trimmed(figure['temperature'])} C"
                               for figure in columns],
             ["Area (um2)"] + [trimmed(value) for value in areas]]
-    several = len(spec["inputs"]) > 1
-    for pin in spec["inputs"]:
+    timed = timed_pins(spec)
+    several = len(timed) > 1
+    slowest = ", slowest code" if spec["class"] == "programmable" else ""
+    for pin in timed:
         prefix = f"{pin} to {spec['output']}, " if several else ""
-        for key, label in (("cell_rise", "rise delay"), ("cell_fall", "fall delay"),
+        for key, label in (("cell_rise", f"rise delay{slowest}"), ("cell_fall", f"fall delay{slowest}"),
                            ("rise_transition", "rise slew"), ("fall_transition", "fall slew")):
             name = prefix + label
-            rows.append([f"{name[0].upper()}{name[1:]} (ps)"] + [ps(figure["timing"][pin][key]) for figure in columns])
+            rows.append([f"{name[0].upper()}{name[1:]} (ps)"]
+                        + [ps(figure["timing"][pin][key]) if key in figure["timing"][pin] else ""
+                           for figure in columns])
         name = prefix + "switching energy"
         rows.append([f"{name[0].upper()}{name[1:]} (fJ)"] + [fixed(figure["energy"][pin] * 1000, 2)
-                                                              for figure in columns])
-    rows.append(["Mean leakage (pW)"] + [fixed(figure["leakage"], 1) for figure in columns])
+                                                              if "energy" in figure else "" for figure in columns])
+    rows.append(["Mean leakage (pW)"] + [fixed(figure["leakage"], 1) if "leakage" in figure else ""
+                                         for figure in columns])
     rows.append(["Leakage by state (pW)"] + [", ".join(f"{when} {fixed(value, 1)}" for when, value in figure["states"])
-                                             for figure in columns])
-    per_area = [delay_per_area(figure, spec["inputs"], value) for figure, value in zip(columns, areas)]
+                                             if "states" in figure else "" for figure in columns])
+    per_area = [delay_per_area(figure, timed, value) for figure, value in zip(columns, areas)]
     rows.append(["Delay per area (ps/um2)"] + [fixed(value, 2) for value in per_area])
-    rows.append([f"Delay per area over {spec['nearest_kit_cell']}"]
+    rows.append([f"Delay per area over {kit_phrase(spec)}"]
                 + [fixed(per_area[index] / per_area[index + 2], 3) for index in range(2)] + ["", ""])
+    return rows
+
+
+def code_rows(spec, cell, kit_cell):
+    """Each code's delay at the comparison point, and the least step from one code to the next."""
+    sources = [cell[corner] for corner in CORNERS] + [kit_cell[corner] for corner in CORNERS]
+    columns = [(figure, key) for figure in sources for key in CURVES]
+    rows = []
+    for code in range(spec["taps"]):
+        levels = characterise.code_levels(spec, code)
+        rows.append([str(code)] + [str(levels[pin]) for pin in characterise.select_pins(spec)]
+                    + [ps(figure["codes"][code][key]) for figure, key in columns])
+    steps = [min(figure["codes"][code][key] - figure["codes"][code - 1][key] for code in range(1, spec["taps"]))
+             for figure, key in columns]
+    rows.append(["Least step"] + [""] * len(characterise.select_pins(spec)) + [ps(step) for step in steps])
     return rows
 
 
@@ -211,15 +324,57 @@ def differences(cell, kit_cell):
     return sentences
 
 
+def kit_chain_text(spec):
+    element = spec["nearest_kit_cell"]
+    muxes = and_list(f"{count_words(count)} {name}" for name, _, count in kit_tree(spec))
+    names = and_list(dict.fromkeys(name for name, _, _ in kit_tree(spec)))
+    return (f"The kit chain stands for {count_words(spec['taps'])} {element} in series with {muxes}. Its area is "
+            f"the sum of theirs, and the delay of code k is k + 1 times the A to X delay of {element} plus the delay "
+            f"of {names} from the input that the code selects to X. The sum takes every kit cell at the comparison "
+            f"point's input transition and load, although inside such a chain each cell drives only the next one.")
+
+
+def code_section(spec, cell, kit_cell):
+    transition, load = comparison_point()
+    header = ["Code", *characterise.select_pins(spec)]
+    header += [f"{label} {edge} {corner} (ps)" for label in (spec["cell"], "kit chain") for corner in CORNERS
+               for edge in ("rise", "fall")]
+    return [
+        "## Select codes",
+        "",
+        f"Each code's delay is taken at the comparison point, an input transition of {ps(transition)} ps and a "
+        f"load of {trimmed(load * 1000)} fF, from the arc of the Liberty whose `when` names the code. The least "
+        f"step is the smallest increase of delay from one code to the next.",
+        "",
+        *table(header, code_rows(spec, cell, kit_cell)),
+        "",
+        kit_chain_text(spec),
+        "",
+        f"The code may change only while A is settled. {spec['output']} = {spec['function']} for every code, but "
+        f"a code change made while an edge of A travels along the chain can put a false pulse on {spec['output']}.",
+        "",
+    ]
+
+
 def page(spec, names, cell, kit_cell, size, svg_name):
     name = spec["cell"]
-    kit_name = spec["nearest_kit_cell"]
+    kit_name = kit_label(spec)
+    programmable = spec["class"] == "programmable"
     width, height = size
     transition, load = comparison_point()
     kit_files = {corner: KIT_SHOWN + KIT_LIBERTY[corner] for corner in CORNERS}
     sources = [names["spec"], names["tt"], names["ss"], names["lef"], kit_files["tt"], kit_files["ss"]]
     header = ["Figure"] + [f"{name} {corner}" for corner in CORNERS] + [f"{kit_name} {corner}" for corner in CORNERS]
     notes = "".join(" " + sentence for sentence in differences(cell, kit_cell))
+    kit_source = kit_phrase(spec)
+    if programmable:
+        edges = ("Rise and fall name the edge of the output, and the delays are those of the slowest code, the "
+                 "unconditional arc of the Liberty. The kit chain is given beside the cell.")
+        curves = f"of the slowest code of {name} (the unconditional arc)"
+    else:
+        edges = (f"Rise and fall name the edge of the output. The nearest kit cell, {kit_name}, is given beside the "
+                 f"cell.")
+        curves = f"of {name}"
 
     lines = [
         f"<!-- generated by python3 -m upd.datasheet from {and_list(sources)}; do not edit -->",
@@ -231,28 +386,28 @@ def page(spec, names, cell, kit_cell, size, svg_name):
         "",
         *pin_table(spec, cell),
         "",
+        *(code_section(spec, cell, kit_cell) if programmable else []),
         "## Figures",
         "",
         f"The cell is {trimmed(width)} um wide and {trimmed(height)} um high. Every figure below is taken at the "
         f"comparison point, an input transition of {ps(transition)} ps and a load of {trimmed(load * 1000)} fF, "
-        f"which are index points of the tables. Rise and fall name the edge of the output. The nearest kit cell, "
-        f"{kit_name}, is given beside the cell.",
+        f"which are index points of the tables. {edges}",
         "",
         *table(header, figure_rows(spec, cell, kit_cell, width * height)),
         "",
         f"The figures of {name} are read from {names['tt']} and {names['ss']}, which `make liberty` writes from "
         f"ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size "
         f"is read from {names['lef']}, which `make views` writes with `python3 -m upd.lef`. The figures of "
-        f"{kit_name} are read from the kit's {KIT_LIBERTY['tt']} and {KIT_LIBERTY['ss']}.{notes}",
+        f"{kit_source} are read from the kit's {KIT_LIBERTY['tt']} and {KIT_LIBERTY['ss']}.{notes}",
         "",
         f"The switching energy is the rise_power and fall_power of the internal power of {spec['output']}, one "
         f"rising and one falling output edge without the energy that charges the load. The delay per area is "
         f"the mean of the rise and fall delay over the area, and its ratio above 1 means more delay for the area "
-        f"than {kit_name} gives.",
+        f"than {kit_source} gives.",
         "",
         f"![{name} delay against load]({svg_name})",
         "",
-        f"The plot gives cell_rise and cell_fall of {name} against load at the input transition of the "
+        f"The plot gives cell_rise and cell_fall {curves} against load at the input transition of the "
         f"comparison point, from the same Liberty files.",
     ]
     return "\n".join(lines) + "\n"
@@ -289,7 +444,7 @@ def coordinate(value):
 
 def svg(spec, names, cell):
     name = spec["cell"]
-    inputs = spec["inputs"]
+    inputs = timed_pins(spec)
     transition, _ = comparison_point()
     loads = [value * 1000 for value in characterise.LOADS_PF]
     curves = []
@@ -370,11 +525,15 @@ def build(spec_path, tt_path, ss_path, lef_path, out):
                              f"kit cell it names")
 
     # the agreement of the Liberty area, pins and function with the other views is signoff's liberty check
-    cell = corner_figures({"tt": tt_path, "ss": ss_path}, name, spec["inputs"])
+    conditions = [(related, when) for related, _, _, _, when in characterise.arcs(spec) if when]
+    cell = corner_figures({"tt": tt_path, "ss": ss_path}, name, spec["inputs"], timed_pins(spec), conditions)
     width, height = lef.size(lef_path)
     folder = os.path.join(kit.root(), *KIT_FOLDER)
-    kit_cell = corner_figures({corner: os.path.join(folder, KIT_LIBERTY[corner]) for corner in CORNERS},
-                              kit_name, spec["inputs"])
+    kit_paths = {corner: os.path.join(folder, KIT_LIBERTY[corner]) for corner in CORNERS}
+    if spec["class"] == "programmable":
+        kit_cell = {corner: kit_chain(liberty.read(kit_paths[corner]), spec, kit_paths[corner]) for corner in CORNERS}
+    else:
+        kit_cell = corner_figures(kit_paths, kit_name, spec["inputs"])
 
     names = {"spec": shown(spec_path), "tt": shown(tt_path), "ss": shown(ss_path), "lef": shown(lef_path)}
     svg_path = stem + ".svg"
@@ -402,7 +561,8 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         write(args.spec, args.tt, args.ss, args.lef, args.out)
-    except (DatasheetError, lef.LefError, liberty.LibertyError, specs.SpecError, kit.KitError) as error:
+    except (DatasheetError, lef.LefError, liberty.LibertyError, specs.SpecError, kit.KitError,
+            characterise.CharacteriseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     except OSError as error:

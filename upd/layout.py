@@ -11,9 +11,13 @@ from upd.routing import Terminal
 KEPT_LAYERS = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 WIDEN_STEP = 0.05
 WIDEN_TRIES = 24
+SQUEEZE_STEP = 0.01
+SQUEEZE_TRIES = 5
 # pin half-widths: the narrow ones at every offset first, then the wide ones, which a select line hemmed in
 # between the rail and the other select line needs to reach a grid crossing with 0.09 um2
 PIN_HALVES = ((0.08, 0.1, 0.12, 0.15), (0.08, 0.1, 0.12, 0.15, 0.2, 0.25))
+PIN_REACH = 0.2
+PIN_STUB = 0.1
 
 
 class Builder:
@@ -236,59 +240,107 @@ class Builder:
         left = min(s.x0 - frame.clearance[s.layer] for s in shapes if s.layer in frame.clearance)
         start = up(-left)
         ports = [p for p in self.spec["ports"] if p not in RAILS]
+        body = max(s.x1 + frame.clearance[s.layer] for s in shapes if s.layer in frame.clearance)
+        self.least_sites = math.ceil((body - left) / frame.site - 1e-6)
+        # every offset within one site is tried, and the one that gives the fewest sites wins (the first of
+        # equals). Pins that reach below their least height or join their metal by a stub are tried only where
+        # plain ones cost a site, so that cells drawn without them keep their layout.
         for halves in PIN_HALVES:
-            for step in range(int(round(frame.site / 0.005))):
-                offset = snap(start + step * 0.005)
-                found = {}
-                board = Board(self.board.every())
-                for port in ports:
-                    rect = self.pin(port, offset, board, shapes, halves)
-                    if rect is None:
-                        break
-                    found[port] = rect
-                    board.add(Shape("m1", port, *rect))
-                else:
-                    return offset, found
+            best = None
+            for extended in (False, True):
+                for step in range(int(round(frame.site / 0.005))):
+                    offset = snap(start + step * 0.005)
+                    found = {}
+                    board = Board(self.board.every())
+                    for port in ports:
+                        pin = self.pin(port, offset, board, shapes, halves, extended)
+                        if pin is None:
+                            break
+                        found[port] = pin
+                        board.add(Shape("m1", port, *pin[0]))
+                        if pin[1] is not None:
+                            board.add(pin[1])
+                    else:
+                        right = max([body] + [rect[2] + frame.clearance["m1"] for rect, _ in found.values()])
+                        sites = math.ceil((right + offset) / frame.site - 1e-6)
+                        if best is None or sites < best[0]:
+                            best = (sites, offset, found)
+                if best is not None and best[0] <= self.least_sites:
+                    break
+            if best is not None:
+                return best[1], best[2]
         raise PinError(f"{self.path}: no placement puts every pin ({', '.join(ports)}) on the "
                        f"{frame.site:g} um track grid")
 
-    def pin(self, net, offset, board, shapes, halves):
+    def pin(self, net, offset, board, shapes, halves, extended=False):
+        """The least pin on the track grid that overlaps its own metal, as (rect, None); else, the least one that a
+        short Metal1 stub joins to that metal, as (rect, stub); else None."""
         frame = self.frame
         pitch_x, pitch_y = frame.site, frame.pitch_y
         own = [s for s in shapes if s.layer == "m1" and s.net == net]
         limit_left = frame.clearance["m1"] - offset
-        best = None
+        best, joined = None, None
         for shape in own:
-            first = math.floor((shape.x0 + offset - 0.2) / pitch_x)
-            last = math.ceil((shape.x1 + offset + 0.2) / pitch_x)
+            first = math.floor((shape.x0 + offset - 0.2 - PIN_STUB) / pitch_x)
+            last = math.ceil((shape.x1 + offset + 0.2 + PIN_STUB) / pitch_x)
             for k in range(max(first, 1), last + 1):
                 centre = snap(k * pitch_x - offset)
                 for half in halves:
                     x0, x1 = snap(centre - half), snap(centre + half)
-                    if x0 < limit_left - 1e-9 or x0 >= shape.x1 - 1e-9 or x1 <= shape.x0 + 1e-9:
+                    if x0 < limit_left - 1e-9 or (not extended and (x0 >= shape.x1 - 1e-9 or x1 <= shape.x0 + 1e-9)):
+                        continue
+                    apart = max(x0 - shape.x1, shape.x0 - x1)
+                    if apart > (PIN_STUB if extended else 0.0) + 1e-9:
                         continue
                     height = max(0.16, up(METAL_AREA / (x1 - x0)))
                     for j in range(math.floor((shape.y0 - 0.6) / pitch_y), math.ceil((shape.y1 + 0.6) / pitch_y) + 1):
                         line = snap(j * pitch_y)
-                        for lift in range(int(round(height / 0.02)) + 1):
+                        # a pin may reach below its least height, to overlap a short pad by a full wire width
+                        reach = int(round(PIN_REACH / 0.02)) if extended else 0
+                        for lift in range(-reach, int(round(height / 0.02)) + 1):
                             y0 = snap(line - height + lift * 0.02)
                             y0 = min(y0, snap(shape.y1 - 0.01)) if y0 > shape.y1 else y0
                             y1 = snap(max(y0 + height, line))
                             if y1 < shape.y0 + 0.01 or y0 > shape.y1 - 0.01 or not (y0 <= line <= y1):
                                 continue
                             rect = (x0, y0, x1, y1)
+                            area = (x1 - x0) * (y1 - y0)
+                            if apart > -1e-9:
+                                if best is None and (joined is None or area < joined[0]):
+                                    stub = self._stub(net, rect, shape, board)
+                                    if stub is not None and \
+                                            board.conflict(Shape("m1", net, *rect), company=(stub,)) is None:
+                                        joined = (area, rect, stub)
+                                continue
                             # the pin overlaps its metal by a full wire width one way, so that the two form no
                             # neck narrower than M1.a
                             wide = min(x1, shape.x1) - max(x0, shape.x0)
                             tall = min(y1, shape.y1) - max(y0, shape.y0)
                             if max(wide, tall) < 0.16 - 1e-9 or min(wide, tall) <= 0:
                                 continue
-                            area = (x1 - x0) * (y1 - y0)
                             if best is not None and area >= best[0]:
                                 continue
                             if board.conflict(Shape("m1", net, *rect)) is None:
                                 best = (area, rect)
-        return None if best is None else best[1]
+        if best is not None:
+            return best[1], None
+        if joined is not None:
+            return joined[1], joined[2]
+        return None
+
+    def _stub(self, net, rect, shape, board):
+        """A horizontal Metal1 bar from a pin beside its metal into both, over the whole height that the two share,
+        so that no notch is left between them; None where they share less than a wire width or the bar collides."""
+        x0, y0, x1, y1 = rect
+        if x0 >= shape.x1:
+            left, right = max(shape.x0, snap(shape.x1 - 0.16)), min(x1, snap(x0 + 0.16))
+        else:
+            left, right = max(x0, snap(x1 - 0.16)), min(shape.x1, snap(shape.x0 + 0.16))
+        low, high = max(y0, shape.y0), min(y1, shape.y1)
+        if high - low < 0.16 - 1e-9:
+            return None
+        stub = Shape("m1", net, left, low, right, high)
+        return stub if board.conflict(stub) is None else None
 
     def build(self):
         self.place()
@@ -296,8 +348,11 @@ class Builder:
         offset, pins = self.pins()
         self.offset = offset
         moved = [s.moved(offset) for s in self.shapes()]
-        self.pin_shapes = {name: (snap(r[0] + offset), r[1], snap(r[2] + offset), r[3]) for name, r in pins.items()}
+        self.pin_shapes = {name: (snap(r[0] + offset), r[1], snap(r[2] + offset), r[3])
+                           for name, (r, _) in pins.items()}
         moved += [Shape("m1", name, *rect) for name, rect in self.pin_shapes.items()]
+        self.pin_stubs = {name: None if stub is None else stub.moved(offset) for name, (_, stub) in pins.items()}
+        moved += [stub for stub in self.pin_stubs.values() if stub is not None]
         self.final = moved
         for device in self.placed.devices:
             device["x"] = snap(device["x"] + offset)
@@ -317,7 +372,7 @@ def build(spec, template):
     for _ in range(WIDEN_TRIES):
         builder = Builder(spec, template, gaps)
         try:
-            return builder.build()
+            return _least(builder.build(), spec, template, gaps)
         except PinError as failure:
             error = failure
             last = builder.islands[-1][0].index
@@ -333,6 +388,27 @@ def build(spec, template):
                     if 0 < number < len(builder.columns):
                         gaps[number] = snap(gaps.get(number, 0.0) + WIDEN_STEP)
     raise error
+
+
+def _least(builder, spec, template, gaps):
+    """Where the pins cost a site over what the shapes need, a last island moved right by a few hundredths can
+    free the track that a pin is missing, so those few builds are tried and the narrowest kept."""
+    if builder.sites <= builder.least_sites or len(builder.islands) < 2:
+        return builder
+    last = builder.islands[-1][0].index
+    best = builder
+    for step in range(1, SQUEEZE_TRIES + 1):
+        moved = dict(gaps)
+        moved[last] = snap(moved.get(last, 0.0) + step * SQUEEZE_STEP)
+        try:
+            trial = Builder(spec, template, moved).build()
+        except LayoutError:
+            continue
+        if trial.sites < best.sites:
+            best = trial
+        if best.sites <= builder.least_sites:
+            break
+    return best
 
 
 def script_text(spec, template, spec_path, template_path):

@@ -270,6 +270,9 @@ def slowest(tables):
 
 
 def footprint(spec):
+    # a programmable cell must stay out of hold repair, which takes any footprint that contains DLY or DEL
+    if spec["class"] == "programmable":
+        return f"PROG{spec['taps']}"
     count = len(spec["stages"])
     if spec["class"] == "hold":
         return f"DLYHOLD{count}"
@@ -334,39 +337,70 @@ def _cell_lines(data, spec, area):
         if entry["related_pin"] not in spec["inputs"]:
             raise LibertyError(f"{data['path']}: arcs: related pin {entry['related_pin']} is not an input")
         by_pin.setdefault(entry["related_pin"], []).append(entry)
+    selects = characterise.select_pins(spec)
     for related in spec["inputs"]:
         entries = by_pin.get(related)
+        if related in selects:
+            if entries:
+                raise LibertyError(f"{data['path']}: arcs: the select pin {related} has a timing arc")
+            continue
         if not entries:
             raise LibertyError(f"{data['path']}: arcs: no arc from {related}")
         senses = {entry["timing_sense"] for entry in entries}
         if len(senses) != 1:
             raise LibertyError(f"{data['path']}: arcs: {related} has the senses {', '.join(sorted(senses))}")
         sense = senses.pop()
-        conditional = [entry for entry in entries if entry["when"]]
-        plain = [entry for entry in entries if not entry["when"]]
-        if plain and conditional:
-            raise LibertyError(f"{data['path']}: arcs: {related} has arcs with and without when")
-        groups = [(entry["when"], entry) for entry in conditional]
-        if conditional:
-            merged = {key: slowest([entry[key] for entry in conditional]) for key in TABLES + POWER_TABLES}
-            groups.append(("", merged))
-        else:
-            groups.append(("", plain[0]))
-        for when, tables in groups:
+        groups = _arc_groups(data["path"], spec, related, entries)
+        for when, condition, tables in groups:
             lines += ["      timing () {", f'        related_pin : "{related}";']
             if when:
-                lines += [f'        when : "{when}";', f'        sdf_cond : "{when}";']
+                lines += [f'        when : "{when}";', f'        sdf_cond : "{condition}";']
             lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
             for key in TABLES:
                 lines += _table_group(key, DELAY_TEMPLATE, tables[key], "        ")
             lines.append("      }")
-        merged_power = groups[-1][1]
-        lines += ["      internal_power () {", f'        related_pin : "{related}";']
-        for key in POWER_TABLES:
-            lines += _table_group(key, POWER_TEMPLATE, merged_power[key], "        ")
-        lines.append("      }")
+        for when, _, tables in groups:
+            lines += ["      internal_power () {", f'        related_pin : "{related}";']
+            if when:
+                lines.append(f'        when : "{when}";')
+            for key in POWER_TABLES:
+                lines += _table_group(key, POWER_TEMPLATE, tables[key], "        ")
+            lines.append("      }")
     lines += ["    }", "  }"]
     return lines
+
+
+def _arc_groups(path, spec, related, entries):
+    """(when, sdf_cond, tables) of each timing group from related: one for a chain, and for a programmable cell
+    one for each code in code order, then the unconditional arc of the slowest code."""
+    conditional = [entry for entry in entries if entry["when"]]
+    plain = [entry for entry in entries if not entry["when"]]
+    if plain and conditional:
+        raise LibertyError(f"{path}: arcs: {related} has arcs with and without when")
+    selects = characterise.select_pins(spec)
+    if not selects:
+        if conditional or len(plain) != 1:
+            raise LibertyError(f"{path}: arcs: {related} has {len(entries)} arcs where one arc without when "
+                               f"was expected")
+        return [("", "", plain[0])]
+
+    by_when = {}
+    for entry in conditional:
+        if entry["when"] in by_when:
+            raise LibertyError(f"{path}: arcs: {related} has two arcs when {entry['when']}")
+        by_when[entry["when"]] = entry
+    groups = []
+    for code in range(2 ** len(selects)):
+        when = characterise.code_when(spec, code)
+        entry = by_when.pop(when, None)
+        if entry is None:
+            raise LibertyError(f"{path}: arcs: no arc from {related} when {when} (code {code})")
+        levels = characterise.code_levels(spec, code)
+        groups.append((when, characterise.condition(spec, levels, " && "), entry))
+    if by_when:
+        raise LibertyError(f"{path}: arcs: {related} has an arc when {sorted(by_when)[0]}, which is no select code")
+    merged = {key: slowest([entry[key] for _, _, entry in groups]) for key in TABLES + POWER_TABLES}
+    return groups + [("", "", merged)]
 
 
 def _index(values):

@@ -228,8 +228,12 @@ class Router:
         landing = _shape("m1", net, cx - half_x, height - half_y, cx + half_x, height + half_y)
         extra = [landing, via]
         if abs(height - y) > 1e-9:
-            extra.append(_shape("m2", net, cx - VIA / 2 - METAL2_ENCLOSURE, min(height, y) - HALF_TRUNK,
-                                cx + VIA / 2 + METAL2_ENCLOSURE, max(height, y) + HALF_TRUNK))
+            # the drop's far end is the via's endcap (M2.c1), because its sides are enclosed by only M2.c
+            cap = VIA / 2 + METAL2_ENDCAP
+            low = height - cap if height < y else y - HALF_TRUNK
+            high = height + cap if height > y else y + HALF_TRUNK
+            extra.append(_shape("m2", net, cx - VIA / 2 - METAL2_ENCLOSURE, low,
+                                cx + VIA / 2 + METAL2_ENCLOSURE, high))
         return Access(list(shapes) + extra, cx - VIA / 2 - METAL2_ENDCAP, cx + VIA / 2 + METAL2_ENDCAP)
 
     def route(self, net, terminals, prefer):

@@ -6,17 +6,29 @@ upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-lig
 
 | cell | function | state |
 |---|---|---|
-| upd_dly4_1 | X = A, four stages, drive 1 | every view built and signed off except the routed block: schematic, netlist, layout, LEF, Liberty at tt and ss, Verilog and datasheet |
+| upd_dly4_1 | X = A, four stages, drive 1 | every view built and signed off except the routed block |
+| upd_hold1_1 | X = A, four stages, drive 1, hold fix | every view built and signed off except the routed block |
+| upd_pdly4_1 | X = A through the tap that S1 S0 selects, drive 1 | every view built and signed off except the routed block and the select waits |
 
-upd_dly4_1 is 9 sites wide (4.32 um by 3.78 um), and `signoff run signoff/upd.toml` reports its area as 16.33 um2 (figure upd_dly4_1.area_um2), the area of the kit's sg13g2_dlygate4sd3_1. Its datasheet, `cells/upd_dly4_1/upd_dly4_1.md`, gives its figures at the comparison point (0.0966 ns input transition, 0.0234 pF load) beside those of sg13g2_dlygate4sd3_1, each with the file and command that made it.
+Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Verilog model and datasheet. Each datasheet (`cells/CELL/CELL.md`) gives the cell's figures at the comparison point (0.0966 ns input transition, 0.0234 pF load) beside those of its nearest kit cell, each with the file and command that made it. The areas below are the figures CELL.area_um2 of `signoff run signoff/upd.toml`, and the delays are the committed Liberty's at the comparison point.
+
+| cell | sites | area (um2) | rise/fall tt (ps) | rise/fall ss (ps) | A capacitance tt (fF) | cell_footprint | nearest kit cell |
+|---|---|---|---|---|---|---|---|
+| upd_dly4_1 | 9 | 16.33 | 590.7/561.0 | 971.8/898.2 | 1.47 | DLY4 | sg13g2_dlygate4sd3_1, 16.33 um2, 463.6/480.2 ps tt |
+| upd_hold1_1 | 7 | 12.70 | 258.9/266.7 | 411.3/424.8 | 1.25 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
+| upd_pdly4_1 | 35 | 63.50 | 508.0/475.7 (code 0) to 1039.8/1024.6 (code 3) | 844.2/767.9 to 1767.2/1670.8 | 3.13 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
+
+upd_hold1_1 is the cell that hold repair should choose. Its footprint contains DLY, so OpenROAD's buffer repair leaves it alone and its hold repair may take it. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.15 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.358 ns in that order and 0.480 ns with the project's two files swapped, and the test holds the difference (122 ps) to within 10 ps of the 117 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
+
+upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 125.7 ps at tt (code 2 to 3), well below the other two steps of about 190 ps and 210 ps, because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
 The other cells of the design are not built yet. Each stands in `signoff/pending` until it is, and each must keep the rules below, which come from the design review.
 
 | cell | function | rule it must keep |
 |---|---|---|
-| upd_dly2_1, upd_dly4_2, upd_dly8_1, upd_hold1_1 | X = A | a cell_footprint that contains DLY |
+| upd_dly2_1, upd_dly4_2, upd_dly8_1 | X = A | a cell_footprint that contains DLY |
 | upd_dlyinv4_1 | Y = !A | five stages, the slowest cell of the dly4 class |
-| upd_pdly4_1, upd_pdly8_1 | X = A, code on S1 S0 (and S2) | the select code may change only after the characterised wait from the last edge of A, and the next edge of A must wait for the characterised time after a code change, because a change while an edge travels along the chain puts a false pulse on X |
+| upd_pdly8_1, and the waits of upd_pdly4_1 | X = A, code on S2 S1 S0 | the select code may change only after the characterised wait from the last edge of A, and the next edge of A must wait for the characterised time after a code change, because a change while an edge travels along the chain puts a false pulse on X |
 | upd_domor4_1, upd_domor8_1 | X = CLK & (A \| B \| ...) | `dont_use` in both Liberty files, so that synthesis never maps an AND-OR onto them. Inputs are low in precharge, except in the window after CLK falls while FOOT is high, and an input that has risen stays high until CLK falls. The Liberty carries constraints for each input against both edges of CLK, CLK pulse widths and falling input arcs under `!CLK` |
 
 ## Commands
@@ -24,13 +36,13 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
     make          # builds every view of every cell in specs/ into build/
     make test     # runs the unit tests, builds and characterises every cell and runs the sign-off
 
-`make views` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, and the GDS into `build/gds/CELL.gds`. `make views CELL=NAME` builds one cell only.
+`make views` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, the GDS into `build/gds/CELL.gds`, and the stage-order bench into `build/views/benches/order.sp`. `make views CELL=NAME` builds one cell only, and `make cell-views CELL=NAME` also copies that cell's schematic, netlist, layout script and LEF over the committed ones (a planted fault's build uses it).
 
 `make characterise` extracts each cell with `signoff extract` into `build/extracted/CELL.spice` and runs `python3 -m upd.characterise` on that netlist, one ngspice session for each cell and corner, into `build/char/CORNER/CELL.json` (`CORNER=tt` limits it to one corner). A session prints its progress every seven points. `make liberty` writes `build/liberty/upd_tt_1p20V_27C.lib` and `build/liberty/upd_ss_1p08V_125C.lib` from those files. `make models` writes each cell's Verilog model (`CELL.v`), datasheet (`CELL.md`) and delay plot (`CELL.svg`) from the committed Liberty in `liberty/`, so that they rebuild exactly.
 
 `make update` copies the views and Liberty just built over the committed ones, then builds the Verilog, datasheets and plots from the committed Liberty and copies them too. The sign-off's rebuilt check fails while a committed view differs from a rebuilt one (Liberty figures may differ by 1%).
 
-`make sizing` prints the schematic-level delay of upd_dly4_1 beside that of sg13g2_dlygate4sd3_1 at the comparison point at tt. It is a design study; the datasheet's figures come from the characterisation.
+`make sizing` prints the schematic-level delays of upd_dly4_1 and upd_hold1_1 beside those of sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd1_1 at the comparison point at tt. It is a design study; the datasheet's figures come from the characterisation.
 
 `make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, and two programmable cells: upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0). They are not library cells. upd_ptap8_1 is a listed miss, because the writer cannot route it yet (see Layout writer): the Makefile leaves it out of the build (`CASE_MISSES`), its items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether it still fails.
 
@@ -48,15 +60,17 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 A column whose PMOS and NMOS share a gate net has one GatPoly strip across both rows. A column of a transmission gate has a strip for each row with its own contact, placed between the row and the rail, and its island (an inner island) keeps its rows near the band with room for two Metal1 tracks between each row and its rail, which is where the select lines run. A stack is placed from its rail end, so that its output meets the next stage's gate. Columns follow the circuit order. The circuit lists each multiplexer level from its last mux to its first and puts each select inverter after its level.
 
-A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. The nets within one island or two neighbours are routed first, one at a time. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, and a loop of two wires around the band at the strap (for a stage whose output sits at its left end). The nets that none of these finishes are then routed together on Metal2, each on one horizontal wire with a via on each terminal. A via sits on the wire where the terminal's metal reaches it, and otherwise at the nearest height that the metal or a gate contact reaches, with a Metal2 drop to the wire. The wire heights follow the Metal2 pitch from the lowest via height of the strap whose metal starts highest, and a search picks one height for each net so that no two nets clash, going back over earlier choices for up to 200,000 steps. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept. A net that no wire reaches widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that, or when the Metal2 search runs out of steps, the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
+A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. The nets within one island or two neighbours are routed first, one at a time. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, and a loop of two wires around the band at the strap (for a stage whose output sits at its left end). The nets that none of these finishes are then routed together on Metal2, each on one horizontal wire with a via on each terminal. A via sits on the wire where the terminal's metal reaches it, and otherwise at the nearest height that the metal or a gate contact reaches, with a Metal2 drop to the wire. The drop encloses its via by 0.005 um at the sides and ends 0.05 um past it (M2.c1). The wire heights follow the Metal2 pitch from the lowest via height of the strap whose metal starts highest, and a search picks one height for each net so that no two nets clash, going back over earlier choices for up to 200,000 steps. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept. A net that no wire reaches widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that, or when the Metal2 search runs out of steps, the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
 
-The pins A, S0 to S2, X and Y are Metal1 shapes centred on the 0.48 um tracks that cover a crossing of the 0.42 um grid and hold 0.09 um2. The whole cell is shifted in 5 nm steps, and the gap before the last island widened, until every pin finds such a place.
+The pins A, S0 to S2, X and Y are Metal1 shapes centred on the 0.48 um tracks that cover a crossing of the 0.42 um grid and hold 0.09 um2. A pin overlaps its own metal by a whole wire width one way. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept. Where every shift costs a site more than the shapes need, the writer also tries pins that reach up to 0.2 um below their least height and pins up to 0.1 um beside their metal, joined to it by a Metal1 stub over the whole height the two share, and moves the last island right by 0.01 um at a time, up to 5 times. Where no shift places every pin, the gap before the last island is widened instead. upd_hold1_1 fits in 7 sites only with a stub on A, and the five-stage case went from 12 to 11 sites when the fewest-sites shift came in.
 
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
 | upd_dly4_1 | 9 | 8 | none |
+| upd_hold1_1 | 7 | 8 | none |
+| upd_pdly4_1 | 35 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
 | upd_ptap2_1 | 18 | 18 | t0, m0_0 |
-| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0); the taps alone and the level outputs alone each find heights, but together they do not, because the taps land on the short straps of the level-0 muxes where the level outputs start (m0_0 is where the search ends) |
+| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0); the taps alone and the level outputs alone each find heights, but together they do not, because the taps land on the short straps of the level-0 muxes where the level outputs start (the search now ends at t5) |
 
 These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
 
@@ -69,6 +83,8 @@ These figures are from `python3 -m upd.layout` as `make views` and `make case-vi
 
 The corners are read from `signoff/upd.limits.toml`, and the model sections are those that signoff loads for the same corner. Tables are 7 by 7 on the kit's index values (input transition 0.0186 ns to 2.5074 ns, load 0.001 pF to 0.3 pF). The input is a straight ramp whose 20% to 80% time is the index value. Delay is measured from 50% to 50% and slew from 20% to 80%. Each transient holds both edges of the input, saves only the input, the output and the supply and input currents, and is destroyed once measured. The internal energy of an edge is what VDD delivers from the start of the input edge until the next one, less leakage and, on a rising output, less the load's CV2. Pin capacitance is the charge that the input source delivers over the swing, and leakage is measured at the operating point of each input state.
 
+A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time (2 by default, as CI plans for 2 cores), and the programmable cells start first because their sessions are the longest (upd_pdly4_1 took 187 s at tt and 189 s at ss on this machine, upd_hold1_1 about 10 s).
+
 The time step is 10 ps. tests/test_characterise.py holds the delay and slew of two table points to within 1 ps of a run at a 5 ps step. Whole tables of upd_dly4_1 at tt from `upd.characterise.run` at steps of 20, 10 and 5 ps (runs made once while choosing the step, and not committed) differed from the 5 ps table by up to 1.4 ps in delay and 2.7 ps in slew at 20 ps, and by up to 0.4 ps and 0.6 ps at 10 ps, which took 8.6 s a corner.
 
 ## Sign-off
@@ -76,6 +92,21 @@ The time step is 10 ps. tests/test_characterise.py holds the delay and slew of t
 `signoff run signoff/upd.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on the pending list, `signoff/pending`, which holds one row with its reason for every cell, specification row, fault, study and release item that is not built yet. No release is cut while that list holds a row.
 
 `signoff/upd.limits.toml` is the locked specification (kind, kit, corners and rows). It is copied unchanged from the lock and is never edited here.
+
+The rows are measured by the project's benches in `benches/`, which signoff runs at tt and ss on the extracted cells. `python3 -m upd.steps` runs after each as signoff's `post`, reads the delays that the deck measured, and prints the least step (it exits non-zero and prints no figure where a measure failed or is missing).
+
+| row | bench | what it measures | tt | ss |
+|---|---|---|---|---|
+| stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 258.7 ps | 411.1 ps |
+| pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 125.5 ps | 222.7 ps |
+
+`python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, so that a delay cell added later joins the row, and signoff's rebuilt check compares the committed deck with the one `make views` writes. upd_dly4_1 and upd_hold1_1 both have four stages, so today the row holds only that each cell delays both edges, and no margin between two stage-count groups is measured yet. The figures are from `signoff run signoff/upd.toml`.
+
+Planted faults are patches in `tests/faults/` whose first lines say that they are deliberate test bugs. signoff applies each to a copy of the project, runs its build and expects the named item to fail.
+
+| fault | patch | build | must fail |
+|---|---|---|---|
+| pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -368.7 ps at ss) |
 
 ## Tools
 
@@ -85,7 +116,10 @@ The time step is 10 ps. tests/test_characterise.py holds the delay and slew of t
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | PCells, xschem symbols, ngspice models, reference cells and the kit's Liberty for the datasheets |
 | xschem | netlists the generated schematics with the kit's xschemrc |
 | Python 3 as `$PYTHON_EXE`, with the klayout and PyYAML packages | the generator, the characteriser, the Liberty, Verilog and datasheet writers and the unit tests (unittest) |
-| ngspice with the kit's PSP103 OSDI files | characterisation and `make sizing` |
+| ngspice with the kit's PSP103 OSDI files | characterisation, the benches and `make sizing` |
+| OpenSTA (`sta`) and Yosys | the unit tests that read the Liberty files, and the hold check of upd_hold1_1 |
+| Icarus Verilog | the unit tests of the Verilog models |
+| `python3` on PATH | upd.steps as signoff's `post` (standard library only) |
 | GNU make 4.3 or later | the build (the datasheet rule is a grouped target) |
 
 The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and sets PDK=ihp-sg13g2. The project's `.spiceinit` gives ngspice the kit's model paths and OSDI files. The Liberty reader, the TOML reading (tomllib) and the SVG plot use the Python standard library. No package beyond these is imported, and every one of them is served here, so none is replaced by a substitute.
@@ -95,10 +129,11 @@ The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and se
 | path | contents |
 |---|---|
 | specs/ | template.yaml (the row template, measured from the kit's sg13g2_inv_1) and one YAML spec per cell |
-| upd/ | the generator, the characteriser and the Liberty, Verilog and datasheet writers |
+| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, and the project's own checks (upd.steps, upd.holdfix, upd.codes) |
 | cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef, CELL.v, CELL.md and CELL.svg |
 | liberty/ | the committed Liberty, one file per corner |
+| benches/ | the bench decks of the specification rows; order.sp is generated by `python3 -m upd.bench` |
 | studies/ | study decks |
 | signoff/ | upd.toml, the locked upd.limits.toml, pending, and cases.toml for the generator cases |
-| tests/ | unit tests, their inputs and the generator cases in tests/cases/ |
+| tests/ | unit tests, their inputs and the generator cases in tests/cases/, and the planted faults in tests/faults/ |
 | docs/review.md | which test or run covers each finding of the design review |

@@ -5,18 +5,18 @@ This table is the project's record of which test or run covers each finding of t
 | Finding | Decision | Covered by |
 |---|---|---|
 | R1. A cut in the delay element of upd_domor4_1 can leave FOOT stuck high, and a footer row read only at the end of evaluation still passes. | The footer row prints the rise of V(FOOT) from 20 ps after the CLK edge to the end of evaluation (min 80%). One cut fault is planted for each parity of the stages after the cut. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted faults domor4_delay_cut_odd and domor4_delay_cut_even. |
-| R2. The select arcs of upd_pdly4_1 and upd_pdly8_1 move no output edge, so they cannot be characterised. | Select pins carry capacitance and no arc. The A to X arcs carry the code in `when`, and the block holds the code with set_case_analysis. | None yet. Waits for upd_pdly4_1 and the characteriser and Liberty (signoff liberty and arcs, and the unit test on the `when` delays). |
+| R2. The select arcs of upd_pdly4_1 and upd_pdly8_1 move no output edge, so they cannot be characterised. | Select pins carry capacitance and no arc. The A to X arcs carry the code in `when`, and the block holds the code with set_case_analysis. | signoff liberty and arcs pass on upd_pdly4_1 at tt and ss in `signoff run signoff/upd.toml` (four `when` arcs, the arc without `when`, and S0 and S1 with a capacitance and no arc). tests/test_codes.py runs `python3 -m upd.codes` on the committed Liberty, which holds the `when` delays growing strictly with the code at every index point, and its cases of two codes swapped, an equal entry, a missing code or table and a garbled file fail; `make unit` also runs the check on both committed files. tests/test_liberty.py holds the arc without `when` equal to the greatest code entry by entry, with unequal values in both orders, and shows OpenSTA timing one code under set_case_analysis. The datasheet says that the code changes only while A is settled. The block's set_case_analysis waits for the block. |
 | R3. The probe labels of the domino cell would become LEF pins that the other views lack, and the port order would no longer match. | LEF pins are the subcircuit's ports in its order. Probe labels are text only (8/25), and their metal is OBS. | tests/test_lef.py covers the pin part (an extra DYN label on metal with no pin shape stays OBS, and the pins are the ports in order). The labels DYN, NFOOT, GMN2 and FOOT in a drawn cell wait for upd_domor4_1. |
 | R4. The absolute path that xschem writes into the netlist, and Verilog and datasheet numbers that drift within the Liberty tolerance, make committed views differ from a rebuild. | The netlist step rewrites the path relative to the repository. Verilog and datasheet read the committed Liberty. | tests/test_netlist.py netlists one schematic in two folders and compares. upd.verilog and upd.datasheet read the committed Liberty in liberty/, and tests/test_verilog.py and tests/test_datasheet.py build from it. signoff rebuilt in CI compares the committed schematic, netlist, layout script, LEF, Verilog, datasheet and plot of upd_dly4_1, and both Liberty files, with a fresh build. |
 | R5. The block flow reads only LIB_FILES unless CORNERS is set, so the project's Liberty never reaches timing or hold repair. | The block sets CORNERS = slow typ, with upd_ss in the slow list and upd_tt in the typical list. | None yet. Waits for the block and the Liberty. |
 | R6. An input held high through precharge lets MN2 fight MP1 in the domino gate, and the loop through X can oscillate. | Inputs follow the footless-domino rule, stated to signoff with `legal` and `precharge` and given in the datasheet. A stretch row reports X with an input held high through precharge. | None yet. Waits for upd_domor4_1 and its benches (signoff logic and the stretch row domor4_precharge_input). |
 | R7. The reset row cannot tell whether MN3 is present when the bench raises the input after FOOT is high. | The input rises at the CLK rising edge while FOOT is low, and the reset row reads V(GMN2) at the end of that evaluation. The early path is a stretch row and not a gate. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted fault domor4_no_mn3. |
 | R8. Characterisation on a 2-core machine, and ngspice sessions that keep their plots, leave no room for signoff within 60 minutes. | Both edges go in one transient, only probed nodes are saved, plots are destroyed, the time step is held to a 5 ps reference by a test, and the longest sessions start first. .ci/run prints each stage's wall time. | .ci/run prints each stage's wall time, and the characterisation of each corner as a stage of its own. tests/test_characterise.py (StepTest) holds the delay and slew of the comparison point and of the point at 0.0186 ns and 0.3 pF to within 1 ps of a run at a 5 ps step. One session runs for each cell and corner, saves only the nodes it measures and destroys each plot once measured. The longest-first order waits for cells of different lengths. |
-| R9. A fault copy with no build misses the patch, and one with a full build repeats characterisation and the block. | A fault's build remakes only the patched cell's schematic, netlist, GDS and extraction. | None yet. Waits for the planted faults. |
+| R9. A fault copy with no build misses the patch, and one with a full build repeats characterisation and the block. | A fault's build remakes only the patched cell's schematic, netlist, GDS and extraction. | The fault pdly4_select_swap in signoff/upd.toml builds with `make cell-views CELL=upd_pdly4_1`, which remakes only that cell's schematic, netlist, layout script, GDS and LEF and copies them over the committed ones; signoff extracts the cell itself. In `signoff run signoff/upd.toml --only faults` it was caught by spec:pdly4_code in 35 s (step -368.7 ps at ss). The domino faults wait for upd_domor4_1. |
 | R10. Low keeper ratios on kit-size evaluation devices give keeper widths or fingers that the spec rejects or the PCell draws without contacts. | The keeper ratio is W/L over W/L, so a long-L keeper reaches 0.1. The spec rejects a finger under 0.3 um that is not a multiple of 10 nm. | tests/test_spec.py rejects fingers of 0.225 um and 0.295 um, which covers the spec part. The keeper ratio part waits for the domino cell and its noise study. |
-| R11. A stage_order bench that lists its cells by hand leaves out delay cells added later. | The generator writes the bench from the specs and groups the fixed delay cells by stage count. | None yet. Waits for the benches (a unit test that adds a spec and finds it in the bench). |
+| R11. A stage_order bench that lists its cells by hand leaves out delay cells added later. | The generator writes the bench from the specs and groups the fixed delay cells by stage count. | `python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, and `make views` rebuilds it for signoff's rebuilt check. tests/test_bench.py (GeneratorTest.test_added_spec_joins_its_group) adds a 6-stage spec beside the library's specs and finds it in the bench in its own group after the 4-stage cells, and test_inverting_cell does the same for a 5-stage cell with output Y. Row stage_order passes at tt and ss on upd_dly4_1 and upd_hold1_1, which form one group, so no margin between two groups is measured yet (row plan:row:stage_order). |
 | R12. make corners ran ff only at -40 C, while the worst GMN2 margin is likely at ff and high temperature. | make corners runs ff at -40, 27 and 125 C, and tt and ss at 150 C. | None yet. Waits for upd_domor4_1 and its benches (reports/corners.md with the GMN2 margin at ff 125 C). |
-| R13. The plan had no test of the hold-fix invariant. | A unit test holds each early entry of upd_hold1_1 below its late entry, and an OpenSTA hold check shows a different slack with the libraries swapped. | None yet. Waits for upd_hold1_1 and the Liberty (the unit test, with a case of equal entries that must fail). |
+| R13. The plan had no test of the hold-fix invariant. | A unit test holds each early entry of upd_hold1_1 below its late entry, and an OpenSTA hold check shows a different slack with the libraries swapped. | tests/test_holdfix.py. upd.holdfix holds each of the 196 early entries of upd_hold1_1 (cell_rise, cell_fall, rise_transition and fall_transition of A to X in upd_tt) strictly below the entry at the same index of upd_ss, and `make unit` runs it on the committed pair. The test's cases of an equal entry, an early entry above the late one, a late entry below the early one, a missing table, a missing cell, a garbled file and a missing file all fail. OpenSTA times a flip-flop path through the cell with upd_tt read as -min and upd_ss as -max (hold slack 0.3577 ns) and with the two swapped (0.4800 ns), and the test holds the difference to within 10 ps of the cell's ss less tt falling delay at the first table point (116.8 ps). |
 | R14. `legal` is a level test, so it either lets an input stay high through precharge or leaves no legal way out of evaluation, and a CLK falling arc measured with the inputs already low is a state that S3 forbids. | The CLK falling arc is measured with the inputs falling together with CLK, and the legal cycle is given as `vectors` where `legal` cannot express the footer window. | None yet. Waits for upd_domor4_1 (signoff logic and liberty, and the notes of what was not simulated). Row plan:review:R14 of signoff/pending. |
 | R15. A flip-flop launched on the rising edge holds A high through precharge, and a setup arc against the falling edge of CLK is checked against the next falling edge, so the path passes. | A domino input comes from a source that returns low in precharge, and the datasheet gives same-edge `set_data_check` constraints for a block's SDC. | None yet. Waits for upd_domor4_1 (OpenSTA must report the flip-flop path and a chain of two domino gates). Row plan:review:R15. |
 | R16. Sign-off can note a domino constraint as not simulated, because X = CLK & (A \| ...) stores nothing, so the constraints would go untested. | The project's own bench shows X correct at each constraint and wrong 30% past it, at tt and ss. | None yet. Waits for upd_domor4_1 and its constraint bench. Row plan:review:R16. |
@@ -26,6 +26,6 @@ This table is the project's record of which test or run covers each finding of t
 | S2. A flip-flop on the same CLK drives an input that stays high through precharge, or CLK is high for less than the evaluation, and timing analysis reports nothing because the Liberty holds only delay arcs. | Constraint arcs for each input's fall against the falling edge of CLK and its rise against the rising edge, and `min_pulse_width` for CLK high and low. | None yet. Waits for upd_domor4_1 (one violating OpenSTA path for each constraint). Row plan:review:S2. |
 | S3. An input rises in evaluation and falls again while CLK is high. The function and a plain Verilog model give X = 0, while DYN floats low and X stays 1 until CLK falls. | The input rule says that an input that has risen stays high until CLK falls. The datasheet and `legal` state it, and the Verilog model drives X unknown on a violation. | None yet. Waits for upd_domor4_1 and its Verilog model (a simulation of the violation that gives X unknown). Row plan:review:S3. |
 | S4. CLK falls with every input still high inside the footer window. DYN stays low until the inputs fall, but with rising input arcs only, timing analysis places the fall of X a fixed delay after CLK. | A falling arc from each input to X under `!CLK`, characterised with all inputs falling together, and the CLK falling arc with the inputs falling together with CLK (R14). | None yet. Waits for upd_domor4_1 (signoff liberty and arcs with those arcs present). Row plan:review:S4. |
-| S5. A code change of upd_pdly8_1 from 0 to 7 while an edge of A is still between the first and last tap puts a false pulse on X, although A looks settled. | The datasheet gives characterised waits from the last edge of A to a code change and from the change to the next edge of A, and a bench changes the code at each wait and looks for a pulse on X. | None yet. Waits for upd_pdly4_1 and upd_pdly8_1 and that bench at tt and ss. Row plan:review:S5. |
+| S5. A code change of upd_pdly8_1 from 0 to 7 while an edge of A is still between the first and last tap puts a false pulse on X, although A looks settled. | The datasheet gives characterised waits from the last edge of A to a code change and from the change to the next edge of A, and a bench changes the code at each wait and looks for a pulse on X. | None yet. upd_pdly4_1 is built, but its two waits are not characterised and the bench that changes the code at each wait is not written; upd_pdly8_1 is not built. Row plan:review:S5. |
 
-upd_dly4_1 is the only cell built. The signoff run in CI (`signoff run signoff/upd.toml` from .ci/run through `make test`) checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt for that cell alone, so every finding that needs another cell, the benches, the planted faults or the block is still open.
+upd_dly4_1, upd_hold1_1 and upd_pdly4_1 are built. The signoff run in CI (`signoff run signoff/upd.toml` from .ci/run through `make test`) checks drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt for those cells, rows stage_order and pdly4_code, and the fault pdly4_select_swap. Every finding that needs the domino cells, upd_pdly8_1, the select waits or the block is still open.
