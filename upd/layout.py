@@ -11,8 +11,6 @@ from upd.routing import Terminal
 KEPT_LAYERS = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 WIDEN_STEP = 0.05
 WIDEN_TRIES = 24
-SQUEEZE_STEP = 0.01
-SQUEEZE_TRIES = 5
 # pin half-widths: the narrow ones at every offset first, then the wide ones, which a select line hemmed in
 # between the rail and the other select line needs to reach a grid crossing with 0.09 um2
 PIN_HALVES = ((0.08, 0.1, 0.12, 0.15), (0.08, 0.1, 0.12, 0.15, 0.2, 0.25))
@@ -279,6 +277,9 @@ class Builder:
         pitch_x, pitch_y = frame.site, frame.pitch_y
         own = [s for s in shapes if s.layer == "m1" and s.net == net]
         limit_left = frame.clearance["m1"] - offset
+        # a plain pin overlaps its metal; an extended one may lie up to PIN_STUB beside it
+        apart_most = PIN_STUB + 1e-9 if extended else -1e-9
+        reach = int(round(PIN_REACH / 0.02)) if extended else 0
         best, joined = None, None
         for shape in own:
             first = math.floor((shape.x0 + offset - 0.2 - PIN_STUB) / pitch_x)
@@ -287,16 +288,13 @@ class Builder:
                 centre = snap(k * pitch_x - offset)
                 for half in halves:
                     x0, x1 = snap(centre - half), snap(centre + half)
-                    if x0 < limit_left - 1e-9 or (not extended and (x0 >= shape.x1 - 1e-9 or x1 <= shape.x0 + 1e-9)):
-                        continue
                     apart = max(x0 - shape.x1, shape.x0 - x1)
-                    if apart > (PIN_STUB if extended else 0.0) + 1e-9:
+                    if x0 < limit_left - 1e-9 or apart > apart_most:
                         continue
                     height = max(0.16, up(METAL_AREA / (x1 - x0)))
                     for j in range(math.floor((shape.y0 - 0.6) / pitch_y), math.ceil((shape.y1 + 0.6) / pitch_y) + 1):
                         line = snap(j * pitch_y)
-                        # a pin may reach below its least height, to overlap a short pad by a full wire width
-                        reach = int(round(PIN_REACH / 0.02)) if extended else 0
+                        # an extended pin may reach below its least height, to overlap a short pad by a wire width
                         for lift in range(-reach, int(round(height / 0.02)) + 1):
                             y0 = snap(line - height + lift * 0.02)
                             y0 = min(y0, snap(shape.y1 - 0.01)) if y0 > shape.y1 else y0
@@ -372,7 +370,7 @@ def build(spec, template):
     for _ in range(WIDEN_TRIES):
         builder = Builder(spec, template, gaps)
         try:
-            return _least(builder.build(), spec, template, gaps)
+            return builder.build()
         except PinError as failure:
             error = failure
             last = builder.islands[-1][0].index
@@ -388,27 +386,6 @@ def build(spec, template):
                     if 0 < number < len(builder.columns):
                         gaps[number] = snap(gaps.get(number, 0.0) + WIDEN_STEP)
     raise error
-
-
-def _least(builder, spec, template, gaps):
-    """Where the pins cost a site over what the shapes need, a last island moved right by a few hundredths can
-    free the track that a pin is missing, so those few builds are tried and the narrowest kept."""
-    if builder.sites <= builder.least_sites or len(builder.islands) < 2:
-        return builder
-    last = builder.islands[-1][0].index
-    best = builder
-    for step in range(1, SQUEEZE_TRIES + 1):
-        moved = dict(gaps)
-        moved[last] = snap(moved.get(last, 0.0) + step * SQUEEZE_STEP)
-        try:
-            trial = Builder(spec, template, moved).build()
-        except LayoutError:
-            continue
-        if trial.sites < best.sites:
-            best = trial
-        if best.sites <= builder.least_sites:
-            break
-    return best
 
 
 def script_text(spec, template, spec_path, template_path):

@@ -62,7 +62,7 @@ A column whose PMOS and NMOS share a gate net has one GatPoly strip across both 
 
 A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. The nets within one island or two neighbours are routed first, one at a time. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, and a loop of two wires around the band at the strap (for a stage whose output sits at its left end). The nets that none of these finishes are then routed together on Metal2, each on one horizontal wire with a via on each terminal. A via sits on the wire where the terminal's metal reaches it, and otherwise at the nearest height that the metal or a gate contact reaches, with a Metal2 drop to the wire. The drop encloses its via by 0.005 um at the sides and ends 0.05 um past it (M2.c1). The wire heights follow the Metal2 pitch from the lowest via height of the strap whose metal starts highest, and a search picks one height for each net so that no two nets clash, going back over earlier choices for up to 200,000 steps. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept. A net that no wire reaches widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that, or when the Metal2 search runs out of steps, the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
 
-The pins A, S0 to S2, X and Y are Metal1 shapes centred on the 0.48 um tracks that cover a crossing of the 0.42 um grid and hold 0.09 um2. A pin overlaps its own metal by a whole wire width one way. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept. Where every shift costs a site more than the shapes need, the writer also tries pins that reach up to 0.2 um below their least height and pins up to 0.1 um beside their metal, joined to it by a Metal1 stub over the whole height the two share, and moves the last island right by 0.01 um at a time, up to 5 times. Where no shift places every pin, the gap before the last island is widened instead. upd_hold1_1 fits in 7 sites only with a stub on A, and the five-stage case went from 12 to 11 sites when the fewest-sites shift came in.
+The pins A, S0 to S2, X and Y are Metal1 shapes centred on the 0.48 um tracks that cover a crossing of the 0.42 um grid and hold 0.09 um2. A pin overlaps its own metal by a whole wire width one way. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept. Where every shift costs a site more than the shapes need, the writer also tries pins that reach up to 0.2 um below their least height and pins up to 0.1 um beside their metal, joined to it by a Metal1 stub over the whole height the two share. Where no shift places every pin, the gap before the last island is widened instead. upd_hold1_1 fits in 7 sites only with a stub on A, and the five-stage case went from 12 to 11 sites when the fewest-sites shift came in.
 
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
