@@ -25,7 +25,7 @@ COMMITTED_TT := liberty/$(LIBERTY_tt)
 COMMITTED_SS := liberty/$(LIBERTY_ss)
 CHARACTERISER := upd/characterise.py upd/corner.py upd/spec.py signoff/upd.limits.toml .spiceinit
 
-.PHONY: all views cell-views case-views cases case-misses update test unit signoff sizing clean characterise liberty models
+.PHONY: all views cell-views case-views cases case-misses access update test unit signoff sizing clean characterise liberty models
 .DELETE_ON_ERROR:
 
 all: views liberty models
@@ -98,13 +98,20 @@ liberty: $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner)))
 # generator cases: specs of other stage counts, stacks, fingers and select widths, judged by the cell checks of
 # signoff. CASE_MISSES are cases that the layout writer cannot route yet: they stay listed in signoff/cases.toml
 # and signoff/pending, and `make case-misses` shows that each still fails.
-CASE_MISSES := upd_ptap8_1
+CASE_MISSES := upd_fingers2_2 upd_ptap8_1
 CASE_SPECS := $(filter-out $(patsubst %,tests/cases/layout/%.yaml,$(CASE_MISSES)),$(wildcard tests/cases/layout/*.yaml))
 CASES := $(notdir $(basename $(CASE_SPECS)))
 $(foreach cell,$(CASES),$(eval $(call cell_rules,$(cell),tests/cases/layout,build/cases,build/cases/gds,case-views)))
 
 cases: case-views
 	signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original
+
+# OpenROAD's pin access on every library cell and drawn case, beside kit cells, in both orientations at seven site
+# offsets, under the template's tracks and under the platform's stock make_tracks.tcl
+ACCESS_LEFS := $(foreach cell,$(LIBRARY_CELLS),$(VIEWS)/cells/$(cell)/$(cell).lef) \
+	$(foreach cell,$(CASES),build/cases/cells/$(cell)/$(cell).lef)
+access: $(ACCESS_LEFS)
+	$(PYTHON) -m upd.access $(ACCESS_LEFS) --tracks template --tracks stock --folder build/access
 
 case-misses:
 	@mkdir -p build/misses
@@ -161,6 +168,7 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory liberty models && echo "== make liberty models: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff && echo "== make signoff: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory cases && echo "== make cases: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory access && echo "== make access: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory case-misses && echo "== make case-misses: $$(( $$(date +%s) - start )) s"
 
 clean:

@@ -23,6 +23,7 @@ LEAST_PIN_AREA = 90000
 
 LAYERS = {(1, 0), (5, 0), (6, 0), (8, 0), (8, 2), (8, 25), (14, 0), (31, 0), (189, 4)}
 BOUNDARY = (189, 4)
+METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)
 
@@ -116,18 +117,19 @@ class Dly4LayoutTest(unittest.TestCase):
         self.assertTrue(all(shape.is_text() for shape in self.shapes(METAL1_LABEL).each()))
 
     def test_signal_pins(self):
+        # each label sits on a crossing of the tracks, and the pin shape under it holds all of the metal it is on
         pins = db.Region(self.shapes(METAL1_PIN)).merged()
+        metal = db.Region(self.shapes(METAL1)).merged()
         for name, point in self.labels():
             if name not in ("A", "X"):
                 continue
             with self.subTest(pin=name):
+                self.assertEqual((point.x % SITE, point.y % TRACK_Y), (0, 0), f"{name} at {point}")
                 under = [polygon for polygon in pins.each() if polygon.inside(point)]
                 self.assertEqual(len(under), 1, f"{name} at {point}")
-                box = under[0].bbox()
-                self.assertEqual((box.left + box.right) % (2 * SITE), 0, f"{name} spans x {box.left}..{box.right}")
-                self.assertGreaterEqual(under[0].area(), LEAST_PIN_AREA)
-                track = box.top // TRACK_Y * TRACK_Y
-                self.assertGreaterEqual(track, box.bottom, f"{name} spans y {box.bottom}..{box.top}")
+                own = metal.interacting(db.Region(under[0]))
+                self.assertTrue((own - pins).is_empty(), name)
+                self.assertGreaterEqual(own.area(), LEAST_PIN_AREA)
 
 
 class KlayoutRunTest(unittest.TestCase):
@@ -205,7 +207,6 @@ class RowLimitTest(unittest.TestCase):
 
 
 PTAP2 = "tests/cases/layout/upd_ptap2_1.yaml"
-HOLD = "specs/upd_hold1_1.yaml"
 
 
 def built(path):
@@ -362,49 +363,16 @@ class Metal2Test(unittest.TestCase):
                 self.assertTrue(any((end - metal2).is_empty() for end in ends))
 
 
-class PinTest(unittest.TestCase):
-    def builder(self):
-        from upd import layout, spec, template
-        return layout.Builder(spec.load(os.path.join(ROOT, HOLD)), template.load(os.path.join(ROOT, TEMPLATE)))
-
-    def pad_pin(self, right, extended):
-        # a pad whose right edge lies `right` um left of the track pin at 0.48 um (0.40 to 0.56 um)
-        from upd.rules import Board, Shape
-        pad = Shape("m1", "A", round(right - 0.16, 3), 1.3, right, 1.62)
-        return self.builder().pin("A", 0.0, Board([pad]), [pad], (0.08,), extended)
-
-    def test_stub_at_its_reach(self):
-        rect, stub = self.pad_pin(0.30, True)
-        self.assertEqual((rect[0], rect[2]), (0.4, 0.56))
-        self.assertIsNotNone(stub)
-        self.assertLessEqual(stub.x0, 0.30)
-        self.assertGreaterEqual(stub.x1, 0.40)
-        self.assertGreaterEqual(round(stub.y1 - stub.y0, 3), 0.16)
-
-    def test_no_stub_past_its_reach(self):
-        self.assertIsNone(self.pad_pin(0.295, True))
-
-    def test_no_stub_in_plain_search(self):
-        self.assertIsNone(self.pad_pin(0.30, False))
-
-    def test_hold_cell_in_seven_sites(self):
-        # sg13g2_dlygate4sd1_1 takes 14.52 um2, and 8 sites would be 15.12 um2; the pin of A needs its stub
-        builder = built(HOLD)
-        self.assertEqual(builder.sites, 7)
-        self.assertIsNotNone(builder.pin_stubs["A"])
-
-
 class SelectPinTest(unittest.TestCase):
-    def test_select_and_data_pins_on_tracks(self):
+    def test_select_and_data_pins_land(self):
+        from upd.landing import LEAST_POINTS
         builder = built(PTAP2)
-        self.assertEqual(sorted(builder.pin_shapes), ["A", "S0", "X"])
-        for name, (x0, y0, x1, y1) in builder.pin_shapes.items():
+        self.assertEqual(sorted(builder.pins_found), ["A", "S0", "X"])
+        for name, pin in builder.pins_found.items():
             with self.subTest(pin=name):
-                centre = round((x0 + x1) / 2 * 1000)
-                self.assertEqual(centre % SITE, 0, f"{name} spans x {x0}..{x1}")
-                self.assertGreaterEqual(round((x1 - x0) * (y1 - y0) * 1e6), LEAST_PIN_AREA)
-                top = round(y1 * 1000) // TRACK_Y * TRACK_Y
-                self.assertGreaterEqual(top, round(y0 * 1000), f"{name} spans y {y0}..{y1}")
+                self.assertGreaterEqual(len(pin.points), LEAST_POINTS)
+                for x, y in pin.points:
+                    self.assertEqual((round(x * 1000) % SITE, round(y * 1000) % TRACK_Y), (0, 0))
 
     def test_metal2_only_on_nets_that_need_it(self):
         builder = built(PTAP2)

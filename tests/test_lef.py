@@ -18,8 +18,12 @@ METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_LABEL = (8, 25)
 METAL2 = (10, 0)
+VIA1 = (19, 0)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 
-# probe cell in nm, VSS pin with a stub and VDD pin on the rail only
+# probe cell in nm; each rail's pin holds the rail and the stub that touches it
 SIGNAL_PINS = {"A": [(310, 1520, 625, 1850)], "X": [(855, 610, 1085, 3175)]}
 SIGNAL_METAL = SIGNAL_PINS["A"] + SIGNAL_PINS["X"]
 STUB_METAL = [(330, -220, 590, 1210), (330, 2235, 590, 4000)]
@@ -35,14 +39,15 @@ def rail_metal(width=1440):
 
 def probe_pins(width=1440):
     vss, vdd = rail_metal(width)
-    return dict(SIGNAL_PINS, VSS=[vss, STUB_METAL[0]], VDD=[vdd])
+    return dict(SIGNAL_PINS, VSS=[vss, STUB_METAL[0]], VDD=[vdd, STUB_METAL[1]])
 
 
 def probe_metal(width=1440):
     return rail_metal(width) + STUB_METAL + SIGNAL_METAL + [DYN_METAL, LOOSE_METAL]
 
 
-def build_gds(path, boundary=(0, 0, 1440, 3780), labels=None, pins=None, rail_width=1440):
+def build_gds(path, boundary=(0, 0, 1440, 3780), labels=None, pins=None, rail_width=1440, extra=()):
+    """extra holds (layer, box) pairs drawn over the probe."""
     labels = LABELS if labels is None else labels
     pins = probe_pins(rail_width) if pins is None else pins
     layout = db.Layout()
@@ -61,6 +66,8 @@ def build_gds(path, boundary=(0, 0, 1440, 3780), labels=None, pins=None, rail_wi
     for text, (x, y) in labels.items():
         cell.shapes(layout.layer(*METAL1_LABEL)).insert(db.Text(text, db.Trans(db.Point(x, y))))
     draw(METAL2, METAL2_SHAPE)
+    for layer, box in extra:
+        draw(layer, box)
     layout.write(path)
     return path
 
@@ -166,7 +173,48 @@ class LefTest(unittest.TestCase):
 
     def test_pin_shape_under_no_label_fails(self):
         pins = dict(probe_pins(), DYN=[DYN_METAL])
-        self.assert_fails(self.gds(pins=pins), NETLIST, "under no port label")
+        self.assert_fails(self.gds(pins=pins), NETLIST, "is on no port's net")
+
+    # a piece of a port's Metal1 outside its pin shape, joined to it in each of the ways a net can be
+    def test_touching_metal_outside_the_pin_fails(self):
+        extra = [(METAL1, (1085, 2000, 1140, 2160))]
+        self.assert_fails(self.gds(extra=extra), NETLIST, "lef_probe: Metal1 of port X at (1.085 2 1.14 2.16)",
+                          "outside its pin shape")
+
+    def test_metal_joined_through_metal2_outside_the_pin_fails(self):
+        island = (1200, 2600, 1360, 2900)
+        extra = [(METAL1, island), (VIA1, (880, 2650, 1060, 2830)), (VIA1, (1190, 2660, 1370, 2840)),
+                 (METAL2, (870, 2640, 1380, 2840))]
+        self.assert_fails(self.gds(extra=extra), NETLIST, "Metal1 of port X at (1.2 2.6 1.36 2.9)")
+
+    def test_metal_joined_through_gatpoly_outside_the_pin_fails(self):
+        island = (1200, 2600, 1360, 2900)
+        extra = [(METAL1, island), (CONT, (890, 2670, 1050, 2830)), (CONT, (1200, 2670, 1360, 2830)),
+                 (GATPOLY, (850, 2630, 1400, 2870))]
+        self.assert_fails(self.gds(extra=extra), NETLIST, "Metal1 of port X at (1.2 2.6 1.36 2.9)")
+
+    def test_metal_joined_through_diffusion_outside_the_pin_fails(self):
+        island = (1200, 2600, 1360, 2900)
+        extra = [(METAL1, island), (CONT, (890, 2670, 1050, 2830)), (CONT, (1200, 2670, 1360, 2830)),
+                 (ACTIV, (850, 2630, 1400, 2870))]
+        self.assert_fails(self.gds(extra=extra), NETLIST, "Metal1 of port X at (1.2 2.6 1.36 2.9)")
+
+    def test_diffusion_cut_by_a_gate_joins_nothing(self):
+        # the same diffusion under a gate strip between the two contacts is two nets, so the island is OBS
+        island = (1200, 2600, 1360, 2900)
+        extra = [(METAL1, island), (CONT, (890, 2670, 1050, 2830)), (CONT, (1200, 2670, 1360, 2830)),
+                 (ACTIV, (850, 2630, 1400, 2870)), (GATPOLY, (1090, 2500, 1160, 3000))]
+        _, obs = parse_lef(self.write(self.gds(extra=extra)))
+        self.assertIn(island, obs["Metal1"])
+
+    def test_pin_shapes_on_two_pieces_of_one_net(self):
+        # the island joined through Metal2 carries a pin shape of its own, with no label on it
+        island = (1200, 2600, 1360, 2900)
+        extra = [(METAL1, island), (VIA1, (880, 2650, 1060, 2830)), (VIA1, (1190, 2660, 1370, 2840)),
+                 (METAL2, (870, 2640, 1380, 2840))]
+        pins = dict(probe_pins(), X=SIGNAL_PINS["X"] + [island])
+        found, _ = parse_lef(self.write(self.gds(extra=extra, pins=pins)))
+        self.assertIn(island, found["X"]["rects"])
 
     def test_missing_gds_fails(self):
         self.assert_fails(os.path.join(self.folder.name, "lef_probe.gds"), NETLIST, "no such file")

@@ -2,27 +2,24 @@ import argparse
 import math
 import sys
 
-from upd import circuit, kit, placement, routing, script, spec as specs, template as templates
+from upd import circuit, kit, pins, placement, routing, script, spec as specs, template as templates
 from upd.files import write_atomic
+from upd.landing import LEAST_POINTS, Landings
 from upd.placement import RAILS, Frame, Placed
-from upd.rules import (ACTIV_SPACE, METAL_AREA, METAL_SPACE, Board, LayoutError, PinError, Shape, snap, up)
+from upd.rules import ACTIV_SPACE, METAL_AREA, METAL_SPACE, Board, LayoutError, PinError, Shape, snap, up
 from upd.routing import Terminal
 
 KEPT_LAYERS = ("activ", "gatpoly", "cont", "metal1", "psd", "nwell")
 WIDEN_STEP = 0.05
 WIDEN_TRIES = 24
-# pin half-widths: the narrow ones at every offset first, then the wide ones, which a select line hemmed in
-# between the rail and the other select line needs to reach a grid crossing with 0.09 um2
-PIN_HALVES = ((0.08, 0.1, 0.12, 0.15), (0.08, 0.1, 0.12, 0.15, 0.2, 0.25))
-PIN_REACH = 0.2
-PIN_STUB = 0.1
 
 
 class Builder:
     """Places the device list of a spec in the template's two rows, routes it and finds its pins."""
 
-    def __init__(self, spec, template, gaps=None):
+    def __init__(self, spec, template, gaps=None, metal2_first=False):
         self.spec = spec
+        self.metal2_first = metal2_first
         self.path = spec["path"]
         self.template = template
         self.frame = Frame.of(template)
@@ -189,7 +186,10 @@ class Builder:
         return [(net, terminals) for _, _, _, net, terminals in routed]
 
     def route(self):
+        """Routes every net that Metal1 can finish and leaves the others to metal2(), which runs once the pins
+        have kept their landing points free."""
         self.router = routing.Router(self.board, self.frame, self.path)
+        self.lone = {}
         layers = {}
         # every net is tried, so that one widening serves all the nets that found no route
         failed, columns, deferred = [], set(), []
@@ -198,24 +198,16 @@ class Builder:
             # wires fill the band from its lower edge up, so that what is left stays in one piece for later pads
             prefer = snap(band[0] + METAL_SPACE + routing.HALF_WIRE)
             try:
-                layers[net] = self.router.route(net, terminals, prefer).layer
+                route = self.router.route(net, terminals, prefer)
+                layers[net] = route.layer
+                if len(terminals) == 1 and terminals[0].kind == "gate":
+                    self.lone[net] = route
             except routing.Deferred:
                 deferred.append((net, terminals))
             except LayoutError as error:
                 error.net = net
                 failed.append(error)
                 columns |= {t.column.index for t in terminals}
-        if deferred and not failed:
-            try:
-                self.router.metal2(deferred)
-                layers.update({net: "m2" for net, _ in deferred})
-            except LayoutError as error:
-                # a net that no height reaches gets room beside its columns; a search that runs out of steps
-                # is not helped by room and ends the build
-                if not hasattr(error, "columns"):
-                    raise
-                failed.append(error)
-                columns |= set(error.columns)
         if failed:
             error = failed[0]
             if len(failed) > 1:
@@ -224,6 +216,14 @@ class Builder:
             error.columns = sorted(columns)
             raise error
         self.layers = layers
+        self.deferred = deferred
+
+    def metal2(self):
+        # a net that no height reaches gets room beside its columns; a search that runs out of steps is not helped
+        # by room and ends the build
+        if self.deferred:
+            self.router.metal2(self.deferred)
+            self.layers.update({net: "m2" for net, _ in self.deferred})
 
     def shapes(self):
         out = list(self.placed.shapes) + self.extra
@@ -236,121 +236,62 @@ class Builder:
         frame = self.frame
         shapes = self.shapes()
         left = min(s.x0 - frame.clearance[s.layer] for s in shapes if s.layer in frame.clearance)
-        start = up(-left)
-        ports = [p for p in self.spec["ports"] if p not in RAILS]
         body = max(s.x1 + frame.clearance[s.layer] for s in shapes if s.layer in frame.clearance)
         self.least_sites = math.ceil((body - left) / frame.site - 1e-6)
-        # every offset within one site is tried, and the one that gives the fewest sites wins (the first of
-        # equals). Pins that reach below their least height or join their metal by a stub are tried only where
-        # plain ones cost a site, so that cells drawn without them keep their layout.
-        for halves in PIN_HALVES:
-            best = None
-            for extended in (False, True):
-                for step in range(int(round(frame.site / 0.005))):
-                    offset = snap(start + step * 0.005)
-                    found = {}
-                    board = Board(self.board.every())
-                    for port in ports:
-                        pin = self.pin(port, offset, board, shapes, halves, extended)
-                        if pin is None:
-                            break
-                        found[port] = pin
-                        board.add(Shape("m1", port, *pin[0]))
-                        if pin[1] is not None:
-                            board.add(pin[1])
-                    else:
-                        right = max([body] + [rect[2] + frame.clearance["m1"] for rect, _ in found.values()])
-                        sites = math.ceil((right + offset) / frame.site - 1e-6)
-                        if best is None or sites < best[0]:
-                            best = (sites, offset, found)
-                if best is not None and best[0] <= self.least_sites:
-                    break
-            if best is not None:
-                return best[1], best[2]
-        raise PinError(f"{self.path}: no placement puts every pin ({', '.join(ports)}) on the "
-                       f"{frame.site:g} um track grid")
+        ports = [p for p in self.spec["ports"] if p not in RAILS]
+        board = Board(self.board.every())
+        try:
+            strips = {port: [strip for t in self.terminals if t.net == port and t.kind == "gate" for strip in t.strips]
+                      for port in ports}
+            lone = {net: route.shapes for net, route in self.lone.items()}
+            return pins.place(ports, board, frame, up(-left), body, self.least_sites, self.path,
+                              self.spec["cell"], strips, lone)
+        except PinError as error:
+            error.columns = self.pin_columns(error.net)
+            raise
 
-    def pin(self, net, offset, board, shapes, halves, extended=False):
-        """The least pin on the track grid that overlaps its own metal, as (rect, None); else, the least one that a
-        short Metal1 stub joins to that metal, as (rect, stub); else None."""
-        frame = self.frame
-        pitch_x, pitch_y = frame.site, frame.pitch_y
-        own = [s for s in shapes if s.layer == "m1" and s.net == net]
-        limit_left = frame.clearance["m1"] - offset
-        # a plain pin overlaps its metal; an extended one may lie up to PIN_STUB beside it
-        apart_most = PIN_STUB + 1e-9 if extended else -1e-9
-        reach = int(round(PIN_REACH / 0.02)) if extended else 0
-        best, joined = None, None
-        for shape in own:
-            first = math.floor((shape.x0 + offset - 0.2 - PIN_STUB) / pitch_x)
-            last = math.ceil((shape.x1 + offset + 0.2 + PIN_STUB) / pitch_x)
-            for k in range(max(first, 1), last + 1):
-                centre = snap(k * pitch_x - offset)
-                for half in halves:
-                    x0, x1 = snap(centre - half), snap(centre + half)
-                    apart = max(x0 - shape.x1, shape.x0 - x1)
-                    if x0 < limit_left - 1e-9 or apart > apart_most:
-                        continue
-                    height = max(0.16, up(METAL_AREA / (x1 - x0)))
-                    for j in range(math.floor((shape.y0 - 0.6) / pitch_y), math.ceil((shape.y1 + 0.6) / pitch_y) + 1):
-                        line = snap(j * pitch_y)
-                        # an extended pin may reach below its least height, to overlap a short pad by a wire width
-                        for lift in range(-reach, int(round(height / 0.02)) + 1):
-                            y0 = snap(line - height + lift * 0.02)
-                            y0 = min(y0, snap(shape.y1 - 0.01)) if y0 > shape.y1 else y0
-                            y1 = snap(max(y0 + height, line))
-                            if y1 < shape.y0 + 0.01 or y0 > shape.y1 - 0.01 or not (y0 <= line <= y1):
-                                continue
-                            rect = (x0, y0, x1, y1)
-                            area = (x1 - x0) * (y1 - y0)
-                            if apart > -1e-9:
-                                if best is None and (joined is None or area < joined[0]):
-                                    stub = self._stub(net, rect, shape, board)
-                                    if stub is not None and \
-                                            board.conflict(Shape("m1", net, *rect), company=(stub,)) is None:
-                                        joined = (area, rect, stub)
-                                continue
-                            # the pin overlaps its metal by a full wire width one way, so that the two form no
-                            # neck narrower than M1.a
-                            wide = min(x1, shape.x1) - max(x0, shape.x0)
-                            tall = min(y1, shape.y1) - max(y0, shape.y0)
-                            if max(wide, tall) < 0.16 - 1e-9 or min(wide, tall) <= 0:
-                                continue
-                            if best is not None and area >= best[0]:
-                                continue
-                            if board.conflict(Shape("m1", net, *rect)) is None:
-                                best = (area, rect)
-        if best is not None:
-            return best[1], None
-        if joined is not None:
-            return joined[1], joined[2]
-        return None
-
-    def _stub(self, net, rect, shape, board):
-        """A horizontal Metal1 bar from a pin beside its metal into both, over the whole height that the two share,
-        so that no notch is left between them; None where they share less than a wire width or the bar collides."""
-        x0, y0, x1, y1 = rect
-        if x0 >= shape.x1:
-            left, right = max(shape.x0, snap(shape.x1 - 0.16)), min(x1, snap(x0 + 0.16))
-        else:
-            left, right = max(x0, snap(x1 - 0.16)), min(shape.x1, snap(shape.x0 + 0.16))
-        low, high = max(y0, shape.y0), min(y1, shape.y1)
-        if high - low < 0.16 - 1e-9:
-            return None
-        stub = Shape("m1", net, left, low, right, high)
-        return stub if board.conflict(stub) is None else None
+    def pin_columns(self, net):
+        """The columns beside which a port that found no pin gets room: the first and last that it reaches, where
+        a bar beyond the end of its wire or a contact beside its gate can go."""
+        reached = sorted({t.column.index for t in self.terminals if t.net == net})
+        return sorted({reached[0], reached[-1]})
 
     def build(self):
         self.place()
         self.route()
-        offset, pins = self.pins()
+        if self.metal2_first:
+            self.metal2()
+        offset, sites, found = self.pins()
+
+        # a pin that brought its own contact replaces the lone one that routing put on the port's gate
+        for name, pin in found.items():
+            if pin.dropped:
+                route = self.lone[name]
+                self.router.routes = [other for other in self.router.routes if other is not route]
+                for shape in pin.dropped:
+                    self.board.remove(shape)
+
+        # the Metal2 routes keep clear of the pins and of the landing points that each keeps for the block's router
+        self.board.extend(shape for pin in found.values() for shape in pin.added)
+        if not self.metal2_first:
+            reserved = [pad for pin in found.values() for pad in pin.reserved]
+            self.board.extend(reserved)
+            self.metal2()
+            for pad in reserved:
+                self.board.remove(pad)
+        landings = Landings(self.board, self.frame, -offset)
+        for name, pin in found.items():
+            pin.points = landings.points(name, [s for s in self.board.every() if s.layer == "m1" and s.net == name])
+            if len(pin.points) < LEAST_POINTS:
+                error = PinError(f"{self.path}: {self.spec['cell']}: pin {name} keeps {len(pin.points)} of its "
+                                 f"{LEAST_POINTS} landing points beside the Metal2 routes")
+                error.columns = self.pin_columns(name)
+                raise error
+
         self.offset = offset
+        self.pins_found = {name: pin.moved(offset) for name, pin in found.items()}
         moved = [s.moved(offset) for s in self.shapes()]
-        self.pin_shapes = {name: (snap(r[0] + offset), r[1], snap(r[2] + offset), r[3])
-                           for name, (r, _) in pins.items()}
-        moved += [Shape("m1", name, *rect) for name, rect in self.pin_shapes.items()]
-        self.pin_stubs = {name: None if stub is None else stub.moved(offset) for name, (_, stub) in pins.items()}
-        moved += [stub for stub in self.pin_stubs.values() if stub is not None]
+        moved += [shape for pin in self.pins_found.values() for shape in pin.added]
         self.final = moved
         for device in self.placed.devices:
             device["x"] = snap(device["x"] + offset)
@@ -363,20 +304,21 @@ class Builder:
 
 
 def build(spec, template):
-    """Builds the layout, widening the gaps beside the columns of a net that found no route, and the gap before the
-    last island until every pin lands on the track grid."""
+    """Builds the layout, widening the gaps beside the columns of a net that found no route or of a port that found
+    no pin. The pins are placed before the Metal2 routes, which then keep clear of their landing points; where no
+    set of Metal2 heights does, the Metal2 routes go first and the pins keep clear of them instead."""
     gaps = {}
     error = None
     for _ in range(WIDEN_TRIES):
         builder = Builder(spec, template, gaps)
         try:
+            try:
+                return builder.build()
+            except LayoutError as failure:
+                if hasattr(failure, "columns"):
+                    raise
+            builder = Builder(spec, template, gaps, metal2_first=True)
             return builder.build()
-        except PinError as failure:
-            error = failure
-            last = builder.islands[-1][0].index
-            if last == 0:
-                raise
-            gaps[last] = snap(gaps.get(last, 0.0) + WIDEN_STEP)
         except LayoutError as failure:
             if not hasattr(failure, "columns"):
                 raise
@@ -390,9 +332,12 @@ def build(spec, template):
 
 def script_text(spec, template, spec_path, template_path):
     builder = build(spec, template)
-    labels = {"pins": builder.pin_shapes, "text": []}
-    for name, (x0, y0, x1, y1) in builder.pin_shapes.items():
-        labels["text"].append((name, snap((x0 + x1) / 2), snap((y0 + y1) / 2)))
+    # a port's pin shape covers all of its Metal1, as its LEF pin does, and its label sits on a landing point
+    labels = {"pins": {}, "text": []}
+    for name in spec["ports"]:
+        labels["pins"][name] = list(dict.fromkeys(s.box for s in builder.final if s.layer == "m1" and s.net == name))
+    for name, pin in builder.pins_found.items():
+        labels["text"].append((name, *pin.points[0]))
     for name, rail in template["rails"].items():
         labels["text"].append((name, snap(builder.width / 2), snap(sum(rail["y"]) / 2)))
     devices = [(d["kind"], d["w"], d["l"], d["ng"], d["mirrored"], d["x"], d["y"]) for d in builder.placed.devices]

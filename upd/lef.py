@@ -13,7 +13,9 @@ NM_PER_UM = 1000
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 RAIL_USES = (("VDD", "POWER"), ("VSS", "GROUND"))
 LAYER_KEYS = ("boundary", "metal1", "metal1_pin", "metal1_label")
-METAL2 = (10, 0)
+# layers that carry a net to a port's Metal1 from elsewhere, with their kit defaults; Via1 is not in the row
+# template, because a cell uses it only where Metal1 cannot finish a net
+CONNECTING = {"activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "metal2": (10, 0), "via1": (19, 0)}
 
 
 class LefError(Exception):
@@ -99,7 +101,8 @@ def read_template(path):
 
     layers = _mapping(path, "layers", data.get("layers"))
     found = {key: _layer(path, f"layers.{key}", layers.get(key)) for key in LAYER_KEYS}
-    found["metal2"] = _layer(path, "layers.metal2", layers.get("metal2", list(METAL2)))
+    for key, default in CONNECTING.items():
+        found[key] = _layer(path, f"layers.{key}", layers.get(key, list(default)))
 
     rails = {}
     for name, rail in _mapping(path, "rails", data.get("rails")).items():
@@ -242,6 +245,25 @@ def read_layout(path, name):
     return layout, cell
 
 
+def connected(layout, cell, layers, seed):
+    """The Metal1 of the net that a seed region of Metal1 lies on: what touches it on Metal1, through Via1 and
+    Metal2, through contacts to GatPoly, and through contacts to diffusion (Activ outside the gates)."""
+    def region(key):
+        return _region(layout, cell, layers[key])
+
+    metal1, metal2, via1, cont, poly = (region(key) for key in ("metal1", "metal2", "via1", "cont", "gatpoly"))
+    diffusion = (region("activ") - poly).merged()
+    found = metal1.interacting(seed)
+    size = -1
+    while found.count() != size:
+        size = found.count()
+        upper = metal2.interacting(via1.interacting(found))
+        below = cont.interacting(found)
+        lower = poly.interacting(below) + diffusion.interacting(below)
+        found = metal1.interacting(found + via1.interacting(upper) + cont.interacting(lower)).merged()
+    return found
+
+
 def abstract(gds, netlist, template):
     name = os.path.splitext(os.path.basename(gds))[0]
     row = read_template(template)
@@ -283,10 +305,16 @@ def abstract(gds, netlist, template):
                 raise LefError(gds, f"{name}: label of port {port} at {um(point.x)} {um(point.y)} "
                                     f"is on no pin shape")
             for index in hits:
-                if owner.setdefault(index, port) != port:
-                    raise LefError(gds, f"{name}: one pin shape is under the labels of "
-                                        f"{owner[index]} and {port}")
                 shape.insert(pin_polygons[index])
+        shape.merge()
+
+        # a net in several pieces of Metal1 joined below or above has a pin shape on each piece
+        net = connected(layout, cell, layers, shape)
+        for index, polygon in enumerate(pin_polygons):
+            if not net.interacting(db.Region(polygon)).is_empty():
+                if owner.setdefault(index, port) != port:
+                    raise LefError(gds, f"{name}: one pin shape is on the nets of {owner[index]} and {port}")
+                shape.insert(polygon)
         shape.merge()
 
         uncovered = shape - metal1
@@ -300,11 +328,16 @@ def abstract(gds, netlist, template):
                                     f"from y {um(bottom)} to {um(top)}")
         else:
             use = "SIGNAL"
+        # the pin holds every piece of its net's Metal1, as the kit's LEF does, so that no piece of the net is
+        # an obstruction to the router that connects it
+        outside = net - shape
+        if not outside.is_empty():
+            raise LefError(gds, f"{name}: Metal1 of port {port} at {_where(outside.bbox())} is outside its pin shape")
         pins.append((port, direction, use, rectangles(shape, gds, f"{name}: pin shape of {port}")))
 
     for index, polygon in enumerate(pin_polygons):
         if index not in owner:
-            raise LefError(gds, f"{name}: pin shape at {_where(polygon.bbox())} is under no port label")
+            raise LefError(gds, f"{name}: pin shape at {_where(polygon.bbox())} is on no port's net")
 
     # everything else is obstruction
     pin_region = db.Region()

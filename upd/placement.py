@@ -431,7 +431,10 @@ class Placed:
     drops: list = field(default_factory=list)
 
     def add(self, layer, net, x0, y0, x1, y1, drawn=True):
-        self.shapes.append(Shape(layer, net, snap(x0), snap(y0), snap(x1), snap(y1), drawn))
+        # two columns that share a diffusion both reach for its strap, which is kept once
+        shape = Shape(layer, net, snap(x0), snap(y0), snap(x1), snap(y1), drawn)
+        if shape not in self.shapes:
+            self.shapes.append(shape)
 
 
 def column_shapes(column, out):

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from upd.rules import (CONT, METAL2_ENCLOSURE, METAL2_ENDCAP, METAL2_SPACE, METAL2_WIDTH, METAL_AREA, METAL_ENDCAP,
                        METAL_SPACE, METAL_WIDE_SPACE, METAL_WIDTH, PAD, PATCH_HALF, VIA, VIA_ENCLOSURE, VIA_ENDCAP,
-                       Board, LayoutError, Shape, gap, snap, space, up)
+                       Board, LayoutError, Shape, clash_within, gap, snap, space, up)
 
 HALF_WIRE = METAL_WIDTH / 2
 HALF_PAD = PAD / 2
@@ -145,7 +145,7 @@ class Router:
         self.routes = []
 
     def fits(self, shapes):
-        return all(self.board.conflict(shape, shapes) is None for shape in shapes)
+        return clash_within(shapes) is None and all(self.board.conflict(shape, shapes) is None for shape in shapes)
 
     def ys(self, low, high, prefer):
         values = [snap(low + k * Y_STEP) for k in range(int(round((high - low) / Y_STEP)) + 1)]
@@ -173,8 +173,10 @@ class Router:
             for b in (fitting[last] if last != first else [a]):
                 chosen = [a, b] + inner if last != first else [a] + inner
                 wire = _shape(layer, net, min(c.left for c in chosen), y - half, max(c.right for c in chosen), y + half)
-                if self.fits([wire]):
-                    return [shape for c in chosen for shape in c.shapes] + [wire]
+                # each way in was checked alone, so the ways of two terminals are checked against each other here
+                shapes = [shape for c in chosen for shape in c.shapes] + [wire]
+                if self.fits([wire]) and clash_within(shapes) is None:
+                    return shapes
         return None
 
     def track(self, net, terminals, y, bridges=False):

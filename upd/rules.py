@@ -1,4 +1,3 @@
-import bisect
 import math
 from dataclasses import dataclass
 
@@ -115,50 +114,59 @@ def space(a, b):
 
 
 class Board:
-    """The shapes placed so far, sorted by left edge, with the spacing checks that new shapes must pass."""
+    """The shapes placed so far, filed in square buckets, with the spacing checks that new shapes must pass."""
 
-    REACH = 4.0
+    BUCKET = 0.5
+    # a shape longer than this (a rail) is kept apart and checked against every query
+    LONG = 20.0
 
     def __init__(self, shapes=()):
-        self.shapes = []
-        self.keys = []
+        self.items = []
+        self.buckets = {}
         self.long = []
         for shape in shapes:
             self.add(shape)
 
+    def _span(self, x0, y0, x1, y1):
+        size = self.BUCKET
+        return [(i, j) for i in range(math.floor(x0 / size), math.floor(x1 / size) + 1)
+                for j in range(math.floor(y0 / size), math.floor(y1 / size) + 1)]
+
     def add(self, shape):
-        if shape.x1 - shape.x0 > self.REACH:
+        self.items.append(shape)
+        if shape.x1 - shape.x0 > self.LONG:
             self.long.append(shape)
             return
-        index = bisect.bisect(self.keys, shape.x0)
-        self.keys.insert(index, shape.x0)
-        self.shapes.insert(index, shape)
+        for key in self._span(shape.x0, shape.y0, shape.x1, shape.y1):
+            self.buckets.setdefault(key, []).append(shape)
 
     def every(self):
-        return self.shapes + self.long
+        return list(self.items)
 
     def remove(self, shape):
-        if any(other is shape for other in self.long):
+        self.items = [other for other in self.items if other is not shape]
+        if shape.x1 - shape.x0 > self.LONG:
             self.long = [other for other in self.long if other is not shape]
             return
-        index = next(k for k, other in enumerate(self.shapes) if other is shape)
-        del self.shapes[index]
-        del self.keys[index]
+        for key in self._span(shape.x0, shape.y0, shape.x1, shape.y1):
+            self.buckets[key] = [other for other in self.buckets[key] if other is not shape]
 
     def extend(self, shapes):
         for shape in shapes:
             self.add(shape)
 
     def near(self, shape, margin=0.5):
-        low = bisect.bisect_left(self.keys, shape.x0 - self.REACH - margin)
-        high = bisect.bisect_right(self.keys, shape.x1 + margin)
-        for index in range(low, high):
-            other = self.shapes[index]
-            if other.x1 >= shape.x0 - margin and other.y1 >= shape.y0 - margin and other.y0 <= shape.y1 + margin:
-                yield other
+        seen = set()
+        x0, x1, y0, y1 = shape.x0 - margin, shape.x1 + margin, shape.y0 - margin, shape.y1 + margin
+        for key in self._span(x0, y0, x1, y1):
+            for other in self.buckets.get(key, ()):
+                if id(other) in seen:
+                    continue
+                seen.add(id(other))
+                if other.x1 >= x0 and other.x0 <= x1 and other.y1 >= y0 and other.y0 <= y1:
+                    yield other
         for other in self.long:
-            if other.x1 >= shape.x0 - margin and other.x0 <= shape.x1 + margin and \
-                    other.y1 >= shape.y0 - margin and other.y0 <= shape.y1 + margin:
+            if other.x1 >= x0 and other.x0 <= x1 and other.y1 >= y0 and other.y0 <= y1:
                 yield other
 
     def conflict(self, shape, company=()):
@@ -172,12 +180,8 @@ class Board:
                 if other.net != shape.net:
                     if gap(shape, other) < space(shape, other) - 1e-9:
                         return other
-                elif not touches(shape, other) and gap(shape, other) < space(shape, other) - 1e-9:
-                    # two pieces of one net that a third one joins form one polygon with a concave corner
-                    thirds = list(self.near(shape)) + list(company)
-                    if not any(third.layer == shape.layer and third.net == shape.net and touches(third, shape)
-                               and touches(third, other) for third in thirds):
-                        return other
+                elif notched(shape, other, list(self.near(shape)) + list(company)):
+                    return other
             elif shape.layer == "poly" and other.layer == "activ":
                 if gap(shape, other) < POLY_ACTIV - 1e-9:
                     return other
@@ -185,3 +189,34 @@ class Board:
                 if gap(shape, other) < POLY_CONT_ACTIV - 1e-9:
                     return other
         return None
+
+
+CUTS = ("cont", "via")
+
+
+def notched(shape, other, thirds):
+    """Whether two shapes of one net and layer stand closer than their spacing without forming one polygon: cuts
+    that are not the same cut, or pieces of metal whose gap no third piece fills (a notch)."""
+    if shape.layer in CUTS:
+        return shape.box != other.box and gap(shape, other) < space(shape, other) - 1e-9
+    if touches(shape, other) or gap(shape, other) >= space(shape, other) - 1e-9:
+        return False
+    x0, x1 = sorted((max(shape.x0, other.x0), min(shape.x1, other.x1)))
+    y0, y1 = sorted((max(shape.y0, other.y0), min(shape.y1, other.y1)))
+    return not any(third.layer == shape.layer and third.net == shape.net and third.x0 <= x0 + 1e-9 and
+                   third.x1 >= x1 - 1e-9 and third.y0 <= y0 + 1e-9 and third.y1 >= y1 - 1e-9 for third in thirds)
+
+
+def clash_within(shapes):
+    """The first pair of one candidate's own shapes that stand too close: other nets within their spacing, or one
+    net's pieces with a notch or cuts too near. None where the shapes keep the rules among themselves."""
+    for index, shape in enumerate(shapes):
+        for other in shapes[:index]:
+            if other.layer != shape.layer:
+                continue
+            if other.net != shape.net:
+                if gap(shape, other) < space(shape, other) - 1e-9:
+                    return shape, other
+            elif notched(shape, other, shapes):
+                return shape, other
+    return None

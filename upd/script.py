@@ -162,8 +162,8 @@ def text(cell, spec_path, template_path, template, width, shapes, devices, drops
              "m2": METAL2_LAYER, "via": VIA1_LAYER}
     rows = [(*names[s.layer], s.x0, s.y0, s.x1, s.y1) for s in shapes if s.drawn]
     rows += template_shapes(template, width)
-    for name, (x0, y0, x1, y1) in labels["pins"].items():
-        rows.append((*layers["metal1_pin"], x0, y0, x1, y1))
+    for boxes in labels["pins"].values():
+        rows += [(*layers["metal1_pin"], *box) for box in boxes]
     keep = sorted({layers[name] for name in keep_layers})
     return SCRIPT_HEAD.format(
         spec=spec_path, template=template_path, cell=cell, keep=keep,

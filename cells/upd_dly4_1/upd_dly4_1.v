@@ -9,7 +9,7 @@ module upd_dly4_1 (X, A);
 
   // delays at the comparison point of the tt Liberty
   specify
-    (A => X) = (0.591, 0.561);
+    (A => X) = (0.590, 0.561);
   endspecify
 endmodule
 `endcelldefine

@@ -9,7 +9,7 @@ module upd_hold1_1 (X, A);
 
   // delays at the comparison point of the tt Liberty
   specify
-    (A => X) = (0.259, 0.267);
+    (A => X) = (0.255, 0.260);
   endspecify
 endmodule
 `endcelldefine

@@ -9,11 +9,11 @@ module upd_pdly4_1 (X, A, S0, S1);
 
   // delays at the comparison point of the tt Liberty
   specify
-    if (!S1 && !S0) (A => X) = (0.508, 0.476);
-    if (!S1 && S0) (A => X) = (0.701, 0.667);
-    if (S1 && !S0) (A => X) = (0.914, 0.884);
-    if (S1 && S0) (A => X) = (1.040, 1.025);
-    ifnone (A => X) = (1.040, 1.025);
+    if (!S1 && !S0) (A => X) = (0.530, 0.494);
+    if (!S1 && S0) (A => X) = (0.720, 0.682);
+    if (S1 && !S0) (A => X) = (0.957, 0.921);
+    if (S1 && S0) (A => X) = (1.080, 1.059);
+    ifnone (A => X) = (1.080, 1.059);
   endspecify
 endmodule
 `endcelldefine

@@ -14,13 +14,13 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 
 | cell | sites | area (um2) | rise/fall tt (ps) | rise/fall ss (ps) | A capacitance tt (fF) | cell_footprint | nearest kit cell |
 |---|---|---|---|---|---|---|---|
-| upd_dly4_1 | 9 | 16.33 | 590.7/561.0 | 971.8/898.2 | 1.47 | DLY4 | sg13g2_dlygate4sd3_1, 16.33 um2, 463.6/480.2 ps tt |
-| upd_hold1_1 | 7 | 12.70 | 258.9/266.7 | 411.3/424.8 | 1.25 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
-| upd_pdly4_1 | 35 | 63.50 | 508.0/475.7 (code 0) to 1039.8/1024.6 (code 3) | 844.2/767.9 to 1767.2/1670.8 | 3.13 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
+| upd_dly4_1 | 9 | 16.33 | 590.4/561.3 | 971.1/898.4 | 1.61 | DLY4 | sg13g2_dlygate4sd3_1, 16.33 um2, 463.6/480.2 ps tt |
+| upd_hold1_1 | 7 | 12.70 | 255.5/260.3 | 405.3/415.8 | 1.28 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
+| upd_pdly4_1 | 41 | 74.39 | 529.9/494.0 (code 0) to 1080.2/1059.3 (code 3) | 882.1/799.3 to 1839.5/1730.9 | 3.17 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
 
-upd_hold1_1 is the cell that hold repair should choose. Its footprint contains DLY, so OpenROAD's buffer repair leaves it alone and its hold repair may take it. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.15 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.358 ns in that order and 0.480 ns with the project's two files swapped, and the test holds the difference (122 ps) to within 10 ps of the 117 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
+upd_hold1_1 is the cell that hold repair should choose. Its footprint contains DLY, so OpenROAD's buffer repair leaves it alone and its hold repair may take it. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.14 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.352 ns in that order and 0.472 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (120 ps) to within 10 ps of the 115 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
-upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 125.7 ps at tt (code 2 to 3), well below the other two steps of about 190 ps and 210 ps, because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
+upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 122.9 ps at tt (code 2 to 3, rising X), well below the other two steps of about 190 ps and 240 ps, because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
 The other cells of the design are not built yet. Each stands in `signoff/pending` until it is, and each must keep the rules below, which come from the design review.
 
@@ -44,32 +44,38 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 `make sizing` prints the schematic-level delays of upd_dly4_1 and upd_hold1_1 beside those of sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd1_1 at the comparison point at tt. It is a design study; the datasheet's figures come from the characterisation.
 
-`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, and two programmable cells: upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0). They are not library cells. upd_ptap8_1 is a listed miss, because the writer cannot route it yet (see Layout writer): the Makefile leaves it out of the build (`CASE_MISSES`), its items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether it still fails.
+`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, and two programmable cells: upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0). They are not library cells. upd_ptap8_1 and upd_fingers2_2 are listed misses, because the writer cannot draw them yet (see Layout writer): the Makefile leaves them out of the build (`CASE_MISSES`), their items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether each still fails.
+
+`make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
 
 `.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage (the characterisation of each corner is a stage of its own) and ends by printing `signoff/pending`.
 
 ## Layout writer
 
-`python3 -m upd.layout` reads the device list that `upd.circuit` writes from the spec, the same list from which `upd.schematic` draws the schematic. It works in three steps, each in its own module.
+`python3 -m upd.layout` reads the device list that `upd.circuit` writes from the spec, the same list from which `upd.schematic` draws the schematic. It works in four steps, each in its own module.
 
 | step | module | what it does |
 |---|---|---|
 | placement | upd.placement | pairs each PMOS with an NMOS into a column, orders the columns and turns each so that neighbours share a diffusion wherever their nets meet, and places each run of sharing columns (an island) in the template's two rows |
 | routing | upd.routing | connects each net on Metal1, on GatPoly bridges and, where Metal1 cannot complete a net, on Metal2 |
+| pins | upd.pins, upd.landing | gives every port the points where a router's Via1 can land on it, adding Metal1 where its own metal has too few |
 | script | upd.script | writes the klayout.db script with the kit's PCells and the drawn shapes |
 
 A column whose PMOS and NMOS share a gate net has one GatPoly strip across both rows. A column of a transmission gate has a strip for each row with its own contact, placed between the row and the rail, and its island (an inner island) keeps its rows near the band with room for two Metal1 tracks between each row and its rail, which is where the select lines run. A stack is placed from its rail end, so that its output meets the next stage's gate. Columns follow the circuit order. The circuit lists each multiplexer level from its last mux to its first and puts each select inverter after its level.
 
-A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. The nets within one island or two neighbours are routed first, one at a time. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, and a loop of two wires around the band at the strap (for a stage whose output sits at its left end). The nets that none of these finishes are then routed together on Metal2, each on one horizontal wire with a via on each terminal. A via sits on the wire where the terminal's metal reaches it, and otherwise at the nearest height that the metal or a gate contact reaches, with a Metal2 drop to the wire. The drop encloses its via by 0.005 um at the sides and ends 0.05 um past it (M2.c1). The wire heights follow the Metal2 pitch from the lowest via height of the strap whose metal starts highest, and a search picks one height for each net so that no two nets clash, going back over earlier choices for up to 200,000 steps. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept. A net that no wire reaches widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that, or when the Metal2 search runs out of steps, the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
+A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. The nets within one island or two neighbours are routed first, one at a time. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, and a loop of two wires around the band at the strap (for a stage whose output sits at its left end). The nets that none of these finishes are then routed together on Metal2, each on one horizontal wire with a via on each terminal. A via sits on the wire where the terminal's metal reaches it, and otherwise at the nearest height that the metal or a gate contact reaches, with a Metal2 drop to the wire. The drop encloses its via by 0.005 um at the sides and ends 0.05 um past it (M2.c1). The wire heights follow the Metal2 pitch from the lowest via height of the strap whose metal starts highest, and a search picks one height for each net so that no two nets clash, going back over earlier choices for up to 200,000 steps. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept, both against the shapes already placed and against the other shapes of its own route. Two pieces of one net that stand closer than their spacing must be filled between by a third piece, because otherwise they leave a notch (M1.b, Mn.b), and two cuts of one net keep their spacing (Cnt.b, V1.b). A net that no wire reaches widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that, or when the Metal2 search runs out of steps, the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
 
-The pins A, S0 to S2, X and Y are Metal1 shapes centred on the 0.48 um tracks that cover a crossing of the 0.42 um grid and hold 0.09 um2. A pin overlaps its own metal by a whole wire width one way. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept. Where every shift costs a site more than the shapes need, the writer also tries pins that reach up to 0.2 um below their least height and pins up to 0.1 um beside their metal, joined to it by a Metal1 stub over the whole height the two share. Where no shift places every pin, the gap before the last island is widened instead. upd_hold1_1 fits in 7 sites only with a stub on A, and the five-stage case went from 12 to 11 sites when the fewest-sites shift came in.
+A port's pin is all of its net's Metal1. A router reaches it with a Via1 at a crossing of the template's tracks (0.48 um in x, 0.42 um in y, as the block's tracks are), so the writer gives every port at least two landing points: crossings on its Metal1 at which one of the kit's single-cut Via1 forms (Via1_XX, Via1_XY, Via1_YX or Via1_YY) keeps M1.b with its Metal1 pad to every other net and the rails, and Mn.b and V1.b with its Metal2 pad and cut to every Metal2 shape and via of the cell, whatever its net, because the LEF gives the router all Metal2 as OBS. Where a port's own metal has fewer than two such points, the writer adds the smallest piece of Metal1 that makes them up. That piece is a bar on a track that holds two crossings of the track, or a bar along a track line that holds two tracks, joined to the port's metal by overlap or by a stub over the whole height the two share, or a new contact on one of the port's gates under such a bar, with a GatPoly bar from the gate where the track misses it. A new contact may take the place of the lone contact that routing put on a port's only gate, where no bar can join that one. Every piece of Metal1 keeps M1.d. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept.
+
+The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 search then finds no set of heights, the Metal2 routes go first and the pins keep clear of them instead. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times, and then stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included. upd_hold1_1 keeps 7 sites with its third stage at L = 0.14 um, because at 0.15 um X finds no landing point in 7 sites.
 
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
 | upd_dly4_1 | 9 | 8 | none |
 | upd_hold1_1 | 7 | 8 | none |
-| upd_pdly4_1 | 35 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
-| upd_ptap2_1 | 18 | 18 | t0, m0_0 |
+| upd_pdly4_1 | 41 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
+| upd_ptap2_1 | 19 | 18 | t0, m0_0 |
+| upd_fingers2_2 | not drawn | 4 | none; A finds no two landing points, because its first stage's gate sits between that stage's output strap, its supply straps and the output wire across the band, and no bar, stub or contact keeps M1.b there |
 | upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0); the taps alone and the level outputs alone each find heights, but together they do not, because the taps land on the short straps of the level-0 muxes where the level outputs start (the search now ends at t5) |
 
 These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
@@ -83,7 +89,7 @@ These figures are from `python3 -m upd.layout` as `make views` and `make case-vi
 
 The corners are read from `signoff/upd.limits.toml`, and the model sections are those that signoff loads for the same corner. Tables are 7 by 7 on the kit's index values (input transition 0.0186 ns to 2.5074 ns, load 0.001 pF to 0.3 pF). The input is a straight ramp whose 20% to 80% time is the index value. Delay is measured from 50% to 50% and slew from 20% to 80%. Each transient holds both edges of the input, saves only the input, the output and the supply and input currents, and is destroyed once measured. The internal energy of an edge is what VDD delivers from the start of the input edge until the next one, less leakage and, on a rising output, less the load's CV2. Pin capacitance is the charge that the input source delivers over the swing, and leakage is measured at the operating point of each input state.
 
-A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time (2 by default, as CI plans for 2 cores), and the programmable cells start first because their sessions are the longest (upd_pdly4_1 took 187 s at tt and 189 s at ss on this machine, upd_hold1_1 about 10 s).
+A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time (2 by default, as CI plans for 2 cores), and the programmable cells start first because their sessions are the longest (upd_pdly4_1 took 156 s at tt and 166 s at ss on this machine with six sessions running, upd_hold1_1 about 8 s).
 
 The time step is 10 ps. tests/test_characterise.py holds the delay and slew of two table points to within 1 ps of a run at a 5 ps step. Whole tables of upd_dly4_1 at tt from `upd.characterise.run` at steps of 20, 10 and 5 ps (runs made once while choosing the step, and not committed) differed from the 5 ps table by up to 1.4 ps in delay and 2.7 ps in slew at 20 ps, and by up to 0.4 ps and 0.6 ps at 10 ps, which took 8.6 s a corner.
 
@@ -97,8 +103,8 @@ The rows are measured by the project's benches in `benches/`, which signoff runs
 
 | row | bench | what it measures | tt | ss |
 |---|---|---|---|---|
-| stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 258.7 ps | 411.1 ps |
-| pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 125.5 ps | 222.7 ps |
+| stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 255.3 ps | 405.2 ps |
+| pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 122.7 ps | 217.8 ps |
 
 `python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, so that a delay cell added later joins the row, and signoff's rebuilt check compares the committed deck with the one `make views` writes. upd_dly4_1 and upd_hold1_1 both have four stages, so today the row holds only that each cell delays both edges, and no margin between two stage-count groups is measured yet. The figures are from `signoff run signoff/upd.toml`.
 
@@ -106,7 +112,7 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 
 | fault | patch | build | must fail |
 |---|---|---|---|
-| pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -368.7 ps at ss) |
+| pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -390.2 ps at ss) |
 
 ## Tools
 
@@ -120,6 +126,7 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 | OpenSTA (`sta`) and Yosys | the unit tests that read the Liberty files, and the hold check of upd_hold1_1 |
 | Icarus Verilog | the unit tests of the Verilog models |
 | `python3` on PATH | upd.steps as signoff's `post` (standard library only) |
+| OpenROAD (`openroad -python`) with OpenROAD-flow-scripts' ihp-sg13g2 platform in `$FLOW_HOME` | the pin-access test (`make access`) |
 | GNU make 4.3 or later | the build (the datasheet rule is a grouped target) |
 
 The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and sets PDK=ihp-sg13g2. The project's `.spiceinit` gives ngspice the kit's model paths and OSDI files. The Liberty reader, the TOML reading (tomllib) and the SVG plot use the Python standard library. No package beyond these is imported, and every one of them is served here, so none is replaced by a substitute.

@@ -8,7 +8,7 @@ upd_dly4_1 is a non-inverting delay cell of drive strength 1. It is built from f
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
 | X | output |  |  |
-| A | input | 1.465 | 1.436 |
+| A | input | 1.614 | 1.584 |
 | VDD | supply |  |  |
 | VSS | supply |  |  |
 
@@ -20,15 +20,15 @@ The cell is 4.32 um wide and 3.78 um high. Every figure below is taken at the co
 | --- | --- | --- | --- | --- |
 | Conditions | 1.20 V, 27 C | 1.08 V, 125 C | 1.20 V, 25 C | 1.08 V, 125 C |
 | Area (um2) | 16.3296 | 16.3296 | 16.3296 | 16.3296 |
-| Rise delay (ps) | 590.7 | 971.8 | 463.6 | 708.6 |
-| Fall delay (ps) | 561.0 | 898.2 | 480.2 | 737.9 |
-| Rise slew (ps) | 133.1 | 216.5 | 112.6 | 177.7 |
-| Fall slew (ps) | 136.6 | 221.1 | 100.0 | 161.4 |
-| Switching energy (fJ) | 22.03 | 17.51 | 41.92 | 32.70 |
+| Rise delay (ps) | 590.4 | 971.1 | 463.6 | 708.6 |
+| Fall delay (ps) | 561.3 | 898.4 | 480.2 | 737.9 |
+| Rise slew (ps) | 133.1 | 216.6 | 112.6 | 177.7 |
+| Fall slew (ps) | 136.5 | 221.1 | 100.0 | 161.4 |
+| Switching energy (fJ) | 22.09 | 17.56 | 41.92 | 32.70 |
 | Mean leakage (pW) | 199.9 | 709.0 | 399.9 | 1811.3 |
 | Leakage by state (pW) | !A 210.8, A 189.0 | !A 864.7, A 553.3 | !A&!X 409.8, A&X 389.9 | !A&!X 1928.6, A&X 1694.1 |
-| Delay per area (ps/um2) | 35.26 | 57.26 | 28.90 | 44.29 |
-| Delay per area over sg13g2_dlygate4sd3_1 | 1.220 | 1.293 |  |  |
+| Delay per area (ps/um2) | 35.26 | 57.24 | 28.90 | 44.29 |
+| Delay per area over sg13g2_dlygate4sd3_1 | 1.220 | 1.292 |  |  |
 
 The figures of upd_dly4_1 are read from liberty/upd_tt_1p20V_27C.lib and liberty/upd_ss_1p08V_125C.lib, which `make liberty` writes from ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size is read from cells/upd_dly4_1/upd_dly4_1.lef, which `make views` writes with `python3 -m upd.lef`. The figures of sg13g2_dlygate4sd3_1 are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib. Note that the kit's tt library is characterised at 25 C, while the project's is at 27 C.
 

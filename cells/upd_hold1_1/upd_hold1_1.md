@@ -8,7 +8,7 @@ upd_hold1_1 is a non-inverting hold-fix cell of drive strength 1. It is built fr
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
 | X | output |  |  |
-| A | input | 1.248 | 1.226 |
+| A | input | 1.283 | 1.262 |
 | VDD | supply |  |  |
 | VSS | supply |  |  |
 
@@ -20,15 +20,15 @@ The cell is 3.36 um wide and 3.78 um high. Every figure below is taken at the co
 | --- | --- | --- | --- | --- |
 | Conditions | 1.20 V, 27 C | 1.08 V, 125 C | 1.20 V, 25 C | 1.08 V, 125 C |
 | Area (um2) | 12.7008 | 12.7008 | 14.5152 | 14.5152 |
-| Rise delay (ps) | 258.9 | 411.3 | 216.1 | 326.8 |
-| Fall delay (ps) | 266.7 | 424.8 | 229.3 | 343.8 |
-| Rise slew (ps) | 106.6 | 165.8 | 103.8 | 160.7 |
-| Fall slew (ps) | 88.2 | 144.2 | 78.9 | 129.9 |
-| Switching energy (fJ) | 16.58 | 13.43 | 25.03 | 19.95 |
-| Mean leakage (pW) | 86.1 | 449.1 | 186.8 | 914.9 |
-| Leakage by state (pW) | !A 108.0, A 64.2 | !A 594.4, A 303.7 | !A&!X 196.8, A&X 176.8 | !A&!X 1032.1, A&X 797.6 |
-| Delay per area (ps/um2) | 20.70 | 32.91 | 15.34 | 23.10 |
-| Delay per area over sg13g2_dlygate4sd1_1 | 1.349 | 1.425 |  |  |
+| Rise delay (ps) | 255.5 | 405.3 | 216.1 | 326.8 |
+| Fall delay (ps) | 260.3 | 415.8 | 229.3 | 343.8 |
+| Rise slew (ps) | 105.9 | 164.8 | 103.8 | 160.7 |
+| Fall slew (ps) | 86.9 | 142.5 | 78.9 | 129.9 |
+| Switching energy (fJ) | 16.49 | 13.38 | 25.03 | 19.95 |
+| Mean leakage (pW) | 86.2 | 446.4 | 186.8 | 914.9 |
+| Leakage by state (pW) | !A 107.2, A 65.3 | !A 588.7, A 304.0 | !A&!X 196.8, A&X 176.8 | !A&!X 1032.1, A&X 797.6 |
+| Delay per area (ps/um2) | 20.30 | 32.32 | 15.34 | 23.10 |
+| Delay per area over sg13g2_dlygate4sd1_1 | 1.323 | 1.399 |  |  |
 
 The figures of upd_hold1_1 are read from liberty/upd_tt_1p20V_27C.lib and liberty/upd_ss_1p08V_125C.lib, which `make liberty` writes from ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size is read from cells/upd_hold1_1/upd_hold1_1.lef, which `make views` writes with `python3 -m upd.lef`. The figures of sg13g2_dlygate4sd1_1 are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib. Note that the kit's tt library is characterised at 25 C, while the project's is at 27 C.
 

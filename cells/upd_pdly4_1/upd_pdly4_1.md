@@ -8,9 +8,9 @@ upd_pdly4_1 is a programmable delay cell of drive strength 1. A chain of four de
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
 | X | output |  |  |
-| A | input | 3.134 | 2.989 |
-| S0 | input | 6.620 | 6.548 |
-| S1 | input | 3.706 | 3.658 |
+| A | input | 3.171 | 3.026 |
+| S0 | input | 7.659 | 7.588 |
+| S1 | input | 3.866 | 3.818 |
 | VDD | supply |  |  |
 | VSS | supply |  |  |
 
@@ -20,11 +20,11 @@ Each code's delay is taken at the comparison point, an input transition of 96.6 
 
 | Code | S1 | S0 | upd_pdly4_1 rise tt (ps) | upd_pdly4_1 fall tt (ps) | upd_pdly4_1 rise ss (ps) | upd_pdly4_1 fall ss (ps) | kit chain rise tt (ps) | kit chain fall tt (ps) | kit chain rise ss (ps) | kit chain fall ss (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 0 | 0 | 508.0 | 475.7 | 844.2 | 767.9 | 466.4 | 500.7 | 708.2 | 755.2 |
-| 1 | 0 | 1 | 700.8 | 666.6 | 1175.7 | 1081.5 | 680.5 | 730.5 | 1029.9 | 1100.6 |
-| 2 | 1 | 0 | 914.0 | 884.1 | 1544.4 | 1439.8 | 905.5 | 970.7 | 1374.3 | 1463.3 |
-| 3 | 1 | 1 | 1039.8 | 1024.6 | 1767.2 | 1670.8 | 1119.2 | 1200.1 | 1695.7 | 1807.9 |
-| Least step |  |  | 125.7 | 140.4 | 222.8 | 231.1 | 213.6 | 229.4 | 321.4 | 344.6 |
+| 0 | 0 | 0 | 529.9 | 494.0 | 882.1 | 799.3 | 466.4 | 500.7 | 708.2 | 755.2 |
+| 1 | 0 | 1 | 719.6 | 682.4 | 1208.9 | 1108.5 | 680.5 | 730.5 | 1029.9 | 1100.6 |
+| 2 | 1 | 0 | 957.4 | 921.1 | 1621.6 | 1504.1 | 905.5 | 970.7 | 1374.3 | 1463.3 |
+| 3 | 1 | 1 | 1080.2 | 1059.3 | 1839.5 | 1730.9 | 1119.2 | 1200.1 | 1695.7 | 1807.9 |
+| Least step |  |  | 122.9 | 138.2 | 217.9 | 226.8 | 213.6 | 229.4 | 321.4 | 344.6 |
 
 The kit chain stands for four sg13g2_dlygate4sd1_1 in series with one sg13g2_mux4_1. Its area is the sum of theirs, and the delay of code k is k + 1 times the A to X delay of sg13g2_dlygate4sd1_1 plus the delay of sg13g2_mux4_1 from the input that the code selects to X. The sum takes every kit cell at the comparison point's input transition and load, although inside such a chain each cell drives only the next one.
 
@@ -32,21 +32,21 @@ The code may change only while A is settled. X = A for every code, but a code ch
 
 ## Figures
 
-The cell is 16.8 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output, and the delays are those of the slowest code, the unconditional arc of the Liberty. The kit chain is given beside the cell.
+The cell is 19.68 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output, and the delays are those of the slowest code, the unconditional arc of the Liberty. The kit chain is given beside the cell.
 
 | Figure | upd_pdly4_1 tt | upd_pdly4_1 ss | kit chain tt | kit chain ss |
 | --- | --- | --- | --- | --- |
 | Conditions | 1.20 V, 27 C | 1.08 V, 125 C | 1.20 V, 25 C | 1.08 V, 125 C |
-| Area (um2) | 63.504 | 63.504 | 96.1632 | 96.1632 |
-| Rise delay, slowest code (ps) | 1039.8 | 1767.2 | 1119.2 | 1695.7 |
-| Fall delay, slowest code (ps) | 1024.6 | 1670.8 | 1200.1 | 1807.9 |
-| Rise slew (ps) | 106.8 | 165.7 |  |  |
-| Fall slew (ps) | 86.9 | 142.2 |  |  |
-| Switching energy (fJ) | 71.19 | 57.34 |  |  |
-| Mean leakage (pW) | 347.2 | 1642.4 |  |  |
-| Leakage by state (pW) | !A&!S1&!S0 398.5, !A&!S1&S0 395.2, !A&S1&!S0 401.7, !A&S1&S0 398.4, A&!S1&!S0 286.2, A&!S1&S0 295.9, A&S1&!S0 295.9, A&S1&S0 305.6 | !A&!S1&!S0 2284.2, !A&!S1&S0 2362.2, !A&S1&!S0 2363.4, !A&S1&S0 2441.4, A&!S1&!S0 841.6, A&!S1&S0 921.9, A&S1&!S0 921.9, A&S1&S0 1002.3 |  |  |
-| Delay per area (ps/um2) | 16.25 | 27.07 | 12.06 | 18.22 |
-| Delay per area over the kit chain | 1.348 | 1.486 |  |  |
+| Area (um2) | 74.3904 | 74.3904 | 96.1632 | 96.1632 |
+| Rise delay, slowest code (ps) | 1080.2 | 1839.5 | 1119.2 | 1695.7 |
+| Fall delay, slowest code (ps) | 1059.3 | 1730.9 | 1200.1 | 1807.9 |
+| Rise slew (ps) | 107.0 | 165.9 |  |  |
+| Fall slew (ps) | 87.0 | 142.4 |  |  |
+| Switching energy (fJ) | 74.88 | 60.40 |  |  |
+| Mean leakage (pW) | 347.2 | 1642.5 |  |  |
+| Leakage by state (pW) | !A&!S1&!S0 398.5, !A&!S1&S0 395.2, !A&S1&!S0 401.7, !A&S1&S0 398.4, A&!S1&!S0 286.2, A&!S1&S0 295.9, A&S1&!S0 295.9, A&S1&S0 305.6 | !A&!S1&!S0 2284.3, !A&!S1&S0 2362.2, !A&S1&!S0 2363.4, !A&S1&S0 2441.4, A&!S1&!S0 841.8, A&!S1&S0 922.1, A&S1&!S0 922.1, A&S1&S0 1002.5 |  |  |
+| Delay per area (ps/um2) | 14.38 | 24.00 | 12.06 | 18.22 |
+| Delay per area over the kit chain | 1.192 | 1.317 |  |  |
 
 The figures of upd_pdly4_1 are read from liberty/upd_tt_1p20V_27C.lib and liberty/upd_ss_1p08V_125C.lib, which `make liberty` writes from ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size is read from cells/upd_pdly4_1/upd_pdly4_1.lef, which `make views` writes with `python3 -m upd.lef`. The figures of the kit chain are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib. Note that the kit's tt library is characterised at 25 C, while the project's is at 27 C.
 
