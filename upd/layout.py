@@ -241,8 +241,13 @@ class Builder:
         ports = [p for p in self.spec["ports"] if p not in RAILS]
         board = Board(self.board.every())
         try:
-            strips = {port: [strip for t in self.terminals if t.net == port and t.kind == "gate" for strip in t.strips]
-                      for port in ports}
+            # a new contact goes on a gate that spans both rows (an inverter's input, which has the band beside it)
+            # where the port has one, because a transmission gate's strips end at its rows
+            strips = {}
+            for port in ports:
+                gates = [t for t in self.terminals if t.net == port and t.kind == "gate"]
+                joined = [t for t in gates if t.row is None]
+                strips[port] = [strip for t in (joined or gates) for strip in t.strips]
             lone = {net: route.shapes for net, route in self.lone.items()}
             return pins.place(ports, board, frame, up(-left), body, self.least_sites, self.path,
                               self.spec["cell"], strips, lone)

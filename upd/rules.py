@@ -117,6 +117,7 @@ class Board:
     """The shapes placed so far, filed in square buckets, with the spacing checks that new shapes must pass."""
 
     BUCKET = 0.5
+    REACH = 0.25
     # a shape longer than this (a rail) is kept apart and checked against every query
     LONG = 20.0
 
@@ -175,12 +176,14 @@ class Board:
         Shapes of other nets keep their spacing, shapes of the same net touch or keep it (no notch), new GatPoly
         keeps Gat.d from every diffusion, and a new contact keeps Cnt.e from it.
         """
-        for other in self.near(shape):
+        # every rule checked here reaches less than REACH, so nothing farther can be violated
+        near = list(self.near(shape, self.REACH))
+        for other in near:
             if other.layer == shape.layer:
                 if other.net != shape.net:
                     if gap(shape, other) < space(shape, other) - 1e-9:
                         return other
-                elif notched(shape, other, list(self.near(shape)) + list(company)):
+                elif notched(shape, other, near + list(company)):
                     return other
             elif shape.layer == "poly" and other.layer == "activ":
                 if gap(shape, other) < POLY_ACTIV - 1e-9:

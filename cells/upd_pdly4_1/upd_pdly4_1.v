@@ -9,11 +9,11 @@ module upd_pdly4_1 (X, A, S0, S1);
 
   // delays at the comparison point of the tt Liberty
   specify
-    if (!S1 && !S0) (A => X) = (0.530, 0.494);
-    if (!S1 && S0) (A => X) = (0.720, 0.682);
-    if (S1 && !S0) (A => X) = (0.957, 0.921);
-    if (S1 && S0) (A => X) = (1.080, 1.059);
-    ifnone (A => X) = (1.080, 1.059);
+    if (!S1 && !S0) (A => X) = (0.519, 0.485);
+    if (!S1 && S0) (A => X) = (0.722, 0.686);
+    if (S1 && !S0) (A => X) = (0.976, 0.935);
+    if (S1 && S0) (A => X) = (1.095, 1.071);
+    ifnone (A => X) = (1.095, 1.071);
   endspecify
 endmodule
 `endcelldefine

@@ -12,7 +12,7 @@ This table is the project's record of which test or run covers each finding of t
 | R6. An input held high through precharge lets MN2 fight MP1 in the domino gate, and the loop through X can oscillate. | Inputs follow the footless-domino rule, stated to signoff with `legal` and `precharge` and given in the datasheet. A stretch row reports X with an input held high through precharge. | None yet. Waits for upd_domor4_1 and its benches (signoff logic and the stretch row domor4_precharge_input). |
 | R7. The reset row cannot tell whether MN3 is present when the bench raises the input after FOOT is high. | The input rises at the CLK rising edge while FOOT is low, and the reset row reads V(GMN2) at the end of that evaluation. The early path is a stretch row and not a gate. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted fault domor4_no_mn3. |
 | R8. Characterisation on a 2-core machine, and ngspice sessions that keep their plots, leave no room for signoff within 60 minutes. | Both edges go in one transient, only probed nodes are saved, plots are destroyed, the time step is held to a 5 ps reference by a test, and the longest sessions start first. .ci/run prints each stage's wall time. | .ci/run prints each stage's wall time, and the characterisation of each corner as a stage of its own. tests/test_characterise.py (StepTest) holds the delay and slew of the comparison point and of the point at 0.0186 ns and 0.3 pF to within 1 ps of a run at a 5 ps step. One session runs for each cell and corner, saves only the nodes it measures and destroys each plot once measured. The longest-first order waits for cells of different lengths. |
-| R9. A fault copy with no build misses the patch, and one with a full build repeats characterisation and the block. | A fault's build remakes only the patched cell's schematic, netlist, GDS and extraction. | The fault pdly4_select_swap in signoff/upd.toml builds with `make cell-views CELL=upd_pdly4_1`, which remakes only that cell's schematic, netlist, layout script, GDS and LEF and copies them over the committed ones; signoff extracts the cell itself. In the whole `signoff run signoff/upd.toml` of the pin-access change it was caught by spec:pdly4_code, with the faults check taking 146 s (step -390.2 ps at ss). The domino faults wait for upd_domor4_1. |
+| R9. A fault copy with no build misses the patch, and one with a full build repeats characterisation and the block. | A fault's build remakes only the patched cell's schematic, netlist, GDS and extraction. | The fault pdly4_select_swap in signoff/upd.toml builds with `make cell-views CELL=upd_pdly4_1`, which remakes only that cell's schematic, netlist, layout script, GDS and LEF and copies them over the committed ones; signoff extracts the cell itself. In the whole `signoff run signoff/upd.toml` of the pin-access change it was caught by spec:pdly4_code, with the faults check taking 101 s (step -434.1 ps at ss). The domino faults wait for upd_domor4_1. |
 | R10. Low keeper ratios on kit-size evaluation devices give keeper widths or fingers that the spec rejects or the PCell draws without contacts. | The keeper ratio is W/L over W/L, so a long-L keeper reaches 0.1. The spec rejects a finger under 0.3 um that is not a multiple of 10 nm. | tests/test_spec.py rejects fingers of 0.225 um and 0.295 um, which covers the spec part. The keeper ratio part waits for the domino cell and its noise study. |
 | R11. A stage_order bench that lists its cells by hand leaves out delay cells added later. | The generator writes the bench from the specs and groups the fixed delay cells by stage count. | `python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, and `make views` rebuilds it for signoff's rebuilt check. tests/test_bench.py (GeneratorTest.test_added_spec_joins_its_group) adds a 6-stage spec beside the library's specs and finds it in the bench in its own group after the 4-stage cells, and test_inverting_cell does the same for a 5-stage cell with output Y. Row stage_order passes at tt and ss on upd_dly4_1 and upd_hold1_1, which form one group, so no margin between two groups is measured yet (row plan:row:stage_order). |
 | R12. make corners ran ff only at -40 C, while the worst GMN2 margin is likely at ff and high temperature. | make corners runs ff at -40, 27 and 125 C, and tt and ss at 150 C. | None yet. Waits for upd_domor4_1 and its benches (reports/corners.md with the GMN2 margin at ff 125 C). |
