@@ -239,7 +239,6 @@ class Builder:
         body = max(s.x1 + frame.clearance[s.layer] for s in shapes if s.layer in frame.clearance)
         self.least_sites = math.ceil((body - left) / frame.site - 1e-6)
         ports = [p for p in self.spec["ports"] if p not in RAILS]
-        board = Board(self.board.every())
         try:
             # a new contact goes on a gate that spans both rows (an inverter's input, which has the band beside it)
             # where the port has one, because a transmission gate's strips end at its rows
@@ -249,7 +248,7 @@ class Builder:
                 joined = [t for t in gates if t.row is None]
                 strips[port] = [strip for t in (joined or gates) for strip in t.strips]
             lone = {net: route.shapes for net, route in self.lone.items()}
-            return pins.place(ports, board, frame, up(-left), body, self.least_sites, self.path,
+            return pins.place(ports, self.board, frame, up(-left), body, self.least_sites, self.path,
                               self.spec["cell"], strips, lone)
         except PinError as error:
             error.columns = self.pin_columns(error.net)

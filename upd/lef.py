@@ -245,21 +245,25 @@ def read_layout(path, name):
     return layout, cell
 
 
-def connected(layout, cell, layers, seed):
-    """The Metal1 of the net that a seed region of Metal1 lies on: what touches it on Metal1, through Via1 and
-    Metal2, through contacts to GatPoly, and through contacts to diffusion (Activ outside the gates)."""
-    def region(key):
-        return _region(layout, cell, layers[key])
+def conductors(layout, cell, layers):
+    """The regions through which a net reaches Metal1: Metal1, Metal2, Via1, contacts, GatPoly and diffusion (Activ
+    outside the gates)."""
+    found = {key: _region(layout, cell, layers[key]) for key in ("metal1", "metal2", "via1", "cont", "gatpoly")}
+    found["diffusion"] = (_region(layout, cell, layers["activ"]) - found["gatpoly"]).merged()
+    return found
 
-    metal1, metal2, via1, cont, poly = (region(key) for key in ("metal1", "metal2", "via1", "cont", "gatpoly"))
-    diffusion = (region("activ") - poly).merged()
+
+def connected(regions, seed):
+    """The Metal1 of the net that a seed region of Metal1 lies on: what touches it on Metal1, through Via1 and
+    Metal2, through contacts to GatPoly, and through contacts to diffusion."""
+    metal1, metal2, via1, cont = regions["metal1"], regions["metal2"], regions["via1"], regions["cont"]
     found = metal1.interacting(seed)
     size = -1
     while found.count() != size:
         size = found.count()
         upper = metal2.interacting(via1.interacting(found))
         below = cont.interacting(found)
-        lower = poly.interacting(below) + diffusion.interacting(below)
+        lower = regions["gatpoly"].interacting(below) + regions["diffusion"].interacting(below)
         found = metal1.interacting(found + via1.interacting(upper) + cont.interacting(lower)).merged()
     return found
 
@@ -292,6 +296,7 @@ def abstract(gds, netlist, template):
     labels = _labels(layout, cell, layers["metal1_label"])
 
     # pin shapes under each port label
+    regions = conductors(layout, cell, layers)
     owner = {}
     pins = []
     for port, direction in ports:
@@ -309,7 +314,7 @@ def abstract(gds, netlist, template):
         shape.merge()
 
         # a net in several pieces of Metal1 joined below or above has a pin shape on each piece
-        net = connected(layout, cell, layers, shape)
+        net = connected(regions, shape)
         for index, polygon in enumerate(pin_polygons):
             if not net.interacting(db.Region(polygon)).is_empty():
                 if owner.setdefault(index, port) != port:
