@@ -14,10 +14,6 @@ def _pad(layer, net, x, y, half_x, half_y):
     return Shape(layer, net, snap(x - half_x), snap(y - half_y), snap(x + half_x), snap(y + half_y))
 
 
-def _on(shape, x, y):
-    return shape.x0 - 1e-9 <= x <= shape.x1 + 1e-9 and shape.y0 - 1e-9 <= y <= shape.y1 + 1e-9
-
-
 class Landings:
     """Where a router can drop a Via1 onto a port's Metal1: a crossing of the template's tracks on the port's metal
     at which one of the kit's Via1 forms keeps the kit's spacing, with its Metal1 pad to every other net, with its
