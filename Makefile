@@ -25,7 +25,7 @@ COMMITTED_TT := liberty/$(LIBERTY_tt)
 COMMITTED_SS := liberty/$(LIBERTY_ss)
 CHARACTERISER := upd/characterise.py upd/corner.py upd/spec.py signoff/upd.limits.toml .spiceinit
 
-.PHONY: all views cell-views case-views cases case-misses access update test unit signoff sizing clean characterise liberty models
+.PHONY: all views cell-views case-views cases case-misses access update test unit signoff sizing clean characterise liberty models block block-report
 .DELETE_ON_ERROR:
 
 all: views liberty models
@@ -113,6 +113,51 @@ ACCESS_LEFS := $(foreach cell,$(LIBRARY_CELLS),$(VIEWS)/cells/$(cell)/$(cell).le
 access: $(ACCESS_LEFS)
 	$(PYTHON) -m upd.access $(ACCESS_LEFS) --tracks template --tracks stock --folder build/access
 
+# the block delay_line and the hold-repair chain hold_chain, each placed and routed by OpenROAD-flow-scripts in its
+# own run folder from the committed LEF and Liberty and the GDS just built; every run starts afresh, and the flow
+# runs one step at a time, because its Makefile has no rule for some intermediate files under -j
+FLOW_HOME ?= /opt/orfs/flow
+BLOCKS := delay_line hold_chain
+BLOCK_SELECTS_delay_line := sel[0] sel[1]
+BLOCK_PROBE_delay_line := u_pdly1
+BLOCK_KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+BLOCK_INPUTS := $(foreach cell,$(LIBRARY_CELLS),build/gds/$(cell).gds cells/$(cell)/$(cell).lef) \
+	$(COMMITTED_TT) $(COMMITTED_SS) $(wildcard block/*) $(SPECS)
+# $(1) design
+block_flow = $(MAKE) --no-print-directory -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(1).mk \
+	UPD_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block/$(1) UPD_OUT=$(CURDIR)/build/block/$(1)/upd \
+	UPD_SELECTS="$(BLOCK_SELECTS_$(1))" UPD_PROBE="$(BLOCK_PROBE_$(1))"
+
+$(foreach design,$(BLOCKS),$(eval \
+build/block/$(design)/upd/timing.txt: $(BLOCK_INPUTS) ; \
+	rm -rf build/block/$(design) && mkdir -p build/block/$(design)/upd && \
+	start=$$$$(date +%s) && \
+	$(call block_flow,$(design)) finish > build/block/$(design)/flow.log 2>&1 || \
+	  { tail -30 build/block/$(design)/flow.log; echo "error: the flow of $(design) failed; build/block/$(design)/flow.log" >&2; exit 1; } ; \
+	echo "flow $$$$(( $$$$(date +%s) - start ))" > build/block/$(design)/upd/wall.txt && \
+	echo "== flow of $(design): $$$$(( $$$$(date +%s) - start )) s" && \
+	$(call block_flow,$(design)) run RUN_SCRIPT=$(CURDIR)/block/report.tcl > build/block/$(design)/report.log 2>&1 || \
+	  { tail -30 build/block/$(design)/report.log; exit 1; } ))
+
+# report_buffers under delay_line's configuration, in a folder of its own
+build/block/buffers/buffers.txt: $(BLOCK_INPUTS)
+	rm -rf build/block/buffers && mkdir -p build/block/buffers
+	$(call block_flow,delay_line) WORK_HOME=$(CURDIR)/build/block/buffers UPD_OUT=$(CURDIR)/build/block/buffers \
+	  run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl > build/block/buffers/run.log 2>&1 || \
+	  { tail -30 build/block/buffers/run.log; exit 1; }
+
+# the report fails on a delay cell inserted as anything but a hold-fix cell, and on a negative setup slack at the
+# slow corner or hold slack at the typical corner under any select code
+block: build/block/buffers/buffers.txt $(foreach design,$(BLOCKS),build/block/$(design)/upd/timing.txt)
+	$(PYTHON) -m upd.buffers build/block/buffers/buffers.txt --liberty $(BLOCK_KIT_LIB) --buffer sg13g2_buf_1
+	$(PYTHON) -m upd.block $(foreach design,$(BLOCKS),build/block/$(design)) --buffers build/block/buffers/buffers.txt \
+	  --liberty $(BLOCK_KIT_LIB) --out build/block/block.md
+
+# copies the report of the last `make block` over the committed one
+block-report: block
+	@mkdir -p reports
+	cp build/block/block.md reports/block.md
+
 case-misses:
 	@mkdir -p build/misses
 	@for cell in $(CASE_MISSES); do \
@@ -154,7 +199,7 @@ unit: build/extracted/upd_dly4_1.spice
 	$(PYTHON) -m upd.holdfix --early $(COMMITTED_TT) --late $(COMMITTED_SS)
 	$(PYTHON) -m upd.codes $(COMMITTED_TT) $(COMMITTED_SS)
 
-signoff: views liberty models
+signoff: views liberty models block
 	signoff run signoff/upd.toml
 
 # each stage prints its wall time
@@ -166,6 +211,7 @@ test:
 	  echo "== make characterise CORNER=$$corner: $$(( $$(date +%s) - start )) s"; \
 	done
 	@start=$$(date +%s); $(MAKE) --no-print-directory liberty models && echo "== make liberty models: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) block && echo "== make block: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff && echo "== make signoff: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory cases && echo "== make cases: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory access && echo "== make access: $$(( $$(date +%s) - start )) s"

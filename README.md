@@ -6,9 +6,9 @@ upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-lig
 
 | cell | function | state |
 |---|---|---|
-| upd_dly4_1 | X = A, four stages, drive 1 | every view built and signed off except the routed block |
-| upd_hold1_1 | X = A, four stages, drive 1, hold fix | every view built and signed off except the routed block |
-| upd_pdly4_1 | X = A through the tap that S1 S0 selects, drive 1 | every view built and signed off except the routed block and the select waits |
+| upd_dly4_1 | X = A, four stages, drive 1 | every view built, the cell checks of `signoff` passed, and routed in the block delay_line |
+| upd_hold1_1 | X = A, four stages, drive 1, hold fix | every view built, the cell checks of `signoff` passed, and routed in the block delay_line |
+| upd_pdly4_1 | X = A through the tap that S1 S0 selects, drive 1 | every view built, the cell checks of `signoff` passed, and routed in the block delay_line; the select waits are not characterised |
 
 Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Verilog model and datasheet. Each datasheet (`cells/CELL/CELL.md`) gives the cell's figures at the comparison point (0.0966 ns input transition, 0.0234 pF load) beside those of its nearest kit cell, each with the file and command that made it. The areas below are the figures CELL.area_um2 of `signoff run signoff/upd.toml`, and the delays are the committed Liberty's at the comparison point.
 
@@ -18,7 +18,7 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 | upd_hold1_1 | 7 | 12.70 | 255.5/260.3 | 405.3/415.8 | 1.28 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
 | upd_pdly4_1 | 41 | 74.39 | 518.8/485.3 (code 0) to 1095.3/1071.4 (code 3) | 862.9/784.4 to 1866.7/1751.9 | 3.26 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
 
-upd_hold1_1 is the cell that hold repair should choose. Its footprint contains DLY, so OpenROAD's buffer repair leaves it alone and its hold repair may take it. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.14 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.352 ns in that order and 0.472 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (120 ps) to within 10 ps of the 115 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
+upd_hold1_1 is the library's hold-fix cell. Its footprint contains DLY, so OpenROAD's hold repair may take it, but today hold repair takes sg13g2_dlygate4sd3_1 instead (see Using the cells in a block). Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.14 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.352 ns in that order and 0.472 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (120 ps) to within 10 ps of the 115 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
 upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 119.4 ps at tt (code 2 to 3, rising X), well below the other two steps of about 200 ps and 250 ps, because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
@@ -34,7 +34,7 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 ## Commands
 
     make          # builds every view of every cell in specs/ into build/
-    make test     # runs the unit tests, builds and characterises every cell and runs the sign-off
+    make test     # runs the unit tests, builds and characterises every cell, routes the block and runs the sign-off
 
 `make views` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, the GDS into `build/gds/CELL.gds`, and the stage-order bench into `build/views/benches/order.sp`. `make views CELL=NAME` builds one cell only, and `make cell-views CELL=NAME` also copies that cell's schematic, netlist, layout script and LEF over the committed ones (a planted fault's build uses it).
 
@@ -93,6 +93,31 @@ A programmable cell has one A to X arc for each select code, with the select pin
 
 The time step is 10 ps. tests/test_characterise.py holds the delay and slew of two table points to within 1 ps of a run at a 5 ps step. Whole tables of upd_dly4_1 at tt from `upd.characterise.run` at steps of 20, 10 and 5 ps (runs made once while choosing the step, and not committed) differed from the 5 ps table by up to 1.4 ps in delay and 2.7 ps in slew at 20 ps, and by up to 0.4 ps and 0.6 ps at 10 ps, which took 8.6 s a corner.
 
+## Using the cells in a block
+
+A block reads the project's LEF from `cells/CELL/CELL.lef`, its GDS from `build/gds/CELL.gds` (`make views`) and its Liberty from `liberty/`. In OpenROAD-flow-scripts on the ihp-sg13g2 platform they enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the corner lists, because the platform ignores ADDITIONAL_LIBS. Every LEF macro needs its GDS, or the merge stops. `block/common.mk` is the recipe, and the settings are these:
+
+| setting | value | reason |
+|---|---|---|
+| CORNERS | slow typ | without it the flow reads only LIB_FILES, and the project's Liberty never reaches timing or hold repair |
+| ADDITIONAL_SLOW_LIBS | liberty/upd_ss_1p08V_125C.lib | read beside the kit's slow library |
+| ADDITIONAL_TYP_LIBS | liberty/upd_tt_1p20V_27C.lib | read beside the kit's typical library, the early corner, because the library's own early corner is tt |
+| DONT_USE_CELLS | every project cell except the hold cells (today upd_dly4_1 and upd_pdly4_1) | the resizer takes any delay cell as a port, fanout or repair buffer |
+| MAKE_TRACKS | block/make_tracks.tcl | the template's grid, 0.48 um in x and 0.42 um in y, on Metal1 to Metal5, so that each pin's landing points lie on tracks |
+| PRE_FLOORPLAN_TCL, PRE_PDN_TCL, POST_PDN_TCL | block/pre_floorplan.tcl, block/pre_pdn.tcl, block/post_pdn.tcl | dont_touch on the project's instances, lifted around the power grid |
+| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | the kit's decap cells break rule M1.b |
+
+The resizer removes or resizes a delay cell as if it were a buffer, even at positive slack, so the pre-floorplan hook sets dont_touch on every project instance whose cell has no clock pin. Cells with a clock pin stay free, because the clock tree reconnects them. The power grid's global_connect skips dont_touch instances (ODB-0383) and would leave their VDD and VSS open, so the hooks lift dont_touch before the grid and set it again after. DONT_USE_CELLS leaves hand-placed instances in place. It keeps the delay cells out of buffering, because the resizer takes the buffer of highest drive resistance for ports and prunes by footprint only where one footprint holds more than half of the usable buffers. With the list above, OpenROAD's `report_buffers -filtered` keeps only the kit's five buffers of footprint BU. Hold repair takes, among the usable buffers whose footprint contains DEL, DLY or dlygate, the one of highest delay driving its own input over area, and today that is sg13g2_dlygate4sd3_1, not upd_hold1_1 (reports/block.md). A programmable cell's selects are held with set_case_analysis, and OpenSTA then times the `when` arc of that code.
+
+`make block` places and routes two designs this way into `build/block/`, one flow run each, with one thread and OR_SEED = 1, on a 140 um die with a core of about 100 um (the stock power grid needs that much core for its TopMetal straps):
+
+| design | contents | clock |
+|---|---|---|
+| delay_line (`block/delay_line.v`) | upd_dly4_1, then four upd_pdly4_1 in series under the selects sel[1:0], each tap captured by a sg13g2_dfrbpq_1, and a shift chain of four sg13g2_dfrbpq_1 with upd_hold1_1 on each flip-flop to flip-flop path | 10 ns, so that code 3 meets setup at the slow corner |
+| hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells | 10 ns |
+
+After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, and on a project cell or kit dlygate inserted as anything but a hold-fix cell. The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
+
 ## Sign-off
 
 `signoff run signoff/upd.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on the pending list, `signoff/pending`, which holds one row with its reason for every cell, specification row, fault, study and release item that is not built yet. No release is cut while that list holds a row.
@@ -126,7 +151,7 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 | OpenSTA (`sta`) and Yosys | the unit tests that read the Liberty files, and the hold check of upd_hold1_1 |
 | Icarus Verilog | the unit tests of the Verilog models |
 | `python3` on PATH | upd.steps as signoff's `post` (standard library only) |
-| OpenROAD (`openroad -python`) with OpenROAD-flow-scripts' ihp-sg13g2 platform in `$FLOW_HOME` | the pin-access test (`make access`) |
+| OpenROAD (`openroad -python`) with OpenROAD-flow-scripts' ihp-sg13g2 platform in `$FLOW_HOME` | the pin-access test (`make access`), and the block (`make block`) with the flow's Yosys and KLayout |
 | GNU make 4.3 or later | the build (the datasheet rule is a grouped target) |
 
 The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and sets PDK=ihp-sg13g2. The project's `.spiceinit` gives ngspice the kit's model paths and OSDI files. The Liberty reader, the TOML reading (tomllib) and the SVG plot use the Python standard library. No package beyond these is imported, and every one of them is served here, so none is replaced by a substitute.
@@ -136,7 +161,9 @@ The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and se
 | path | contents |
 |---|---|
 | specs/ | template.yaml (the row template, measured from the kit's sg13g2_inv_1) and one YAML spec per cell |
-| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, and the project's own checks (upd.steps, upd.holdfix, upd.codes, upd.access) |
+| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, and the project's own checks (upd.steps, upd.holdfix, upd.codes, upd.access, upd.buffers, upd.block) |
+| block/ | the block's Verilog, SDC, flow configuration and Tcl hooks |
+| reports/ | block.md, written by `python3 -m upd.block` |
 | cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef, CELL.v, CELL.md and CELL.svg |
 | liberty/ | the committed Liberty, one file per corner |
 | benches/ | the bench decks of the specification rows; order.sp is generated by `python3 -m upd.bench` |

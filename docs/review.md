@@ -1,14 +1,14 @@
 # Review table
 
-This table is the project's record of which test or run covers each finding of the design review. The identifiers R1 to R18 and S1 to S5 are those of the tables of findings in *Design review*, and M1 is that of its review of the first three cells. S1 to S5 are also the five cases of the second review of the plan.
+This table is the project's record of which test or run covers each finding of the design review. The identifiers R1 to R18 and S1 to S5 are those of the tables of findings in *Design review*, and M1 and M2 are those of its review of the first three cells. S1 to S5 are also the five cases of the second review of the plan.
 
 | Finding | Decision | Covered by |
 |---|---|---|
 | R1. A cut in the delay element of upd_domor4_1 can leave FOOT stuck high, and a footer row read only at the end of evaluation still passes. | The footer row prints the rise of V(FOOT) from 20 ps after the CLK edge to the end of evaluation (min 80%). One cut fault is planted for each parity of the stages after the cut. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted faults domor4_delay_cut_odd and domor4_delay_cut_even. |
-| R2. The select arcs of upd_pdly4_1 and upd_pdly8_1 move no output edge, so they cannot be characterised. | Select pins carry capacitance and no arc. The A to X arcs carry the code in `when`, and the block holds the code with set_case_analysis. | signoff liberty and arcs pass on upd_pdly4_1 at tt and ss in `signoff run signoff/upd.toml` (four `when` arcs, the arc without `when`, and S0 and S1 with a capacitance and no arc). tests/test_codes.py runs `python3 -m upd.codes` on the committed Liberty, which holds the `when` delays growing strictly with the code at every index point, and its cases of two codes swapped, an equal entry, a missing code or table and a garbled file fail; `make unit` also runs the check on both committed files. tests/test_liberty.py holds the arc without `when` equal to the greatest code entry by entry, with unequal values in both orders, and shows OpenSTA timing one code under set_case_analysis. The datasheet says that the code changes only while A is settled. The block's set_case_analysis waits for the block. |
+| R2. The select arcs of upd_pdly4_1 and upd_pdly8_1 move no output edge, so they cannot be characterised. | Select pins carry capacitance and no arc. The A to X arcs carry the code in `when`, and the block holds the code with set_case_analysis. | signoff liberty and arcs pass on upd_pdly4_1 at tt and ss in `signoff run signoff/upd.toml` (four `when` arcs, the arc without `when`, and S0 and S1 with a capacitance and no arc). tests/test_codes.py runs `python3 -m upd.codes` on the committed Liberty, which holds the `when` delays growing strictly with the code at every index point, and its cases of two codes swapped, an equal entry, a missing code or table and a garbled file fail; `make unit` also runs the check on both committed files. tests/test_liberty.py holds the arc without `when` equal to the greatest code entry by entry, with unequal values in both orders, and shows OpenSTA timing one code under set_case_analysis. The datasheet says that the code changes only while A is settled. The block delay_line (`make block`, in `make test`) holds the selects of its four upd_pdly4_1 with set_case_analysis. The flow times code 3, the longest, and block/report.tcl times the routed design under each code in turn. `python3 -m upd.block` fails on a negative slack at either corner under any code, and reports/block.md gives each code's slacks and the A to X delay of u_pdly1 from OpenSTA beside the `when` arc of the Liberty. tests/test_block.py holds a slack just below zero failing, the worst slack picked with unequal values in both orders, and the delay from the routed path compared with a reading of the `when` table at the instance's own slew and load. |
 | R3. The probe labels of the domino cell would become LEF pins that the other views lack, and the port order would no longer match. | LEF pins are the subcircuit's ports in its order. Probe labels are text only (8/25), and their metal is OBS. | tests/test_lef.py covers the pin part (an extra DYN label on metal with no pin shape stays OBS, and the pins are the ports in order). The labels DYN, NFOOT, GMN2 and FOOT in a drawn cell wait for upd_domor4_1. |
 | R4. The absolute path that xschem writes into the netlist, and Verilog and datasheet numbers that drift within the Liberty tolerance, make committed views differ from a rebuild. | The netlist step rewrites the path relative to the repository. Verilog and datasheet read the committed Liberty. | tests/test_netlist.py netlists one schematic in two folders and compares. upd.verilog and upd.datasheet read the committed Liberty in liberty/, and tests/test_verilog.py and tests/test_datasheet.py build from it. signoff rebuilt in CI compares the committed schematic, netlist, layout script, LEF, Verilog, datasheet and plot of upd_dly4_1, and both Liberty files, with a fresh build. |
-| R5. The block flow reads only LIB_FILES unless CORNERS is set, so the project's Liberty never reaches timing or hold repair. | The block sets CORNERS = slow typ, with upd_ss in the slow list and upd_tt in the typical list. | None yet. Waits for the block and the Liberty. |
+| R5. The block flow reads only LIB_FILES unless CORNERS is set, so the project's Liberty never reaches timing or hold repair. | The block sets CORNERS = slow typ, with upd_ss in the slow list and upd_tt in the typical list. | block/common.mk sets CORNERS and the two lists for delay_line and hold_chain. reports/block.md names the Liberty files of each corner as the flow read them, and gives slacks at both corners and the delay of u_pdly1 at each, which come from upd_ss and upd_tt (tests/test_block.py checks the slow figure against the upd_ss table). Setup and hold repair in the flow run at both corners. |
 | R6. An input held high through precharge lets MN2 fight MP1 in the domino gate, and the loop through X can oscillate. | Inputs follow the footless-domino rule, stated to signoff with `legal` and `precharge` and given in the datasheet. A stretch row reports X with an input held high through precharge. | None yet. Waits for upd_domor4_1 and its benches (signoff logic and the stretch row domor4_precharge_input). |
 | R7. The reset row cannot tell whether MN3 is present when the bench raises the input after FOOT is high. | The input rises at the CLK rising edge while FOOT is low, and the reset row reads V(GMN2) at the end of that evaluation. The early path is a stretch row and not a gate. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted fault domor4_no_mn3. |
 | R8. Characterisation on a 2-core machine, and ngspice sessions that keep their plots, leave no room for signoff within 60 minutes. | Both edges go in one transient, only probed nodes are saved, plots are destroyed, the time step is held to a 5 ps reference by a test, and the longest sessions start first. .ci/run prints each stage's wall time. | .ci/run prints each stage's wall time, and the characterisation of each corner as a stage of its own. tests/test_characterise.py (StepTest) holds the delay and slew of the comparison point and of the point at 0.0186 ns and 0.3 pF to within 1 ps of a run at a 5 ps step. One session runs for each cell and corner, saves only the nodes it measures and destroys each plot once measured. The longest-first order waits for cells of different lengths. |
@@ -23,6 +23,7 @@ This table is the project's record of which test or run covers each finding of t
 | R17. Full constraint tables for every input of upd_domor8_1, and every code pair of upd_pdly8_1, cost thousands of transients a corner. | One constraint value per input at the comparison transition, the first select wait from the table delay, and code changes benched only between code 0 and the last code. | None yet. Waits for upd_domor8_1 and upd_pdly8_1 (.ci/run stage times). Row plan:review:R17. |
 | R18. A Verilog model that compares levels sees CLK and A fall in the same time step of a legal cycle and drives X unknown where the transistors give 0. | The input rule is checked with `specify` timing checks and a notifier, never by levels within one time step. | None yet. Waits for the Verilog model of upd_domor4_1 and a test in which CLK and A fall together. Row plan:review:R18. |
 | M1. A block using upd_hold1_1 and upd_pdly4_1 stopped in global routing with no access point for upd_hold1_1's X (a 0.20 um pin beside its own net's metal written as OBS) or upd_pdly4_1's S0 (a pin in a 0.56 um gap under the VDD rail, under Metal2 OBS), in both orientations, while every cell check passed. | A port's pin holds all of its net's Metal1 in the GDS and the LEF, and OBS holds only other nets and the Metal2. The layout writer gives every port at least two crossings of the template's tracks where a Via1 with its Metal1 and Metal2 pads keeps the kit's spacing to every other shape of the cell, and stops with the cell and pin named where it cannot. | `make access` (`python3 -m upd.access`, in `make test`) runs OpenROAD's pin access on every library cell and drawn generator case in R0 and MX at seven site offsets beside kit cells, under the template's tracks and the platform's stock make_tracks.tcl, and fails on any pin without an access point. tests/test_access.py holds that the abstract of upd_hold1_1 from before this change (tests/cases/access) fails under both track sets and that upd_dly4_1 with pin A shrunk into its OBS fails, and tests the reading of the router's output. tests/test_lef.py fails an abstract whose port has Metal1 outside its pin, joined by touching, through Via1 and Metal2, through GatPoly and through diffusion. tests/test_pins.py tests the landing rule at and just past M1.b, Mn.b and V1.b and the named error. upd_fingers2_2 finds no landing points for A and is a listed miss. |
+| M2. Port buffering took upd_dly4_1 for six ports, and repair_design inserted sg13g2_dlygate4sd3_1 as fanout buffers, because the resizer treats any delay cell as a buffer, takes the weakest for ports, and prunes by footprint only where one footprint holds more than half of the usable buffers (5 of 10 with the project's two buffers). | Every project cell with a buffer's or an inverter's function, other than the hold cells, is in DONT_USE_CELLS, in the block and in the README's recipe. | block/common.mk derives that list from the specs (every cell whose class is not hold). `make block` runs OpenROAD's `report_buffers -filtered` under the block's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every filtered buffer has the footprint of sg13g2_buf_1 (BU); tests/test_buffers.py holds a report with a delay cell in the filtered list failing, and garbled and missing reports failing. reports/block.md lists the filtered buffers and the cells that each step of both flows inserted, and `python3 -m upd.block` fails on a project delay cell or a kit dlygate inserted as anything but a hold-fix cell (tests/test_block.py: a dlygate as port buffer and upd_dly4_1 as repair buffer fail, a hold cell from hold repair passes). |
 | S1. Synthesis maps y = en & (a \| b \| c \| d) onto upd_domor4_1 with en on CLK. Once a falls with en still high, nothing recharges DYN, so y stays 1 while LVS, timing and an equivalence check of the function all pass. | Both Liberty files mark the domino cells `dont_use`, so they are only placed by hand, and a Yosys mapping of that expression must use no domino cell. | None yet. The domino cells are not built, so nothing was simulated or mapped. Row plan:review:S1. |
 | S2. A flip-flop on the same CLK drives an input that stays high through precharge, or CLK is high for less than the evaluation, and timing analysis reports nothing because the Liberty holds only delay arcs. | Constraint arcs for each input's fall against the falling edge of CLK and its rise against the rising edge, and `min_pulse_width` for CLK high and low. | None yet. Waits for upd_domor4_1 (one violating OpenSTA path for each constraint). Row plan:review:S2. |
 | S3. An input rises in evaluation and falls again while CLK is high. The function and a plain Verilog model give X = 0, while DYN floats low and X stays 1 until CLK falls. | The input rule says that an input that has risen stays high until CLK falls. The datasheet and `legal` state it, and the Verilog model drives X unknown on a violation. | None yet. Waits for upd_domor4_1 and its Verilog model (a simulation of the violation that gives X unknown). Row plan:review:S3. |
