@@ -130,7 +130,7 @@ block_flow = $(MAKE) --no-print-directory -j1 -f $(FLOW_HOME)/Makefile DESIGN_CO
 
 $(foreach design,$(BLOCKS),$(eval \
 build/block/$(design)/upd/timing.txt: $(BLOCK_INPUTS) ; \
-	rm -rf build/block/$(design) && mkdir -p build/block/$(design)/upd && \
+	@rm -rf build/block/$(design) && mkdir -p build/block/$(design)/upd && \
 	start=$$$$(date +%s) && \
 	$(call block_flow,$(design)) finish > build/block/$(design)/flow.log 2>&1 || \
 	  { tail -30 build/block/$(design)/flow.log; echo "error: the flow of $(design) failed; build/block/$(design)/flow.log" >&2; exit 1; } ; \
