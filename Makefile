@@ -98,10 +98,12 @@ liberty: $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner)))
 # generator cases: specs of other stage counts, stacks, fingers and select widths, judged by the cell checks of
 # signoff. CASE_MISSES are cases that the layout writer cannot route yet: they stay listed in signoff/cases.toml
 # and signoff/pending, and `make case-misses` shows that each still fails.
-CASE_MISSES := upd_fingers2_2 upd_ptap8_1
+CASE_MISSES := upd_fingers2_2 upd_ptap8_1 upd_dom2_1 upd_dom8_1
 CASE_SPECS := $(filter-out $(patsubst %,tests/cases/layout/%.yaml,$(CASE_MISSES)),$(wildcard tests/cases/layout/*.yaml))
 CASES := $(notdir $(basename $(CASE_SPECS)))
 $(foreach cell,$(CASES),$(eval $(call cell_rules,$(cell),tests/cases/layout,build/cases,build/cases/gds,case-views)))
+# a listed miss still has its schematic and netlist, which studies read
+$(foreach cell,$(CASE_MISSES),$(eval $(call cell_rules,$(cell),tests/cases/layout,build/cases,build/cases/gds,case-miss-views)))
 
 cases: case-views
 	signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original
@@ -160,13 +162,13 @@ block-report: block
 
 case-misses:
 	@mkdir -p build/misses
-	@for cell in $(CASE_MISSES); do \
-	  if $(PYTHON) -m upd.layout tests/cases/layout/$$cell.yaml --out build/misses/$$cell.py; then \
-	    echo "$$cell: now drawn; take it off CASE_MISSES and signoff/pending"; \
-	  else \
-	    echo "$$cell: still a listed miss"; \
-	  fi; \
-	done
+	@printf '%s\n' $(CASE_MISSES) | xargs -P $(JOBS) -I CELL sh -c \
+	  'if $(PYTHON) -m upd.layout tests/cases/layout/CELL.yaml --out build/misses/CELL.py > build/misses/CELL.log 2>&1; then \
+	     echo "CELL: now drawn; take it off CASE_MISSES and signoff/pending"; \
+	   else \
+	     echo "CELL: still a listed miss: $$(tail -1 build/misses/CELL.log)"; \
+	   fi'
+
 
 # remakes the schematic, netlist, layout script, GDS and LEF of the cells named by CELL and copies them over the
 # committed ones; a planted fault's build uses it, so that only the patched cell is remade
@@ -191,6 +193,11 @@ update: views liberty
 	  for kind in $(MODEL_KINDS); do cp $(VIEWS)/cells/$$cell/$$cell.$$kind cells/$$cell/$$cell.$$kind; done; \
 	done
 
+# the domino generator case's tests read its LEF and its netlist as `signoff extract` writes it; the case is a
+# listed miss, so `make unit` does not build it and those tests are expected failures
+build/extracted/upd_dom2_1.spice: build/cases/gds/upd_dom2_1.gds build/cases/cells/upd_dom2_1/upd_dom2_1.spice
+	signoff extract signoff/cases.toml upd_dom2_1
+
 # the characteriser's tests simulate the extracted upd_dly4_1
 unit: build/extracted/upd_dly4_1.spice
 	$(PYTHON) -m unittest discover -s tests -t .
@@ -213,14 +220,16 @@ test:
 	@start=$$(date +%s); $(MAKE) --no-print-directory liberty models && echo "== make liberty models: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) block && echo "== make block: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff && echo "== make signoff: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory cases && echo "== make cases: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) cases && echo "== make cases: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory access && echo "== make access: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory case-misses && echo "== make case-misses: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build
 
-# schematic-level delays of upd_dly4_1 and upd_hold1_1 beside their kit cells at the comparison point
-sizing:
+# schematic-level delays of upd_dly4_1 and upd_hold1_1 beside their kit cells at the comparison point, and the
+# domino OR8 case's CLK to X
+sizing: build/cases/cells/upd_dom8_1/upd_dom8_1.spice
 	ngspice -b studies/dly4_schematic.sp | grep -A2 '^cell '
 	ngspice -b studies/hold1_schematic.sp | grep -A2 '^cell '
+	ngspice -b studies/dom8_schematic.sp | grep -A1 '^cell '

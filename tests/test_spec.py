@@ -138,6 +138,44 @@ class SpecTest(unittest.TestCase):
     def test_programmable_missing_field(self):
         self.assertRejected("spec_pmissing_1", "transmission_gate", "missing field")
 
+    # domino cells
+    def test_domino_loads(self):
+        loaded = spec.load(case("spec_dom2_1"))
+        self.assertEqual(loaded["output"], "X")
+        self.assertEqual(loaded["function"], "CLK&(A|B)")
+        self.assertEqual(loaded["inputs"], ["CLK", "A", "B"])
+        self.assertEqual(loaded["ports"], ["X", "CLK", "A", "B", "VDD", "VSS"])
+        self.assertEqual(loaded["directions"],
+                         {"X": "O", "CLK": "I", "A": "I", "B": "I", "VDD": "B", "VSS": "B"})
+        self.assertEqual(loaded["probes"], ["DYN", "NFOOT", "GMN2", "FOOT"])
+        self.assertEqual(loaded["mn1"]["fingers"], 2)
+        self.assertEqual(loaded["mn3"]["fingers"], 1)
+        self.assertEqual(len(loaded["delay"]), 4)
+
+    def test_keeper_at_least(self):
+        keeper = spec.load(case("spec_dom2_1"))["keeper"]
+        self.assertEqual(keeper["w"], 0.15)
+        self.assertEqual(keeper["fingers"], 1)
+
+    def test_keeper_below_least(self):
+        self.assertRejected("spec_dkeeper100_1", "keeper.ratio", "ratio of 0.1", "l 0.13 um", "0.05 um wide",
+                            "least width of 0.15 um")
+
+    def test_one_input(self):
+        self.assertRejected("spec_dinputs1_1", "inputs", "1 is below", "least input count of 2")
+
+    def test_nine_inputs(self):
+        self.assertRejected("spec_dinputs9_1", "inputs", "9 is above", "greatest input count of 8")
+
+    def test_odd_delay_stage_count(self):
+        self.assertRejected("spec_ddelay3_1", "delay", "3 stages", "even delay stage count of at least 2")
+
+    def test_domino_unknown_key(self):
+        self.assertRejected("spec_dunknown_1", "keeper.w", "unknown key", "allowed: ratio, l")
+
+    def test_domino_missing_field(self):
+        self.assertRejected("spec_dmissing_1", "mn3", "missing field")
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -108,15 +108,59 @@ def _programmable(spec):
     return out
 
 
+PROBES = ("DYN", "NFOOT", "GMN2", "FOOT")
+
+
+def _sized(name, kind, drain, gate, source, size):
+    bulk = "VDD" if kind == "pmos" else "VSS"
+    return Device(name, kind, drain, gate, source, bulk, size["w"], size["l"], size.get("fingers", 1))
+
+
+def _domino(spec):
+    out = []
+
+    # delay element from CLK to FOOT
+    count = len(spec["delay"])
+    nets = ["CLK"] + [f"f{index}" for index in range(1, count)] + ["FOOT"]
+    for index, stage in enumerate(spec["delay"]):
+        out += _inverter(f"F{index}", nets[index], nets[index + 1], stage)
+
+    # precharge beside the delay element's input, the footer beside its output, the evaluation network, the early
+    # path and the keeper, so that only CLK runs the length of the delay element
+    inputs = [pin for pin in spec["inputs"] if pin != "CLK"]
+    out.append(_sized("MP1", "pmos", "DYN", "CLK", "VDD", spec["mp1"]))
+    out.append(_sized("MN1", "nmos", "NFOOT", "FOOT", "VSS", spec["mn1"]))
+    out += [_sized(f"M{pin}", "nmos", "DYN", pin, "NFOOT", spec["evaluation"]) for pin in inputs]
+    out.append(_sized("MP3", "pmos", "GMN2", "X", "NFOOT", spec["mp3"]))
+    out.append(_sized("MN3", "nmos", "GMN2", "X", "VSS", spec["mn3"]))
+    out.append(_sized("MN2", "nmos", "DYN", "GMN2", "VSS", spec["mn2"]))
+    out.append(_sized("MP2", "pmos", "DYN", "X", "VDD", spec["keeper"]))
+
+    # output inverter
+    out += _inverter("O", "DYN", spec["output"], spec["inverter"])
+    return out
+
+
 def devices(spec):
     if spec["class"] == "programmable":
         return _programmable(spec)
+    if spec["class"] == "domino":
+        return _domino(spec)
     return [device for stage in stages(spec) for device in stage.pull_up + stage.pull_down]
 
 
 def spec_key(spec, device):
     """The spec key that sizes a device, for error messages (stages[1].wn, transmission_gate.wp)."""
     side = "wn" if device.kind == "nmos" else "wp"
+    if spec["class"] == "domino":
+        fixed = {"MP1": "mp1.w", "MP2": "keeper.ratio", "MN1": "mn1.w", "MN2": "mn2.w", "MP3": "mp3.w",
+                 "MN3": "mn3.w", "MPO": "inverter.wp", "MNO": "inverter.wn"}
+        if device.name in fixed:
+            return fixed[device.name]
+        stage = re.fullmatch(r"M[NP]F(\d+)", device.name)
+        if stage:
+            return f"delay[{stage.group(1)}].{side}"
+        return "evaluation.w"
     match = re.fullmatch(r"M[NP](T|S|D)?(\d+)?.*", device.name)
     group, number = match.group(1), match.group(2)
     if spec["class"] != "programmable":

@@ -37,8 +37,9 @@ class Builder:
                                  lambda device: circuit.spec_key(self.spec, device))
             for column in island:
                 column.x = 0.0
-            for left, right in zip(island, island[1:]):
+            for number_in, (left, right) in enumerate(zip(island, island[1:]), 1):
                 right.x = snap(placement.shared_x(left, right) + self.gaps.get(right.index, 0.0))
+                right.x = placement.clear_x(island[:number_in], right)
             band = placement.island_band(island)
             local = Placed()
             for column in island:
@@ -219,10 +220,17 @@ class Builder:
         self.deferred = deferred
 
     def metal2(self):
-        # a net that no height reaches gets room beside its columns; a search that runs out of steps is not helped
-        # by room and ends the build
+        # a net that no height reaches, or that the search could not fit beside the others, gets room beside its
+        # columns
         if self.deferred:
-            self.router.metal2(self.deferred)
+            try:
+                self.router.metal2(self.deferred)
+            except LayoutError as error:
+                error.metal2 = True
+                if not hasattr(error, "columns") and getattr(error, "net", None):
+                    error.columns = sorted({t.column.index for t in self.terminals
+                                            if t.net == error.net and t.column is not None})
+                raise
             self.layers.update({net: "m2" for net, _ in self.deferred})
 
     def shapes(self):
@@ -309,8 +317,8 @@ class Builder:
 
 def build(spec, template):
     """Builds the layout, widening the gaps beside the columns of a net that found no route or of a port that found
-    no pin. The pins are placed before the Metal2 routes, which then keep clear of their landing points; where no
-    set of Metal2 heights does, the Metal2 routes go first and the pins keep clear of them instead."""
+    no pin. The pins are placed before the Metal2 routes, which then keep clear of their landing points; where the
+    Metal2 routes fail, they go first and the pins keep clear of them instead."""
     gaps = {}
     error = None
     for _ in range(WIDEN_TRIES):
@@ -319,10 +327,17 @@ def build(spec, template):
             try:
                 return builder.build()
             except LayoutError as failure:
-                if hasattr(failure, "columns"):
+                # Metal2 that fails beside the pins' landing points may pass where it goes first
+                if hasattr(failure, "columns") and not getattr(failure, "metal2", False):
                     raise
+                first = failure
             builder = Builder(spec, template, gaps, metal2_first=True)
-            return builder.build()
+            try:
+                return builder.build()
+            except LayoutError as failure:
+                if hasattr(failure, "columns") or not hasattr(first, "columns"):
+                    raise
+                raise first from None
         except LayoutError as failure:
             if not hasattr(failure, "columns"):
                 raise
@@ -344,6 +359,14 @@ def script_text(spec, template, spec_path, template_path):
         labels["text"].append((name, *pin.points[0]))
     for name, rail in template["rails"].items():
         labels["text"].append((name, snap(builder.width / 2), snap(sum(rail["y"]) / 2)))
+
+    # inner nets that benches probe after extraction get a text label on their largest Metal1 and no pin shape
+    for name in spec.get("probes", ()):
+        metal = [s for s in builder.final if s.layer == "m1" and s.net == name]
+        if not metal:
+            raise LayoutError(f"{spec['path']}: {spec['cell']}: probe net {name} has no Metal1 to label")
+        largest = max(metal, key=lambda s: ((s.x1 - s.x0) * (s.y1 - s.y0), s.x0, s.y0))
+        labels["text"].append((name, snap((largest.x0 + largest.x1) / 2), snap((largest.y0 + largest.y1) / 2)))
     devices = [(d["kind"], d["w"], d["l"], d["ng"], d["mirrored"], d["x"], d["y"]) for d in builder.placed.devices]
     text = script.text(spec["cell"], spec_path, template_path, template, builder.width, builder.final, devices,
                        builder.drops, labels, KEPT_LAYERS)

@@ -2,7 +2,7 @@ from dataclasses import dataclass, field
 
 from upd import kit
 from upd.rules import (ACTIV_SPACE, CONT_SPACE, METAL_AREA, METAL_WIDTH, METAL_SPACE, METAL_WIDE_SPACE, NWELL_N_SPACE,
-                       NWELL_P_ENCLOSURE, PAD, POLY_ACTIV, POLY_SPACE, PSD_N_SPACE, PSD_NGATE_SPACE,
+                       NWELL_P_ENCLOSURE, PAD, POLY_ACTIV, POLY_SPACE, POLY_WIDTH, PSD_N_SPACE, PSD_NGATE_SPACE,
                        PSD_P_ENCLOSURE, PSD_PGATE_ENCLOSURE, SPACING, LayoutError, Shape, down, gap, snap, up)
 
 RAILS = ("VDD", "VSS")
@@ -179,25 +179,27 @@ class Column:
 
 def _pair(devices):
     """Pairs each PMOS with an NMOS: the transmission-gate partner first, then one with the same gate and drain, then
-    one with the same gate."""
+    one with the same gate. Each rule is tried on every PMOS before the next, so that a PMOS never takes by a weak
+    rule the partner that another would take by a strong one. A device with no partner has a column of its own."""
     pmos = [d for d in devices if d.kind == "pmos"]
     nmos = [d for d in devices if d.kind == "nmos"]
     free = list(nmos)
-    pairs = []
-    for p in pmos:
-        rules = (lambda n: {n.drain, n.source} == {p.drain, p.source},
-                 lambda n: n.gate == p.gate and n.drain == p.drain,
-                 lambda n: n.gate == p.gate)
-        match = None
-        for rule in rules:
-            match = next((n for n in free if rule(n)), None)
-            if match is not None:
-                break
-        if match is not None:
+    partner = {}
+    rules = (lambda p, n: {n.drain, n.source} == {p.drain, p.source},
+             lambda p, n: n.gate == p.gate and n.drain == p.drain,
+             lambda p, n: n.gate == p.gate)
+    for rule in rules:
+        for p in pmos:
+            if p.name in partner:
+                continue
+            match = next((n for n in free if rule(p, n)), None)
+            if match is None:
+                continue
             free.remove(match)
             if match.source != p.source and match.drain != p.drain and {match.drain, match.source} == {p.drain, p.source}:
                 raise LayoutError(f"{p.name} and {match.name} join the same nets with source and drain swapped")
-        pairs.append((p, match))
+            partner[p.name] = match
+    pairs = [(p, partner.get(p.name)) for p in pmos]
     pairs += [(None, n) for n in free]
     order = {d.name: k for k, d in enumerate(devices)}
     pairs.sort(key=lambda pair: min(order[d.name] for d in pair if d is not None))
@@ -235,9 +237,10 @@ def columns(devices):
     for index, column in enumerate(out):
         column.index = index
 
-    split = {row.gate for column in out if not column.joined for row in column.rows}
+    # a column of one row has its gate contact in the band, as a joined one has
+    split = {row.gate for column in out if len(column.rows) == 2 and not column.joined for row in column.rows}
     for column in out:
-        column.inner = not column.joined or column.up.gate in split
+        column.inner = (len(column.rows) == 2 and not column.joined) or column.gate_net in split
     return out
 
 
@@ -248,7 +251,9 @@ def shares(left, right):
     if left.inner != right.inner:
         return False
     a, b = left.ends()[1], right.ends()[0]
-    return all(x is not None and x == y for x, y in zip(a, b))
+    # a row that only one of the two columns has is free to end or start there
+    both = [(x, y) for x, y in zip(a, b) if x is not None and y is not None]
+    return bool(both) and all(x == y for x, y in both)
 
 
 def _can_share(left, right):
@@ -392,8 +397,8 @@ def place_rows(island, frame, path, inner, key=lambda device: device.name):
     if inner:
         # two Metal1 tracks between each row and its rail, and the rest of the height to the band
         reach = METAL_WIDE_SPACE + OUTER_TRACKS * (METAL_WIDTH + METAL_SPACE)
-        n_height = max(column.down.height for column in island if column.down is not None)
-        p_height = max(column.up.height for column in island if column.up is not None)
+        n_height = max((column.down.height for column in island if column.down is not None), default=0.0)
+        p_height = max((column.up.height for column in island if column.up is not None), default=0.0)
         n_top = min(down(frame.n_top_limit), up(frame.rails["VSS"][1] + reach + n_height))
         p_bottom = max(up(frame.p_bottom_limit), down(frame.rails["VDD"][0] - reach - p_height))
     for column in island:
@@ -421,6 +426,20 @@ def shared_x(left, right):
             x = max(x, left.x + a_activ[1] + POLY_ACTIV - b_row.gates()[0][0])
         if b_y[0] < a_y[0] - 1e-9 or b_y[1] > a_y[1] + 1e-9:
             x = max(x, left.x + a_row.gates()[-1][1] + POLY_ACTIV - b_activ[0])
+    return up(x)
+
+
+def clear_x(before, right):
+    """Least x of the right column so that a row it has, which the column just before lacks, keeps Act.b from the
+    last column of the island that has that row."""
+    x = right.x
+    for kind in ("down", "up"):
+        row = getattr(right, kind)
+        if row is None or getattr(before[-1], kind) is not None:
+            continue
+        previous = next((column for column in reversed(before) if getattr(column, kind) is not None), None)
+        if previous is not None:
+            x = max(x, previous.x + getattr(previous, kind).activ_x()[1] + ACTIV_SPACE - row.activ_x()[0])
     return up(x)
 
 
@@ -463,6 +482,8 @@ def column_shapes(column, out):
 def merge_shared(left, right, out):
     """Joins the shared end regions of two columns and drops contacts that would collide."""
     for a_row, b_row in ((left.down, right.down), (left.up, right.up)):
+        if a_row is None or b_row is None:
+            continue
         a = a_row.regions()[-1]
         b = b_row.regions()[0]
         a_contacts = [(left.x + c[0], c[1], left.x + c[2], c[3]) for c in a["contacts"]]
@@ -490,6 +511,19 @@ def strips(column, band):
     """GatPoly that joins a column's gate across the band: straight where both rows' strips line up, else each row's
     strips reach a bar in the middle of the band."""
     out = []
+    if len(column.rows) == 1 and len(column.rows[0].gates()) > 1:
+        # the fingers of a one-row column meet in a bar on the band's side of the row, clear of its diffusion
+        row = column.rows[0]
+        gates = row.gates()
+        activ = row.activ_y()
+        if row.kind == "nmos":
+            y0 = activ[1] + POLY_ACTIV
+            y1 = max(y0 + POLY_WIDTH, row.poly_y()[1])
+        else:
+            y1 = activ[0] - POLY_ACTIV
+            y0 = min(y1 - POLY_WIDTH, row.poly_y()[0])
+        out.append(("poly", row.gate, column.x + gates[0][0], y0, column.x + gates[-1][1], y1))
+        return out
     if not column.joined:
         return out
     lo, hi = band

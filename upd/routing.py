@@ -1,6 +1,7 @@
 from dataclasses import dataclass, field
 
-from upd.rules import (CONT, METAL2_ENCLOSURE, METAL2_ENDCAP, METAL2_SPACE, METAL2_WIDTH, METAL_AREA, METAL_ENDCAP,
+from upd.rules import (CONT, METAL2_ENCLOSURE, METAL2_ENDCAP, METAL2_SPACE, METAL2_WIDE_SPACE, METAL2_WIDTH,
+                       METAL_AREA, METAL_ENDCAP, RAIL_VIA_HALF,
                        METAL_SPACE, METAL_WIDE_SPACE, METAL_WIDTH, PAD, PATCH_HALF, VIA, VIA_ENCLOSURE, VIA_ENDCAP,
                        Board, LayoutError, Shape, clash_within, gap, snap, space, up)
 
@@ -215,8 +216,11 @@ class Router:
         out = [y]
         if terminal.kind == "gate":
             column = terminal.column
-            low = max(row.activ_y()[1] for row in column.rows if row.kind == "nmos") + METAL_SPACE + LANDING_Y
-            high = min(row.activ_y()[0] for row in column.rows if row.kind == "pmos") - METAL_SPACE - LANDING_Y
+            # a column with one row is bounded by the rail on its other side
+            low = max((row.activ_y()[1] for row in column.rows if row.kind == "nmos"),
+                      default=self.frame.rails["VSS"][1]) + METAL_SPACE + LANDING_Y
+            high = min((row.activ_y()[0] for row in column.rows if row.kind == "pmos"),
+                       default=self.frame.rails["VDD"][0]) - METAL_SPACE - LANDING_Y
         else:
             low, high = terminal.y0 + LANDING_Y, terminal.y1 - LANDING_Y
         if low <= high:
@@ -262,14 +266,24 @@ class Router:
                 return self.commit(Route(net, shapes, "m1"))
         raise Deferred(f"{self.path}: net {net}: no Metal1 route reaches all {len(terminals)} of its terminals")
 
+    def metal2_span(self):
+        """The heights that a cell's Metal2 may take. A block's power grid puts a wide Metal2 pad on each rail under
+        every strap, wherever the cell stands, so Metal2 keeps Mn.e from that pad."""
+        low = snap(sum(self.frame.rails["VSS"]) / 2 + RAIL_VIA_HALF + METAL2_WIDE_SPACE)
+        high = snap(sum(self.frame.rails["VDD"]) / 2 - RAIL_VIA_HALF - METAL2_WIDE_SPACE)
+        return low, high
+
+    def within_span(self, shapes):
+        low, high = self.metal2_span()
+        return all(low - 1e-9 <= shape.y0 and shape.y1 <= high + 1e-9 for shape in shapes if shape.layer == "m2")
+
     def heights(self, nets=()):
-        """Metal2 wire heights at the Metal2 pitch, keeping half a space from the cell's top and bottom edges so
-        that the rows above and below stay clear. The grid starts from the lowest via height of the strap whose
-        metal starts highest, so that as many wires as possible land on it with no drop, and a second grid half a
-        pitch off follows it."""
+        """Metal2 wire heights at the Metal2 pitch, within metal2_span. The grid starts from the lowest via height
+        of the strap whose metal starts highest, so that as many wires as possible land on it with no drop, and a
+        second grid half a pitch off follows it."""
         pitch = METAL2_WIDTH + METAL2_SPACE
-        low = snap(METAL2_SPACE / 2 + HALF_TRUNK)
-        high = snap(self.frame.height - METAL2_SPACE / 2 - HALF_TRUNK)
+        low, high = self.metal2_span()
+        low, high = snap(low + HALF_TRUNK), snap(high - HALF_TRUNK)
         anchors = [t.y0 + LANDING_Y for _, terminals in nets for t in terminals if t.kind == "strap"]
         anchor = max(anchors) if anchors else low
         out = []
@@ -298,7 +312,7 @@ class Router:
             found = []
             for y in sorted(heights, key=lambda h: (-abs(h - middle) if outer else abs(h - middle), h)):
                 shapes = self.trunk(net, terminals, y)
-                if shapes is not None:
+                if shapes is not None and self.within_span(shapes):
                     found.append(shapes)
             if not found:
                 missing.append((net, terminals))

@@ -30,6 +30,10 @@ METAL2_SPACE = 0.21       # Mn.b
 METAL2_ENCLOSURE = 0.005  # Mn.c
 METAL2_ENDCAP = 0.05      # Mn.c1
 METAL2_AREA = 0.144       # Mn.d
+METAL2_WIDE_SPACE = 0.24  # Mn.e, beside a line wider than 0.195 um over a run of more than 1 um
+# half the height of the Metal2 pad that the platform's power grid puts on a rail under each strap (a 2.2 um
+# by 0.29 um Via1 array)
+RAIL_VIA_HALF = 0.145
 GATE_CONTACT_L = 0.30     # narrowest gate that holds its own contact
 
 PAD = CONT + 2 * POLY_CONT_ENCLOSURE

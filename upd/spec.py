@@ -10,7 +10,7 @@ LEAST_W_UM = 0.15
 CONTACTED_FINGER_UM = 0.30
 FINGER_GRID_UM = 0.01
 
-CLASSES = ("delay", "hold", "programmable")
+CLASSES = ("delay", "hold", "programmable", "domino")
 
 TOP_FIELDS = {
     "cell": str,
@@ -37,6 +37,30 @@ PROGRAMMABLE_FIELDS = {
     "drive_stages": list,
 }
 LEAST_SELECT = 1
+
+DOMINO_FIELDS = {
+    "cell": str,
+    "class": str,
+    "drive": int,
+    "inputs": int,
+    "evaluation": dict,
+    "keeper": dict,
+    "mp1": dict,
+    "mn1": dict,
+    "mn2": dict,
+    "mp3": dict,
+    "mn3": dict,
+    "inverter": dict,
+    "delay": list,
+}
+DOMINO_DEVICES = ("evaluation", "mp1", "mn1", "mn2", "mp3", "mn3")
+DEVICE_FIELDS = {"w": float, "l": float}
+DEVICE_OPTIONS = {"fingers": int}
+KEEPER_FIELDS = {"ratio": float, "l": float}
+DOMINO_STAGE_OPTIONS = {"fingers": int}
+DOMINO_PINS = "ABCDEFGH"
+LEAST_INPUTS = 2
+DOMINO_PROBES = ["DYN", "NFOOT", "GMN2", "FOOT"]
 
 
 class SpecError(Exception):
@@ -194,9 +218,74 @@ def _programmable(data, path):
     return spec
 
 
+def _device(path, prefix, raw):
+    device = _fields(path, prefix, raw, DEVICE_FIELDS, DEVICE_OPTIONS)
+    device.setdefault("fingers", 1)
+    if device["fingers"] < 1:
+        _fail(path, prefix + "fingers", f"{device['fingers']} is below the least finger count of 1")
+    _length(path, prefix + "l", device["l"], LEAST_L_UM, "channel length")
+    _length(path, prefix + "w", device["w"], LEAST_W_UM, "width")
+    _finger(path, prefix + "w", device["w"], device["fingers"])
+    return device
+
+
+def _keeper(path, raw, evaluation):
+    keeper = _fields(path, "keeper.", raw, KEEPER_FIELDS, {})
+    ratio = keeper["ratio"]
+    if ratio <= 0:
+        _fail(path, "keeper.ratio", f"a ratio of {ratio:g} is not above 0")
+    _length(path, "keeper.l", keeper["l"], LEAST_L_UM, "channel length")
+
+    width = ratio * evaluation["w"] / evaluation["l"] * keeper["l"]
+    width = round(round(width / GRID_UM) * GRID_UM, 6)
+    if width < LEAST_W_UM - 1e-9:
+        _fail(path, "keeper.ratio", f"a ratio of {ratio:g} with l {keeper['l']:g} um gives a keeper {width:g} um "
+                                    f"wide, below the least width of {LEAST_W_UM:g} um")
+    _finger(path, "keeper.ratio", width, 1)
+    keeper["w"] = width
+    keeper["fingers"] = 1
+    return keeper
+
+
+def _domino(data, path):
+    spec = _fields(path, "", data, DOMINO_FIELDS, TOP_OPTIONS)
+    _head(path, spec)
+    if spec["inputs"] < LEAST_INPUTS:
+        _fail(path, "inputs", f"{spec['inputs']} is below the least input count of {LEAST_INPUTS}")
+    if spec["inputs"] > len(DOMINO_PINS):
+        _fail(path, "inputs", f"{spec['inputs']} is above the greatest input count of {len(DOMINO_PINS)} "
+                              f"(inputs A to {DOMINO_PINS[-1]})")
+
+    for key in DOMINO_DEVICES:
+        spec[key] = _device(path, f"{key}.", spec[key])
+    spec["keeper"] = _keeper(path, spec["keeper"], spec["evaluation"])
+    spec["inverter"] = _stage(path, "inverter.", spec["inverter"], DOMINO_STAGE_OPTIONS, 1)
+
+    count = len(spec["delay"])
+    if count < 2 or count % 2:
+        _fail(path, "delay", f"{count} stages: a domino cell has an even delay stage count of at least 2, "
+                             f"so that FOOT follows CLK")
+    spec["delay"] = [_stage(path, f"delay[{index}].", raw, DOMINO_STAGE_OPTIONS, 1)
+                     for index, raw in enumerate(spec["delay"])]
+
+    pins = list(DOMINO_PINS[:spec["inputs"]])
+    spec["output"] = "X"
+    spec["function"] = f"CLK&({'|'.join(pins)})"
+    spec["inputs"] = ["CLK", *pins]
+    spec["ports"] = ["X", "CLK", *pins, "VDD", "VSS"]
+    spec["directions"] = {"X": "O", **{pin: "I" for pin in spec["inputs"]}, "VDD": "B", "VSS": "B"}
+    spec["probes"] = list(DOMINO_PROBES)
+    return spec
+
+
 def check(data, path):
-    programmable = isinstance(data, dict) and data.get("class") == "programmable"
-    spec = _programmable(data, path) if programmable else _chain(data, path)
+    kind = data.get("class") if isinstance(data, dict) else None
+    if kind == "programmable":
+        spec = _programmable(data, path)
+    elif kind == "domino":
+        spec = _domino(data, path)
+    else:
+        spec = _chain(data, path)
     spec["path"] = path
     return spec
 

@@ -9,11 +9,11 @@ module upd_pdly4_1 (X, A, S0, S1);
 
   // delays at the comparison point of the tt Liberty
   specify
-    if (!S1 && !S0) (A => X) = (0.519, 0.485);
-    if (!S1 && S0) (A => X) = (0.722, 0.686);
-    if (S1 && !S0) (A => X) = (0.976, 0.935);
-    if (S1 && S0) (A => X) = (1.095, 1.071);
-    ifnone (A => X) = (1.095, 1.071);
+    if (!S1 && !S0) (A => X) = (0.531, 0.494);
+    if (!S1 && S0) (A => X) = (0.723, 0.685);
+    if (S1 && !S0) (A => X) = (0.955, 0.919);
+    if (S1 && S0) (A => X) = (1.078, 1.056);
+    ifnone (A => X) = (1.078, 1.056);
   endspecify
 endmodule
 `endcelldefine

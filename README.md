@@ -16,11 +16,11 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 |---|---|---|---|---|---|---|---|
 | upd_dly4_1 | 9 | 16.33 | 590.4/561.3 | 971.1/898.4 | 1.61 | DLY4 | sg13g2_dlygate4sd3_1, 16.33 um2, 463.6/480.2 ps tt |
 | upd_hold1_1 | 7 | 12.70 | 255.5/260.3 | 405.3/415.8 | 1.28 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
-| upd_pdly4_1 | 41 | 74.39 | 518.8/485.3 (code 0) to 1095.3/1071.4 (code 3) | 862.9/784.4 to 1866.7/1751.9 | 3.26 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
+| upd_pdly4_1 | 40 | 72.58 | 531.1/493.6 (code 0) to 1078.2/1056.2 (code 3) | 884.1/798.9 to 1835.4/1725.2 | 3.28 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
 
 upd_hold1_1 is the library's hold-fix cell. Its footprint contains DLY, so OpenROAD's hold repair may take it, but today hold repair takes sg13g2_dlygate4sd3_1 instead (see Using the cells in a block). Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.14 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.352 ns in that order and 0.472 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (120 ps) to within 10 ps of the 115 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
-upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 119.4 ps at tt (code 2 to 3, rising X), well below the other two steps of about 200 ps and 250 ps, because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
+upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 123.5 ps at tt (code 2 to 3, rising X, from benches/pdly4.sp), well below the other two steps of about 190 ps and 230 ps (the Liberty at the comparison point), because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
 The other cells of the design are not built yet. Each stands in `signoff/pending` until it is, and each must keep the rules below, which come from the design review.
 
@@ -42,9 +42,9 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 `make update` copies the views and Liberty just built over the committed ones, then builds the Verilog, datasheets and plots from the committed Liberty and copies them too. The sign-off's rebuilt check fails while a committed view differs from a rebuilt one (Liberty figures may differ by 1%).
 
-`make sizing` prints the schematic-level delays of upd_dly4_1 and upd_hold1_1 beside those of sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd1_1 at the comparison point at tt. It is a design study; the datasheet's figures come from the characterisation.
+`make sizing` prints the schematic-level delays of upd_dly4_1 and upd_hold1_1 beside those of sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd1_1 at the comparison point at tt, and the CLK to X delays of the domino OR8 generator case (studies/dom8_schematic.sp, with A rising and falling at the CLK edges). It is a design study; the datasheet's figures come from the characterisation.
 
-`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, and two programmable cells: upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0). They are not library cells. upd_ptap8_1 and upd_fingers2_2 are listed misses, because the writer cannot draw them yet (see Layout writer): the Makefile leaves them out of the build (`CASE_MISSES`), their items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether each still fails.
+`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1, upd_fingers2_2, upd_dom2_1 and upd_dom8_1 are listed misses, because the writer cannot draw them yet (see Layout writer): the Makefile leaves them out of the build (`CASE_MISSES`), their items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether each still fails.
 
 `make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
 
@@ -63,18 +63,24 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 A column whose PMOS and NMOS share a gate net has one GatPoly strip across both rows. A column of a transmission gate has a strip for each row with its own contact, placed between the row and the rail, and its island (an inner island) keeps its rows near the band with room for two Metal1 tracks between each row and its rail, which is where the select lines run. A stack is placed from its rail end, so that its output meets the next stage's gate. Columns follow the circuit order. The circuit lists each multiplexer level from its last mux to its first and puts each select inverter after its level.
 
-A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. The nets within one island or two neighbours are routed first, one at a time. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, and a loop of two wires around the band at the strap (for a stage whose output sits at its left end). The nets that none of these finishes are then routed together on Metal2, each on one horizontal wire with a via on each terminal. A via sits on the wire where the terminal's metal reaches it, and otherwise at the nearest height that the metal or a gate contact reaches, with a Metal2 drop to the wire. The drop encloses its via by 0.005 um at the sides and ends 0.05 um past it (M2.c1). The wire heights follow the Metal2 pitch from the lowest via height of the strap whose metal starts highest, and a search picks one height for each net so that no two nets clash, going back over earlier choices for up to 200,000 steps. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept, both against the shapes already placed and against the other shapes of its own route. Two pieces of one net that stand closer than their spacing must be filled between by a third piece, because otherwise they leave a notch (M1.b, Mn.b), and two cuts of one net keep their spacing (Cnt.b, V1.b). A net that no wire reaches widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that, or when the Metal2 search runs out of steps, the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
+A device with no partner (the domino gate's MP1, MP2, MN1, MN2 and evaluation devices) has a column of one row. Its gate contact sits in the band, as a joined column's does, and its fingers are joined by a GatPoly bar on the band's side of the row. A column of one row shares its diffusion with a neighbour that has the same row, so the evaluation devices of a domino gate form one island, and a row that only one of two columns has keeps Act.b from the last column of the island that has it. The pairing tries each rule on every PMOS before the next rule, so that the domino's MP3 takes MN3 by their common gate and drain before the keeper MP2, listed earlier, could take it by its gate alone.
+
+A domino spec (class `domino`) gives the input count, the evaluation devices' W and L, the keeper's ratio and L, the sizes of MP1, MN1, MN2, MP3 and MN3, the output inverter and the delay element's stages (an even count from CLK to FOOT). The keeper's width is the ratio times the W/L of one evaluation device times the keeper's L, on the 5 nm grid, and `upd.spec` refuses a keeper under 0.15 um. The circuit lists the delay element, then MP1 beside the delay element's input and MN1 beside its output, then the evaluation devices, MP3 with MN3, MN2, the keeper and the output inverter, so that only CLK runs the length of the delay element. DYN, NFOOT, GMN2 and FOOT carry a text label (8/25) on their largest Metal1 and no pin shape, so that benches can probe them after extraction and the LEF keeps their metal as OBS.
+
+A net whose PMOS and NMOS diffusions face each other in one column is joined by a strap across the band. The nets within one island or two neighbours are routed first, one at a time. The router tries, in turn, one Metal1 wire at some height with a contact on each gate strip, the same with a GatPoly bridge of at most 0.8 um to a gate, two Metal1 wires above and below the rows joined through a strap or a gate strip, and a loop of two wires around the band at the strap (for a stage whose output sits at its left end). The nets that none of these finishes are then routed together on Metal2, each on one horizontal wire with a via on each terminal. A via sits on the wire where the terminal's metal reaches it, and otherwise at the nearest height that the metal or a gate contact reaches, with a Metal2 drop to the wire. The drop encloses its via by 0.005 um at the sides and ends 0.05 um past it (M2.c1). Every Metal2 shape stays between 0.385 um and 3.395 um, because a block's power grid puts a Metal2 pad 0.29 um high on each rail under every strap (a 2.2 um wide Via1 array on the ihp-sg13g2 platform), wherever the cell stands, and Metal2 keeps 0.24 um (M2.e) from it. A block routed with an upd_pdly4_1 drawn without that span (Metal2 from 0.14 um to 3.62 um) had a Metal2 short and an M2.e error under such a pad, which the detailed router did not report. The upd_pdly4_1 of the commit before also reached 3.62 um and passed the block only because no strap fell on its Metal2. tests/test_metal2.py holds the span against a hand calculation, refuses a shape just past either edge, and holds the Metal2 of every committed LEF within it. The wire heights follow the Metal2 pitch from the lowest via height of the strap whose metal starts highest, and a search picks one height for each net so that no two nets clash, going back over earlier choices for up to 200,000 steps. Every shape is checked against the kit's spacing, Gat.d and Cnt.e rules before it is kept, both against the shapes already placed and against the other shapes of its own route. Two pieces of one net that stand closer than their spacing must be filled between by a third piece, because otherwise they leave a notch (M1.b, Mn.b), and two cuts of one net keep their spacing (Cnt.b, V1.b). A net that no wire reaches widens the gaps beside its columns by 0.05 um and the layout is placed again, up to 24 times. After that, or when the Metal2 search runs out of steps, the writer stops with the net's name, so a connection is never dropped. Metal2 is covered by OBS in the LEF.
 
 A port's pin is all of its net's Metal1. A router reaches it with a Via1 at a crossing of the template's tracks (0.48 um in x, 0.42 um in y, as the block's tracks are), so the writer gives every port at least two landing points: crossings on its Metal1 at which one of the kit's single-cut Via1 forms (Via1_XX, Via1_XY, Via1_YX or Via1_YY) keeps M1.b with its Metal1 pad to every other net and the rails, and Mn.b and V1.b with its Metal2 pad and cut to every Metal2 shape and via of the cell, whatever its net, because the LEF gives the router all Metal2 as OBS. Where a port's own metal has fewer than two such points, the writer adds the smallest piece of Metal1 that makes them up. That piece is a bar on a track that holds two crossings of the track, or a bar along a track line that holds two tracks, joined to the port's metal by overlap or by a stub over the whole height the two share, or a new contact on one of the port's gates under such a bar, with a GatPoly bar from the gate where the track misses it. A new contact goes on a gate that spans both rows (an inverter's input) where the port has one, because a transmission gate's strips end at its rows. A new contact may take the place of the lone contact that routing put on a port's only gate, where no bar can join that one. Every piece of Metal1 keeps M1.d. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept.
 
-The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 search then finds no set of heights, the Metal2 routes go first and the pins keep clear of them instead. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times, and then stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included. upd_hold1_1 keeps 7 sites with its third stage at L = 0.14 um, because at 0.15 um X finds no landing point in 7 sites.
+The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 routes then fail, they go first and the pins keep clear of them instead, and only where that fails too are the gaps widened. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times, and then stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included. upd_hold1_1 keeps 7 sites with its third stage at L = 0.14 um, because at 0.15 um X finds no landing point in 7 sites.
 
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
 | upd_dly4_1 | 9 | 8 | none |
 | upd_hold1_1 | 7 | 8 | none |
-| upd_pdly4_1 | 41 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
+| upd_pdly4_1 | 40 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
 | upd_ptap2_1 | 19 | 18 | t0, m0_0 |
+| upd_dom2_1 | not drawn | 18 | f2, CLK, DYN and NFOOT need Metal2, and no set of heights fits them within the span that keeps clear of the rail vias after 24 widenings. Without that span it was drawn in 28 sites and passed DRC, LVS, abutment and pin access |
+| upd_dom8_1 | not drawn | 24 | as upd_dom2_1; without the span it was drawn in 49 sites and passed DRC and LVS |
 | upd_fingers2_2 | not drawn | 4 | none; A finds no two landing points, because its first stage's gate sits between that stage's output strap, its supply straps and the output wire across the band, and no bar, stub or contact keeps M1.b there |
 | upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0). The pins come first, and S0 finds no two landing points beside its select inverter after 24 widenings (4 to 5 minutes in `make case-misses`). Before the pins came first, the taps alone and the level outputs alone each found Metal2 heights but together did not, because the taps land on the short straps of the level-0 muxes where the level outputs start |
 
@@ -129,7 +135,7 @@ The rows are measured by the project's benches in `benches/`, which signoff runs
 | row | bench | what it measures | tt | ss |
 |---|---|---|---|---|
 | stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 255.3 ps | 405.2 ps |
-| pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 119.3 ps | 211.5 ps |
+| pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 123.5 ps | 218.7 ps |
 
 `python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, so that a delay cell added later joins the row, and signoff's rebuilt check compares the committed deck with the one `make views` writes. upd_dly4_1 and upd_hold1_1 both have four stages, so today the row holds only that each cell delays both edges, and no margin between two stage-count groups is measured yet. The figures are from `signoff run signoff/upd.toml`.
 
@@ -137,7 +143,7 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 
 | fault | patch | build | must fail |
 |---|---|---|---|
-| pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -434.1 ps at ss) |
+| pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -401.9 ps at ss) |
 
 ## Tools
 

@@ -6,13 +6,13 @@ This table is the project's record of which test or run covers each finding of t
 |---|---|---|
 | R1. A cut in the delay element of upd_domor4_1 can leave FOOT stuck high, and a footer row read only at the end of evaluation still passes. | The footer row prints the rise of V(FOOT) from 20 ps after the CLK edge to the end of evaluation (min 80%). One cut fault is planted for each parity of the stages after the cut. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted faults domor4_delay_cut_odd and domor4_delay_cut_even. |
 | R2. The select arcs of upd_pdly4_1 and upd_pdly8_1 move no output edge, so they cannot be characterised. | Select pins carry capacitance and no arc. The A to X arcs carry the code in `when`, and the block holds the code with set_case_analysis. | signoff liberty and arcs pass on upd_pdly4_1 at tt and ss in `signoff run signoff/upd.toml` (four `when` arcs, the arc without `when`, and S0 and S1 with a capacitance and no arc). tests/test_codes.py runs `python3 -m upd.codes` on the committed Liberty, which holds the `when` delays growing strictly with the code at every index point, and its cases of two codes swapped, an equal entry, a missing code or table and a garbled file fail; `make unit` also runs the check on both committed files. tests/test_liberty.py holds the arc without `when` equal to the greatest code entry by entry, with unequal values in both orders, and shows OpenSTA timing one code under set_case_analysis. The datasheet says that the code changes only while A is settled. The block delay_line (`make block`, in `make test`) holds the selects of its four upd_pdly4_1 with set_case_analysis. The flow times code 3, the longest, and block/report.tcl times the routed design under each code in turn. `python3 -m upd.block` fails on a negative slack at either corner under any code, and reports/block.md gives each code's slacks and the A to X delay of u_pdly1 from OpenSTA beside the `when` arc of the Liberty. tests/test_block.py holds a slack just below zero failing, the worst slack picked with unequal values in both orders, and the delay from the routed path compared with a reading of the `when` table at the instance's own slew and load. |
-| R3. The probe labels of the domino cell would become LEF pins that the other views lack, and the port order would no longer match. | LEF pins are the subcircuit's ports in its order. Probe labels are text only (8/25), and their metal is OBS. | tests/test_lef.py covers the pin part (an extra DYN label on metal with no pin shape stays OBS, and the pins are the ports in order). The labels DYN, NFOOT, GMN2 and FOOT in a drawn cell wait for upd_domor4_1. |
+| R3. The probe labels of the domino cell would become LEF pins that the other views lack, and the port order would no longer match. | LEF pins are the subcircuit's ports in its order. Probe labels are text only (8/25), and their metal is OBS. | tests/test_lef.py covers the pin part (an extra DYN label on metal with no pin shape stays OBS, and the pins are the ports in order). The layout writer labels DYN, NFOOT, GMN2 and FOOT as text (8/25) on their largest Metal1, with no pin shape, in every domino cell. tests/test_domino.py reads the domino OR2 generator case upd_dom2_1: its netlist from `signoff extract` holds the four nets by name, and its LEF has exactly the subcircuit's ports as pins, in order, none of them a probe net. Both passed on a build of the case before the Metal2 span that keeps clear of the rail vias; the case is now a listed miss (signoff/pending), and the two tests stand as expected failures until it is drawn again. upd_domor4_1 itself is not built yet. |
 | R4. The absolute path that xschem writes into the netlist, and Verilog and datasheet numbers that drift within the Liberty tolerance, make committed views differ from a rebuild. | The netlist step rewrites the path relative to the repository. Verilog and datasheet read the committed Liberty. | tests/test_netlist.py netlists one schematic in two folders and compares. upd.verilog and upd.datasheet read the committed Liberty in liberty/, and tests/test_verilog.py and tests/test_datasheet.py build from it. signoff rebuilt in CI compares the committed schematic, netlist, layout script, LEF, Verilog, datasheet and plot of upd_dly4_1, and both Liberty files, with a fresh build. |
 | R5. The block flow reads only LIB_FILES unless CORNERS is set, so the project's Liberty never reaches timing or hold repair. | The block sets CORNERS = slow typ, with upd_ss in the slow list and upd_tt in the typical list. | block/common.mk sets CORNERS and the two lists for delay_line and hold_chain. reports/block.md names the Liberty files of each corner as the flow read them, and gives slacks at both corners and the delay of u_pdly1 at each, which come from upd_ss and upd_tt (tests/test_block.py checks the slow figure against the upd_ss table). Setup and hold repair in the flow run at both corners. |
 | R6. An input held high through precharge lets MN2 fight MP1 in the domino gate, and the loop through X can oscillate. | Inputs follow the footless-domino rule, stated to signoff with `legal` and `precharge` and given in the datasheet. A stretch row reports X with an input held high through precharge. | None yet. Waits for upd_domor4_1 and its benches (signoff logic and the stretch row domor4_precharge_input). |
 | R7. The reset row cannot tell whether MN3 is present when the bench raises the input after FOOT is high. | The input rises at the CLK rising edge while FOOT is low, and the reset row reads V(GMN2) at the end of that evaluation. The early path is a stretch row and not a gate. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted fault domor4_no_mn3. |
 | R8. Characterisation on a 2-core machine, and ngspice sessions that keep their plots, leave no room for signoff within 60 minutes. | Both edges go in one transient, only probed nodes are saved, plots are destroyed, the time step is held to a 5 ps reference by a test, and the longest sessions start first. .ci/run prints each stage's wall time. | .ci/run prints each stage's wall time, and the characterisation of each corner as a stage of its own. tests/test_characterise.py (StepTest) holds the delay and slew of the comparison point and of the point at 0.0186 ns and 0.3 pF to within 1 ps of a run at a 5 ps step. One session runs for each cell and corner, saves only the nodes it measures and destroys each plot once measured. The longest-first order waits for cells of different lengths. |
-| R9. A fault copy with no build misses the patch, and one with a full build repeats characterisation and the block. | A fault's build remakes only the patched cell's schematic, netlist, GDS and extraction. | The fault pdly4_select_swap in signoff/upd.toml builds with `make cell-views CELL=upd_pdly4_1`, which remakes only that cell's schematic, netlist, layout script, GDS and LEF and copies them over the committed ones; signoff extracts the cell itself. In the whole `signoff run signoff/upd.toml` of the pin-access change it was caught by spec:pdly4_code, with the faults check taking 101 s (step -434.1 ps at ss). The domino faults wait for upd_domor4_1. |
+| R9. A fault copy with no build misses the patch, and one with a full build repeats characterisation and the block. | A fault's build remakes only the patched cell's schematic, netlist, GDS and extraction. | The fault pdly4_select_swap in signoff/upd.toml builds with `make cell-views CELL=upd_pdly4_1`, which remakes only that cell's schematic, netlist, layout script, GDS and LEF and copies them over the committed ones; signoff extracts the cell itself. In the whole `signoff run signoff/upd.toml` after upd_pdly4_1 was drawn again with its Metal2 clear of the rail vias, it was caught by spec:pdly4_code, with the faults check taking 78 s (step -401.9 ps at ss). The domino faults wait for upd_domor4_1. |
 | R10. Low keeper ratios on kit-size evaluation devices give keeper widths or fingers that the spec rejects or the PCell draws without contacts. | The keeper ratio is W/L over W/L, so a long-L keeper reaches 0.1. The spec rejects a finger under 0.3 um that is not a multiple of 10 nm. | tests/test_spec.py rejects fingers of 0.225 um and 0.295 um, which covers the spec part. The keeper ratio part waits for the domino cell and its noise study. |
 | R11. A stage_order bench that lists its cells by hand leaves out delay cells added later. | The generator writes the bench from the specs and groups the fixed delay cells by stage count. | `python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, and `make views` rebuilds it for signoff's rebuilt check. tests/test_bench.py (GeneratorTest.test_added_spec_joins_its_group) adds a 6-stage spec beside the library's specs and finds it in the bench in its own group after the 4-stage cells, and test_inverting_cell does the same for a 5-stage cell with output Y. Row stage_order passes at tt and ss on upd_dly4_1 and upd_hold1_1, which form one group, so no margin between two groups is measured yet (row plan:row:stage_order). |
 | R12. make corners ran ff only at -40 C, while the worst GMN2 margin is likely at ff and high temperature. | make corners runs ff at -40, 27 and 125 C, and tt and ss at 150 C. | None yet. Waits for upd_domor4_1 and its benches (reports/corners.md with the GMN2 margin at ff 125 C). |

@@ -8,9 +8,9 @@ upd_pdly4_1 is a programmable delay cell of drive strength 1. A chain of four de
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
 | X | output |  |  |
-| A | input | 3.261 | 3.116 |
-| S0 | input | 7.702 | 7.630 |
-| S1 | input | 3.793 | 3.745 |
+| A | input | 3.277 | 3.132 |
+| S0 | input | 7.382 | 7.310 |
+| S1 | input | 3.776 | 3.728 |
 | VDD | supply |  |  |
 | VSS | supply |  |  |
 
@@ -20,11 +20,11 @@ Each code's delay is taken at the comparison point, an input transition of 96.6 
 
 | Code | S1 | S0 | upd_pdly4_1 rise tt (ps) | upd_pdly4_1 fall tt (ps) | upd_pdly4_1 rise ss (ps) | upd_pdly4_1 fall ss (ps) | kit chain rise tt (ps) | kit chain fall tt (ps) | kit chain rise ss (ps) | kit chain fall ss (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 0 | 0 | 518.8 | 485.3 | 862.9 | 784.4 | 466.4 | 500.7 | 708.2 | 755.2 |
-| 1 | 0 | 1 | 722.2 | 686.0 | 1211.9 | 1114.1 | 680.5 | 730.5 | 1029.9 | 1100.6 |
-| 2 | 1 | 0 | 975.9 | 935.0 | 1655.1 | 1528.7 | 905.5 | 970.7 | 1374.3 | 1463.3 |
-| 3 | 1 | 1 | 1095.3 | 1071.4 | 1866.7 | 1751.9 | 1119.2 | 1200.1 | 1695.7 | 1807.9 |
-| Least step |  |  | 119.4 | 136.3 | 211.7 | 223.2 | 213.6 | 229.4 | 321.4 | 344.6 |
+| 0 | 0 | 0 | 531.1 | 493.6 | 884.1 | 798.9 | 466.4 | 500.7 | 708.2 | 755.2 |
+| 1 | 0 | 1 | 723.1 | 685.1 | 1214.7 | 1113.0 | 680.5 | 730.5 | 1029.9 | 1100.6 |
+| 2 | 1 | 0 | 954.5 | 918.6 | 1616.7 | 1499.6 | 905.5 | 970.7 | 1374.3 | 1463.3 |
+| 3 | 1 | 1 | 1078.2 | 1056.2 | 1835.4 | 1725.2 | 1119.2 | 1200.1 | 1695.7 | 1807.9 |
+| Least step |  |  | 123.7 | 137.5 | 218.7 | 225.6 | 213.6 | 229.4 | 321.4 | 344.6 |
 
 The kit chain stands for four sg13g2_dlygate4sd1_1 in series with one sg13g2_mux4_1. Its area is the sum of theirs, and the delay of code k is k + 1 times the A to X delay of sg13g2_dlygate4sd1_1 plus the delay of sg13g2_mux4_1 from the input that the code selects to X. The sum takes every kit cell at the comparison point's input transition and load, although inside such a chain each cell drives only the next one.
 
@@ -32,21 +32,21 @@ The code may change only while A is settled. X = A for every code, but a code ch
 
 ## Figures
 
-The cell is 19.68 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output, and the delays are those of the slowest code, the unconditional arc of the Liberty. The kit chain is given beside the cell.
+The cell is 19.2 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output, and the delays are those of the slowest code, the unconditional arc of the Liberty. The kit chain is given beside the cell.
 
 | Figure | upd_pdly4_1 tt | upd_pdly4_1 ss | kit chain tt | kit chain ss |
 | --- | --- | --- | --- | --- |
 | Conditions | 1.20 V, 27 C | 1.08 V, 125 C | 1.20 V, 25 C | 1.08 V, 125 C |
-| Area (um2) | 74.3904 | 74.3904 | 96.1632 | 96.1632 |
-| Rise delay, slowest code (ps) | 1095.3 | 1866.7 | 1119.2 | 1695.7 |
-| Fall delay, slowest code (ps) | 1071.4 | 1751.9 | 1200.1 | 1807.9 |
-| Rise slew (ps) | 107.1 | 166.3 |  |  |
-| Fall slew (ps) | 87.1 | 142.6 |  |  |
-| Switching energy (fJ) | 75.74 | 61.14 |  |  |
-| Mean leakage (pW) | 347.2 | 1642.5 |  |  |
-| Leakage by state (pW) | !A&!S1&!S0 398.5, !A&!S1&S0 395.2, !A&S1&!S0 401.7, !A&S1&S0 398.4, A&!S1&!S0 286.2, A&!S1&S0 295.9, A&S1&!S0 295.9, A&S1&S0 305.6 | !A&!S1&!S0 2284.3, !A&!S1&S0 2362.2, !A&S1&!S0 2363.4, !A&S1&S0 2441.4, A&!S1&!S0 841.8, A&!S1&S0 922.2, A&S1&!S0 922.2, A&S1&S0 1002.5 |  |  |
-| Delay per area (ps/um2) | 14.56 | 24.32 | 12.06 | 18.22 |
-| Delay per area over the kit chain | 1.208 | 1.335 |  |  |
+| Area (um2) | 72.576 | 72.576 | 96.1632 | 96.1632 |
+| Rise delay, slowest code (ps) | 1078.2 | 1835.4 | 1119.2 | 1695.7 |
+| Fall delay, slowest code (ps) | 1056.2 | 1725.2 | 1200.1 | 1807.9 |
+| Rise slew (ps) | 106.9 | 166.0 |  |  |
+| Fall slew (ps) | 87.1 | 142.4 |  |  |
+| Switching energy (fJ) | 74.50 | 60.08 |  |  |
+| Mean leakage (pW) | 347.2 | 1642.4 |  |  |
+| Leakage by state (pW) | !A&!S1&!S0 398.5, !A&!S1&S0 395.2, !A&S1&!S0 401.7, !A&S1&S0 398.4, A&!S1&!S0 286.2, A&!S1&S0 295.9, A&S1&!S0 295.9, A&S1&S0 305.6 | !A&!S1&!S0 2284.2, !A&!S1&S0 2362.2, !A&S1&!S0 2363.4, !A&S1&S0 2441.4, A&!S1&!S0 841.7, A&!S1&S0 922.1, A&S1&!S0 922.1, A&S1&S0 1002.4 |  |  |
+| Delay per area (ps/um2) | 14.70 | 24.53 | 12.06 | 18.22 |
+| Delay per area over the kit chain | 1.219 | 1.347 |  |  |
 
 The figures of upd_pdly4_1 are read from liberty/upd_tt_1p20V_27C.lib and liberty/upd_ss_1p08V_125C.lib, which `make liberty` writes from ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size is read from cells/upd_pdly4_1/upd_pdly4_1.lef, which `make views` writes with `python3 -m upd.lef`. The figures of the kit chain are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib. Note that the kit's tt library is characterised at 25 C, while the project's is at 27 C.
 
