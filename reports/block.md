@@ -1,6 +1,6 @@
 # The block delay_line
 
-Written by `python3 -m upd.block` after `make block`, at commit f5542bb. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
+Written by `python3 -m upd.block` after `make block`, at commit 41588a8. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
 
 ## Buffers
 
@@ -18,7 +18,7 @@ It names sg13g2_dlygate4sd3_1 as the buffer that hold repair takes.
 
 ## delay_line
 
-26 cells of 843.7 um2 (fill cells not counted; 2505 fill cells). The flow took 59 s.
+26 cells of 836.4 um2 (fill cells not counted; 2507 fill cells). The flow took 61 s.
 
 | cell | count |
 |---|---|
@@ -31,25 +31,25 @@ It names sg13g2_dlygate4sd3_1 as the buffer that hold repair takes.
 
 | code | setup slack, slow (ns) | hold slack, typical (ns) | setup slack, typical (ns) | hold slack, slow (ns) |
 |---|---|---|---|---|
-| 0 | 5.029 | 0.263 | 6.641 | 0.498 |
-| 1 | 3.631 | 0.263 | 5.826 | 0.498 |
-| 2 | 1.865 | 0.263 | 4.815 | 0.498 |
-| 3 | 1.016 | 0.263 | 4.335 | 0.498 |
+| 0 | 4.942 | 0.264 | 6.590 | 0.500 |
+| 1 | 3.620 | 0.264 | 5.822 | 0.500 |
+| 2 | 2.013 | 0.264 | 4.896 | 0.500 |
+| 3 | 1.136 | 0.264 | 4.400 | 0.500 |
 
-Worst setup slack at the slow corner: 1.016 ns (code 3). Worst hold slack at the typical corner: 0.263 ns (code 0).
+Worst setup slack at the slow corner: 1.136 ns (code 3). Worst hold slack at the typical corner: 0.264 ns (code 0).
 
 A to X of u_pdly1 (upd_pdly4_1) by OpenSTA on the routed design, beside the `when` arc of the corner's project Liberty at the comparison point (input transition 96.6 ps, load 23.4 fF). The instance's own input slew and load differ from that point, as the columns give.
 
 | code | corner | rise (ps) | fall (ps) | Liberty rise (ps) | Liberty fall (ps) | input slew (ps) | load (fF) |
 |---|---|---|---|---|---|---|---|
-| 0 | slow | 774 | 697 | 862.9 | 784.4 | 77 | 6.4 |
-| 1 | slow | 1124 | 1028 | 1211.9 | 1114.1 | 77 | 6.4 |
-| 2 | slow | 1565 | 1442 | 1655.1 | 1528.7 | 77 | 6.4 |
-| 3 | slow | 1778 | 1665 | 1866.7 | 1751.9 | 77 | 6.4 |
-| 0 | typ | 452 | 419 | 518.8 | 485.3 | 50 | 6.4 |
-| 1 | typ | 657 | 619 | 722.2 | 686.0 | 50 | 6.4 |
-| 2 | typ | 909 | 869 | 975.9 | 935.0 | 50 | 6.4 |
-| 3 | typ | 1029 | 1005 | 1095.3 | 1071.4 | 50 | 6.4 |
+| 0 | slow | 801 | 718 | 884.1 | 798.9 | 74 | 7.9 |
+| 1 | slow | 1133 | 1032 | 1214.7 | 1113.0 | 74 | 7.9 |
+| 2 | slow | 1534 | 1419 | 1616.7 | 1499.6 | 74 | 7.9 |
+| 3 | slow | 1753 | 1644 | 1835.4 | 1725.2 | 74 | 7.9 |
+| 0 | typ | 468 | 431 | 531.1 | 493.6 | 48 | 7.9 |
+| 1 | typ | 660 | 622 | 723.1 | 685.1 | 48 | 7.9 |
+| 2 | typ | 892 | 855 | 954.5 | 918.6 | 48 | 7.9 |
+| 3 | typ | 1016 | 994 | 1078.2 | 1056.2 | 48 | 7.9 |
 
 Cells that each step inserted, classed by the names that OpenROAD gives them:
 
@@ -63,7 +63,7 @@ Hold repair inserted nothing.
 
 ## hold_chain
 
-28 cells of 685.8 um2 (fill cells not counted; 2547 fill cells). The flow took 59 s.
+28 cells of 685.8 um2 (fill cells not counted; 2547 fill cells). The flow took 58 s.
 
 | cell | count |
 |---|---|
