@@ -98,7 +98,7 @@ liberty: $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner)))
 # generator cases: specs of other stage counts, stacks, fingers and select widths, judged by the cell checks of
 # signoff. CASE_MISSES are cases that the layout writer cannot route yet: they stay listed in signoff/cases.toml
 # and signoff/pending, and `make case-misses` shows that each still fails.
-CASE_MISSES := upd_fingers2_2 upd_ptap8_1 upd_dom2_1 upd_dom8_1
+CASE_MISSES := upd_fingers2_2 upd_ptap8_1
 CASE_SPECS := $(filter-out $(patsubst %,tests/cases/layout/%.yaml,$(CASE_MISSES)),$(wildcard tests/cases/layout/*.yaml))
 CASES := $(notdir $(basename $(CASE_SPECS)))
 $(foreach cell,$(CASES),$(eval $(call cell_rules,$(cell),tests/cases/layout,build/cases,build/cases/gds,case-views)))
@@ -193,13 +193,12 @@ update: views liberty
 	  for kind in $(MODEL_KINDS); do cp $(VIEWS)/cells/$$cell/$$cell.$$kind cells/$$cell/$$cell.$$kind; done; \
 	done
 
-# the domino generator case's tests read its LEF and its netlist as `signoff extract` writes it; the case is a
-# listed miss, so `make unit` does not build it and those tests are expected failures
+# the domino generator case's tests read its LEF and its netlist as `signoff extract` writes it
 build/extracted/upd_dom2_1.spice: build/cases/gds/upd_dom2_1.gds build/cases/cells/upd_dom2_1/upd_dom2_1.spice
 	signoff extract signoff/cases.toml upd_dom2_1
 
 # the characteriser's tests simulate the extracted upd_dly4_1
-unit: build/extracted/upd_dly4_1.spice
+unit: build/extracted/upd_dly4_1.spice build/extracted/upd_dom2_1.spice build/cases/cells/upd_dom2_1/upd_dom2_1.lef
 	$(PYTHON) -m unittest discover -s tests -t .
 	$(PYTHON) -m upd.template --check $(TEMPLATE)
 	$(PYTHON) -m upd.spec $(SPECS)

@@ -89,17 +89,14 @@ class ColumnTest(unittest.TestCase):
         self.assertGreaterEqual(y0, footer.down.activ_y()[1] + 0.07 - 1e-9)
 
 
-# upd_dom2_1 is a listed miss (signoff/pending): the layout writer finds no Metal2 heights for it within the span
-# that keeps clear of the power grid's rail vias, so these fail until it is drawn again
+# built by `make unit` before the tests run
 class ExtractedTest(unittest.TestCase):
-    @unittest.expectedFailure
     def test_probe_nets_by_name(self):
         nets = device_nets(read(EXTRACTED))
         for name in circuit.PROBES:
             with self.subTest(net=name):
                 self.assertIn(name.lower(), nets)
 
-    @unittest.expectedFailure
     def test_lef_pins_are_the_ports(self):
         ports = re.search(r"^\.subckt\s+\S+\s+(.*)$", read(NETLIST), re.MULTILINE | re.IGNORECASE).group(1).split()
         pins = re.findall(r"^\s*PIN\s+(\S+)", read(LEF), re.MULTILINE)

@@ -237,10 +237,11 @@ def columns(devices):
     for index, column in enumerate(out):
         column.index = index
 
-    # a column of one row has its gate contact in the band, as a joined one has
+    # a column of one row has its gate contact in the band, as a joined one has, so its gate net does not make the
+    # columns that it drives inner
     split = {row.gate for column in out if len(column.rows) == 2 and not column.joined for row in column.rows}
     for column in out:
-        column.inner = (len(column.rows) == 2 and not column.joined) or column.gate_net in split
+        column.inner = not column.joined or column.gate_net in split
     return out
 
 

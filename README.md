@@ -44,7 +44,7 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 `make sizing` prints the schematic-level delays of upd_dly4_1 and upd_hold1_1 beside those of sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd1_1 at the comparison point at tt, and the CLK to X delays of the domino OR8 generator case (studies/dom8_schematic.sp, with A rising and falling at the CLK edges). It is a design study; the datasheet's figures come from the characterisation.
 
-`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1, upd_fingers2_2, upd_dom2_1 and upd_dom8_1 are listed misses, because the writer cannot draw them yet (see Layout writer): the Makefile leaves them out of the build (`CASE_MISSES`), their items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether each still fails.
+`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1 and upd_fingers2_2 are listed misses, because the writer cannot draw them yet (see Layout writer): the Makefile leaves them out of the build (`CASE_MISSES`), their items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether each still fails.
 
 `make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
 
@@ -63,7 +63,7 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 A column whose PMOS and NMOS share a gate net has one GatPoly strip across both rows. A column of a transmission gate has a strip for each row with its own contact, placed between the row and the rail, and its island (an inner island) keeps its rows near the band with room for two Metal1 tracks between each row and its rail, which is where the select lines run. A stack is placed from its rail end, so that its output meets the next stage's gate. Columns follow the circuit order. The circuit lists each multiplexer level from its last mux to its first and puts each select inverter after its level.
 
-A device with no partner (the domino gate's MP1, MP2, MN1, MN2 and evaluation devices) has a column of one row. Its gate contact sits in the band, as a joined column's does, and its fingers are joined by a GatPoly bar on the band's side of the row. A column of one row shares its diffusion with a neighbour that has the same row, so the evaluation devices of a domino gate form one island, and a row that only one of two columns has keeps Act.b from the last column of the island that has it. The pairing tries each rule on every PMOS before the next rule, so that the domino's MP3 takes MN3 by their common gate and drain before the keeper MP2, listed earlier, could take it by its gate alone.
+A device with no partner (the domino gate's MP1, MP2, MN1, MN2 and evaluation devices) has a column of one row. Its gate contact sits in the band, as a joined column's does, and its fingers are joined by a GatPoly bar on the band's side of the row. Its island keeps its row near the band, as an inner island does, so that Metal1 can pass between the row and the rail, but its gate net does not make the joined columns that it drives inner. A column of one row shares its diffusion with a neighbour that has the same row, so the evaluation devices of a domino gate form one island, and a row that only one of two columns has keeps Act.b from the last column of the island that has it. The pairing tries each rule on every PMOS before the next rule, so that the domino's MP3 takes MN3 by their common gate and drain before the keeper MP2, listed earlier, could take it by its gate alone.
 
 A domino spec (class `domino`) gives the input count, the evaluation devices' W and L, the keeper's ratio and L, the sizes of MP1, MN1, MN2, MP3 and MN3, the output inverter and the delay element's stages (an even count from CLK to FOOT). The keeper's width is the ratio times the W/L of one evaluation device times the keeper's L, on the 5 nm grid, and `upd.spec` refuses a keeper under 0.15 um. The circuit lists the delay element, then MP1 beside the delay element's input and MN1 beside its output, then the evaluation devices, MP3 with MN3, MN2, the keeper and the output inverter, so that only CLK runs the length of the delay element. DYN, NFOOT, GMN2 and FOOT carry a text label (8/25) on their largest Metal1 and no pin shape, so that benches can probe them after extraction and the LEF keeps their metal as OBS.
 
@@ -79,8 +79,8 @@ The pins are placed after the Metal1 routes and before the Metal2 routes, which 
 | upd_hold1_1 | 7 | 8 | none |
 | upd_pdly4_1 | 40 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
 | upd_ptap2_1 | 19 | 18 | t0, m0_0 |
-| upd_dom2_1 | not drawn | 18 | f2, CLK, DYN and NFOOT need Metal2, and no set of heights fits them within the span that keeps clear of the rail vias after 24 widenings. Without that span it was drawn in 28 sites and passed DRC, LVS, abutment and pin access |
-| upd_dom8_1 | not drawn | 24 | as upd_dom2_1; without the span it was drawn in 49 sites and passed DRC and LVS |
+| upd_dom2_1 | 29 | 18 | f2, CLK, DYN, NFOOT (the Metal2 routes go first) |
+| upd_dom8_1 | 50 | 24 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps beside the evaluation devices and MP3 are widened by 0.25 um to 0.7 um) |
 | upd_fingers2_2 | not drawn | 4 | none; A finds no two landing points, because its first stage's gate sits between that stage's output strap, its supply straps and the output wire across the band, and no bar, stub or contact keeps M1.b there |
 | upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0). The pins come first, and S0 finds no two landing points beside its select inverter after 24 widenings (4 to 5 minutes in `make case-misses`). Before the pins came first, the taps alone and the level outputs alone each found Metal2 heights but together did not, because the taps land on the short straps of the level-0 muxes where the level outputs start |
 

@@ -6,7 +6,7 @@ This table is the project's record of which test or run covers each finding of t
 |---|---|---|
 | R1. A cut in the delay element of upd_domor4_1 can leave FOOT stuck high, and a footer row read only at the end of evaluation still passes. | The footer row prints the rise of V(FOOT) from 20 ps after the CLK edge to the end of evaluation (min 80%). One cut fault is planted for each parity of the stages after the cut. | None yet. Waits for upd_domor4_1, its evaluation bench and the planted faults domor4_delay_cut_odd and domor4_delay_cut_even. |
 | R2. The select arcs of upd_pdly4_1 and upd_pdly8_1 move no output edge, so they cannot be characterised. | Select pins carry capacitance and no arc. The A to X arcs carry the code in `when`, and the block holds the code with set_case_analysis. | signoff liberty and arcs pass on upd_pdly4_1 at tt and ss in `signoff run signoff/upd.toml` (four `when` arcs, the arc without `when`, and S0 and S1 with a capacitance and no arc). tests/test_codes.py runs `python3 -m upd.codes` on the committed Liberty, which holds the `when` delays growing strictly with the code at every index point, and its cases of two codes swapped, an equal entry, a missing code or table and a garbled file fail; `make unit` also runs the check on both committed files. tests/test_liberty.py holds the arc without `when` equal to the greatest code entry by entry, with unequal values in both orders, and shows OpenSTA timing one code under set_case_analysis. The datasheet says that the code changes only while A is settled. The block delay_line (`make block`, in `make test`) holds the selects of its four upd_pdly4_1 with set_case_analysis. The flow times code 3, the longest, and block/report.tcl times the routed design under each code in turn. `python3 -m upd.block` fails on a negative slack at either corner under any code, and reports/block.md gives each code's slacks and the A to X delay of u_pdly1 from OpenSTA beside the `when` arc of the Liberty. tests/test_block.py holds a slack just below zero failing, the worst slack picked with unequal values in both orders, and the delay from the routed path compared with a reading of the `when` table at the instance's own slew and load. |
-| R3. The probe labels of the domino cell would become LEF pins that the other views lack, and the port order would no longer match. | LEF pins are the subcircuit's ports in its order. Probe labels are text only (8/25), and their metal is OBS. | tests/test_lef.py covers the pin part (an extra DYN label on metal with no pin shape stays OBS, and the pins are the ports in order). The layout writer labels DYN, NFOOT, GMN2 and FOOT as text (8/25) on their largest Metal1, with no pin shape, in every domino cell. tests/test_domino.py reads the domino OR2 generator case upd_dom2_1: its netlist from `signoff extract` holds the four nets by name, and its LEF has exactly the subcircuit's ports as pins, in order, none of them a probe net. Both passed on a build of the case before the Metal2 span that keeps clear of the rail vias; the case is now a listed miss (signoff/pending), and the two tests stand as expected failures until it is drawn again. upd_domor4_1 itself is not built yet. |
+| R3. The probe labels of the domino cell would become LEF pins that the other views lack, and the port order would no longer match. | LEF pins are the subcircuit's ports in its order. Probe labels are text only (8/25), and their metal is OBS. | tests/test_lef.py covers the pin part (an extra DYN label on metal with no pin shape stays OBS, and the pins are the ports in order). The layout writer labels DYN, NFOOT, GMN2 and FOOT as text (8/25) on their largest Metal1, with no pin shape, in every domino cell. tests/test_domino.py reads the domino OR2 generator case upd_dom2_1: its netlist from `signoff extract` (built by `make unit`) holds the four nets by name, and its LEF has exactly the subcircuit's ports as pins, in order, none of them a probe net. upd_domor4_1 itself is not built yet. |
 | R4. The absolute path that xschem writes into the netlist, and Verilog and datasheet numbers that drift within the Liberty tolerance, make committed views differ from a rebuild. | The netlist step rewrites the path relative to the repository. Verilog and datasheet read the committed Liberty. | tests/test_netlist.py netlists one schematic in two folders and compares. upd.verilog and upd.datasheet read the committed Liberty in liberty/, and tests/test_verilog.py and tests/test_datasheet.py build from it. signoff rebuilt in CI compares the committed schematic, netlist, layout script, LEF, Verilog, datasheet and plot of upd_dly4_1, and both Liberty files, with a fresh build. |
 | R5. The block flow reads only LIB_FILES unless CORNERS is set, so the project's Liberty never reaches timing or hold repair. | The block sets CORNERS = slow typ, with upd_ss in the slow list and upd_tt in the typical list. | block/common.mk sets CORNERS and the two lists for delay_line and hold_chain. reports/block.md names the Liberty files of each corner as the flow read them, and gives slacks at both corners and the delay of u_pdly1 at each, which come from upd_ss and upd_tt (tests/test_block.py checks the slow figure against the upd_ss table). Setup and hold repair in the flow run at both corners. |
 | R6. An input held high through precharge lets MN2 fight MP1 in the domino gate, and the loop through X can oscillate. | Inputs follow the footless-domino rule, stated to signoff with `legal` and `precharge` and given in the datasheet. A stretch row reports X with an input held high through precharge. | None yet. Waits for upd_domor4_1 and its benches (signoff logic and the stretch row domor4_precharge_input). |
