@@ -98,7 +98,7 @@ liberty: $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner)))
 # generator cases: specs of other stage counts, stacks, fingers and select widths, judged by the cell checks of
 # signoff. CASE_MISSES are cases that the layout writer cannot route yet: they stay listed in signoff/cases.toml
 # and signoff/pending, and `make case-misses` shows that each still fails.
-CASE_MISSES := upd_fingers2_2 upd_ptap8_1
+CASE_MISSES := upd_ptap8_1
 CASE_SPECS := $(filter-out $(patsubst %,tests/cases/layout/%.yaml,$(CASE_MISSES)),$(wildcard tests/cases/layout/*.yaml))
 CASES := $(notdir $(basename $(CASE_SPECS)))
 $(foreach cell,$(CASES),$(eval $(call cell_rules,$(cell),tests/cases/layout,build/cases,build/cases/gds,case-views)))

@@ -215,9 +215,19 @@ def built(path):
 
 
 class PlacementTest(unittest.TestCase):
-    def placed(self, path):
+    def placed(self, path, apart=frozenset()):
         from upd import circuit, placement, spec
-        return placement.order(placement.columns(circuit.devices(spec.load(path))))
+        return placement.order(placement.columns(circuit.devices(spec.load(path))), apart)
+
+    def test_column_kept_apart(self):
+        # the first stage of upd_fingers2_2 shares its supply end with the second unless it is kept apart, and then
+        # its output faces the second stage's gate
+        from upd import placement
+        shared = self.placed("tests/cases/layout/upd_fingers2_2.yaml")
+        self.assertTrue(placement.shares(shared[0], shared[1]))
+        apart = self.placed("tests/cases/layout/upd_fingers2_2.yaml", frozenset({0}))
+        self.assertFalse(placement.shares(apart[0], apart[1]))
+        self.assertEqual(apart[0].ends()[1], ("n1", "n1"))
 
     def test_split_gate_column(self):
         # the transmission gate of input 1 has S0 on its NMOS and sb0 on its PMOS

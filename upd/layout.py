@@ -17,9 +17,10 @@ WIDEN_TRIES = 24
 class Builder:
     """Places the device list of a spec in the template's two rows, routes it and finds its pins."""
 
-    def __init__(self, spec, template, gaps=None, metal2_first=False):
+    def __init__(self, spec, template, gaps=None, metal2_first=False, apart=frozenset()):
         self.spec = spec
         self.metal2_first = metal2_first
+        self.apart = apart
         self.path = spec["path"]
         self.template = template
         self.frame = Frame.of(template)
@@ -28,7 +29,7 @@ class Builder:
 
     # placement
     def place(self):
-        self.columns = placement.order(placement.columns(self.devices))
+        self.columns = placement.order(placement.columns(self.devices), self.apart)
         self.islands = placement.islands(self.columns)
         placed = Placed()
         bands = {}
@@ -318,11 +319,21 @@ class Builder:
 def build(spec, template):
     """Builds the layout, widening the gaps beside the columns of a net that found no route or of a port that found
     no pin. The pins are placed before the Metal2 routes, which then keep clear of their landing points; where the
-    Metal2 routes fail, they go first and the pins keep clear of them instead."""
+    Metal2 routes fail, they go first and the pins keep clear of them instead. A port that finds no pin after every
+    widening is tried once more with its columns kept from sharing a diffusion with the column after them, because
+    a column turned to share its supply end has its output strap on the far side of its gate, which it walls in."""
+    try:
+        return _widened(spec, template, frozenset())
+    except PinError as error:
+        apart = frozenset(error.columns)
+    return _widened(spec, template, apart)
+
+
+def _widened(spec, template, apart):
     gaps = {}
     error = None
     for _ in range(WIDEN_TRIES):
-        builder = Builder(spec, template, gaps)
+        builder = Builder(spec, template, gaps, apart=apart)
         try:
             try:
                 return builder.build()
@@ -331,7 +342,7 @@ def build(spec, template):
                 if hasattr(failure, "columns") and not getattr(failure, "metal2", False):
                     raise
                 first = failure
-            builder = Builder(spec, template, gaps, metal2_first=True)
+            builder = Builder(spec, template, gaps, metal2_first=True, apart=apart)
             try:
                 return builder.build()
             except LayoutError as failure:

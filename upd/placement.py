@@ -266,10 +266,11 @@ def _can_share(left, right):
     return None
 
 
-def order(columns_in):
+def order(columns_in, apart=frozenset()):
     """Columns in circuit order, each turned so that it shares diffusion with the one before wherever the nets
     meet. A column that cannot share is turned so that it shares with the next one, or else so that its drain
-    faces the other pins of its drain net."""
+    faces the other pins of its drain net. A column whose index is in apart is never turned to share with the
+    next one."""
     placed = []
     for k, column in enumerate(columns_in):
         if placed:
@@ -286,7 +287,7 @@ def order(columns_in):
         drivers = [c for c in columns_in if c is not column and column.gate_net in
                    {region["net"] for r in c.rows for region in r.regions()}]
         local = not drivers or (placed and placed[-1] in drivers)
-        if following is not None and (local or following.gate_net == column.gate_net):
+        if following is not None and column.index not in apart and (local or following.gate_net == column.gate_net):
             for mirrored in (False, True):
                 column.mirror(mirrored)
                 if _can_share(column, following) is not None:

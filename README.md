@@ -44,7 +44,7 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 `make sizing` prints the schematic-level delays of upd_dly4_1 and upd_hold1_1 beside those of sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd1_1 at the comparison point at tt, and the CLK to X delays of the domino OR8 generator case (studies/dom8_schematic.sp, with A rising and falling at the CLK edges). It is a design study; the datasheet's figures come from the characterisation.
 
-`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1 and upd_fingers2_2 are listed misses, because the writer cannot draw them yet (see Layout writer): the Makefile leaves them out of the build (`CASE_MISSES`), their items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether each still fails.
+`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1 is a listed miss, because the writer cannot draw it yet (see Layout writer): the Makefile leaves it out of the build (`CASE_MISSES`), its items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether it still fails.
 
 `make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
 
@@ -71,7 +71,7 @@ A net whose PMOS and NMOS diffusions face each other in one column is joined by 
 
 A port's pin is all of its net's Metal1. A router reaches it with a Via1 at a crossing of the template's tracks (0.48 um in x, 0.42 um in y, as the block's tracks are), so the writer gives every port at least two landing points: crossings on its Metal1 at which one of the kit's single-cut Via1 forms (Via1_XX, Via1_XY, Via1_YX or Via1_YY) keeps M1.b with its Metal1 pad to every other net and the rails, and Mn.b and V1.b with its Metal2 pad and cut to every Metal2 shape and via of the cell, whatever its net, because the LEF gives the router all Metal2 as OBS. Where a port's own metal has fewer than two such points, the writer adds the smallest piece of Metal1 that makes them up. That piece is a bar on a track that holds two crossings of the track, or a bar along a track line that holds two tracks, joined to the port's metal by overlap or by a stub over the whole height the two share, or a new contact on one of the port's gates under such a bar, with a GatPoly bar from the gate where the track misses it. A new contact goes on a gate that spans both rows (an inverter's input) where the port has one, because a transmission gate's strips end at its rows. A new contact may take the place of the lone contact that routing put on a port's only gate, where no bar can join that one. Every piece of Metal1 keeps M1.d. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept.
 
-The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 routes then fail, they go first and the pins keep clear of them instead, and only where that fails too are the gaps widened. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times, and then stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included. upd_hold1_1 keeps 7 sites with its third stage at L = 0.14 um, because at 0.15 um X finds no landing point in 7 sites.
+The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 routes then fail, they go first and the pins keep clear of them instead, and only where that fails too are the gaps widened. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times. It then places the cell once more, again with up to 24 widenings, with those columns kept from being turned to share a diffusion with the column after them, because a column turned to share its supply end has its output strap on the far side of its gate. After that it stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included. upd_hold1_1 keeps 7 sites with its third stage at L = 0.14 um, because at 0.15 um X finds no landing point in 7 sites.
 
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
@@ -81,7 +81,7 @@ The pins are placed after the Metal1 routes and before the Metal2 routes, which 
 | upd_ptap2_1 | 19 | 18 | t0, m0_0 |
 | upd_dom2_1 | 29 | 18 | f2, CLK, DYN, NFOOT (the Metal2 routes go first) |
 | upd_dom8_1 | 50 | 24 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps beside the evaluation devices and MP3 are widened by 0.25 um to 0.7 um) |
-| upd_fingers2_2 | not drawn | 4 | none; A finds no two landing points, because its first stage's gate sits between that stage's output strap, its supply straps and the output wire across the band, and no bar, stub or contact keeps M1.b there |
+| upd_fingers2_2 | 6 | 4 | none; A finds no two landing points while its first stage shares its supply end with the second, because the first stage's output strap then walls in its gate, so after 24 widenings the first column is kept from sharing |
 | upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0). The pins come first, and S0 finds no two landing points beside its select inverter after 24 widenings (4 to 5 minutes in `make case-misses`). Before the pins came first, the taps alone and the level outputs alone each found Metal2 heights but together did not, because the taps land on the short straps of the level-0 muxes where the level outputs start |
 
 These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
