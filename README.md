@@ -108,7 +108,7 @@ A block reads the project's LEF from `cells/CELL/CELL.lef`, its GDS from `build/
 | CORNERS | slow typ | without it the flow reads only LIB_FILES, and the project's Liberty never reaches timing or hold repair |
 | ADDITIONAL_SLOW_LIBS | liberty/upd_ss_1p08V_125C.lib | read beside the kit's slow library |
 | ADDITIONAL_TYP_LIBS | liberty/upd_tt_1p20V_27C.lib | read beside the kit's typical library, the early corner, because the library's own early corner is tt |
-| DONT_USE_CELLS | every project cell except the hold cells (today upd_dly4_1 and upd_pdly4_1) | the resizer takes any delay cell as a port, fanout or repair buffer |
+| DONT_USE_CELLS | every project cell except the hold cells, so today upd_dly4_1 and upd_pdly4_1, while upd_hold1_1 stays usable | the resizer takes any delay cell as a port, fanout or repair buffer |
 | MAKE_TRACKS | block/make_tracks.tcl | the template's grid, 0.48 um in x and 0.42 um in y, on Metal1 to Metal5, so that each pin's landing points lie on tracks |
 | PRE_FLOORPLAN_TCL, PRE_PDN_TCL, POST_PDN_TCL | block/pre_floorplan.tcl, block/pre_pdn.tcl, block/post_pdn.tcl | dont_touch on the project's instances, lifted around the power grid |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | the kit's decap cells break rule M1.b |
