@@ -125,35 +125,34 @@ BLOCK_PROBE_delay_line := u_pdly1
 BLOCK_KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 BLOCK_INPUTS := $(foreach cell,$(LIBRARY_CELLS),build/gds/$(cell).gds cells/$(cell)/$(cell).lef) \
 	$(COMMITTED_TT) $(COMMITTED_SS) $(wildcard block/*) $(SPECS)
-# $(1) design
+# $(1) design, $(2) run folder
 block_flow = $(MAKE) --no-print-directory -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(1).mk \
-	UPD_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/build/block/$(1) UPD_OUT=$(CURDIR)/build/block/$(1)/upd \
+	UPD_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(2) UPD_OUT=$(CURDIR)/$(2)/upd \
 	UPD_SELECTS="$(BLOCK_SELECTS_$(1))" UPD_PROBE="$(BLOCK_PROBE_$(1))"
 
 $(foreach design,$(BLOCKS),$(eval \
 build/block/$(design)/upd/timing.txt: $(BLOCK_INPUTS) ; \
 	@rm -rf build/block/$(design) && mkdir -p build/block/$(design)/upd && \
 	start=$$$$(date +%s) && \
-	$(call block_flow,$(design)) finish > build/block/$(design)/flow.log 2>&1 || \
+	$(call block_flow,$(design),build/block/$(design)) finish > build/block/$(design)/flow.log 2>&1 || \
 	  { tail -30 build/block/$(design)/flow.log; echo "error: the flow of $(design) failed; build/block/$(design)/flow.log" >&2; exit 1; } ; \
 	echo "flow $$$$(( $$$$(date +%s) - start ))" > build/block/$(design)/upd/wall.txt && \
 	echo "== flow of $(design): $$$$(( $$$$(date +%s) - start )) s" && \
-	$(call block_flow,$(design)) run RUN_SCRIPT=$(CURDIR)/block/report.tcl > build/block/$(design)/report.log 2>&1 || \
+	$(call block_flow,$(design),build/block/$(design)) run RUN_SCRIPT=$(CURDIR)/block/report.tcl > build/block/$(design)/report.log 2>&1 || \
 	  { tail -30 build/block/$(design)/report.log; exit 1; } ))
 
 # report_buffers under delay_line's configuration, in a folder of its own
-build/block/buffers/buffers.txt: $(BLOCK_INPUTS)
-	rm -rf build/block/buffers && mkdir -p build/block/buffers
-	$(call block_flow,delay_line) WORK_HOME=$(CURDIR)/build/block/buffers UPD_OUT=$(CURDIR)/build/block/buffers \
-	  run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl > build/block/buffers/run.log 2>&1 || \
-	  { tail -30 build/block/buffers/run.log; exit 1; }
+build/block/buffers/upd/buffers.txt: $(BLOCK_INPUTS)
+	rm -rf build/block/buffers && mkdir -p build/block/buffers/upd
+	$(call block_flow,delay_line,build/block/buffers) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
+	  > build/block/buffers/run.log 2>&1 || { tail -30 build/block/buffers/run.log; exit 1; }
 
-# the report fails on a delay cell inserted as anything but a hold-fix cell, and on a negative setup slack at the
-# slow corner or hold slack at the typical corner under any select code
-block: build/block/buffers/buffers.txt $(foreach design,$(BLOCKS),build/block/$(design)/upd/timing.txt)
-	$(PYTHON) -m upd.buffers build/block/buffers/buffers.txt --liberty $(BLOCK_KIT_LIB) --buffer sg13g2_buf_1
-	$(PYTHON) -m upd.block $(foreach design,$(BLOCKS),build/block/$(design)) --buffers build/block/buffers/buffers.txt \
-	  --liberty $(BLOCK_KIT_LIB) --out build/block/block.md
+# upd.buffers fails on a filtered buffer whose footprint is not sg13g2_buf_1's; the report fails on a delay cell
+# inserted as anything but a hold-fix cell, and on a negative setup or hold slack at either corner under any code
+block: build/block/buffers/upd/buffers.txt $(foreach design,$(BLOCKS),build/block/$(design)/upd/timing.txt)
+	$(PYTHON) -m upd.buffers build/block/buffers/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) --buffer sg13g2_buf_1
+	$(PYTHON) -m upd.block $(foreach design,$(BLOCKS),build/block/$(design)) \
+	  --buffers build/block/buffers/upd/buffers.txt --out build/block/block.md
 
 # copies the report of the last `make block` over the committed one
 block-report: block

@@ -10,8 +10,6 @@ from upd import block, characterise, liberty
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "block")
 BUFFERS = os.path.join(ROOT, "tests", "cases", "buffers", "delay_line.txt")
-KIT = os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "ihp-sg13g2", "lib",
-                   "sg13g2_stdcell_typ_1p20V_25C.lib")
 SLOW_LIBERTY = os.path.join(ROOT, "liberty", "upd_ss_1p08V_125C.lib")
 
 
@@ -25,7 +23,7 @@ def run(*folders, buffers=BUFFERS):
     with tempfile.TemporaryDirectory() as scratch:
         report = os.path.join(scratch, "block.md")
         with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            status = block.main([*folders, "--buffers", buffers, "--liberty", KIT, "--out", report])
+            status = block.main([*folders, "--buffers", buffers, "--out", report])
         text = read(report) if os.path.isfile(report) else ""
     return status, out.getvalue() + err.getvalue(), text
 

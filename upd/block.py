@@ -220,15 +220,11 @@ class Design:
             sum(1 for entry in final.values() if entry[1] == "CORE_SPACER")
 
 
-def _code_label(code):
-    return "none" if code == "none" else code
-
-
 def section(design, specs_folder):
     lines = [f"## {design.name}", ""]
     counts, area, fills = design.cells()
-    lines += [f"{sum(counts.values())} cells of {area:.1f} um2 (fill cells not counted; {fills} fill cells). "
-              + (f"The flow took {design.wall:.0f} s." if design.wall is not None else ""), ""]
+    took = f" The flow took {design.wall:.0f} s." if design.wall is not None else ""
+    lines += [f"{sum(counts.values())} cells of {area:.1f} um2 (fill cells not counted; {fills} fill cells).{took}", ""]
     lines += ["| cell | count |", "|---|---|"]
     lines += [f"| {master} | {count} |" for master, count in sorted(counts.items())]
     lines.append("")
@@ -238,11 +234,11 @@ def section(design, specs_folder):
     for code in design.codes:
         figures = [design.slacks[(code, corner, check)]
                    for corner, check in ((SLOW, "setup"), (TYPICAL, "hold"), (TYPICAL, "setup"), (SLOW, "hold"))]
-        lines.append(f"| {_code_label(code)} | " + " | ".join(f"{value:.3f}" for value in figures) + " |")
+        lines.append(f"| {code} | " + " | ".join(f"{value:.3f}" for value in figures) + " |")
     setup, setup_code = worst([(design.slacks[(code, SLOW, "setup")], code) for code in design.codes])
     hold, hold_code = worst([(design.slacks[(code, TYPICAL, "hold")], code) for code in design.codes])
-    lines += ["", f"Worst setup slack at the slow corner: {setup:.3f} ns (code {_code_label(setup_code)}). "
-              f"Worst hold slack at the typical corner: {hold:.3f} ns (code {_code_label(hold_code)}).", ""]
+    lines += ["", f"Worst setup slack at the slow corner: {setup:.3f} ns (code {setup_code}). "
+              f"Worst hold slack at the typical corner: {hold:.3f} ns (code {hold_code}).", ""]
 
     if design.probe is not None:
         instance, cell = design.probe
@@ -323,18 +319,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m upd.block",
                                      description="writes the block report from the flow's runs")
     parser.add_argument("folders", nargs="+", help="a run folder of make block, such as build/block/delay_line")
+    # the buffer list is judged by upd.buffers, which `make block` runs first; this only reports it
     parser.add_argument("--buffers", required=True, help="report_buffers -filtered output of the block")
-    parser.add_argument("--liberty", required=True, help="the kit Liberty that holds the minimum buffer")
-    parser.add_argument("--buffer", default="sg13g2_buf_1", help="the kit's minimum buffer")
     parser.add_argument("--specs", default="specs")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
         report = buffers.read(args.buffers)
-        failures = buffers.check(report, buffers.footprint(args.liberty, args.buffer))
         designs = [Design(folder) for folder in args.folders]
-        for design in designs:
-            failures += design.failures()
+        failures = [failure for design in designs for failure in design.failures()]
         write_atomic(args.out, text(designs, report, ROOT, args.specs) + "\n")
     except (BlockError, buffers.BufferError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)

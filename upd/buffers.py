@@ -1,11 +1,11 @@
 import argparse
 import math
-import os
 import re
 import sys
 from collections import namedtuple
 
 from upd import liberty
+from upd.files import read_text
 
 USABLE = "Buffer Report:"
 FILTERED = "Filtered Buffer Report:"
@@ -104,14 +104,7 @@ def parse(text, where):
 
 
 def read(path):
-    if not os.path.isfile(path):
-        raise BufferError(f"{path}: no such buffer report")
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except UnicodeDecodeError:
-        raise BufferError(f"{path}: garbled buffer report (not UTF-8 text)") from None
-    return parse(text, path)
+    return parse(read_text(path, BufferError, "buffer report"), path)
 
 
 def footprint(liberty_path, cell):

@@ -24,6 +24,17 @@ def read_yaml(path, error, what):
     return data
 
 
+def read_text(path, error, what):
+    """Reads one UTF-8 text file, raising error("PATH: TEXT") for a missing or garbled one."""
+    if not os.path.isfile(path):
+        raise error(f"{path}: no such {what}")
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return handle.read()
+    except UnicodeDecodeError:
+        raise error(f"{path}: garbled {what} (not UTF-8 text)") from None
+
+
 def write_atomic(path, content):
     folder = os.path.dirname(os.path.abspath(path))
     os.makedirs(folder, exist_ok=True)

@@ -6,7 +6,7 @@ import re
 import sys
 
 from upd import characterise, corner as corners, lef, spec as specs
-from upd.files import write_atomic
+from upd.files import read_text, write_atomic
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -145,14 +145,7 @@ def parse(text, path="<text>"):
 
 
 def read(path):
-    if not os.path.isfile(path):
-        raise LibertyError(f"{path}: no such Liberty file")
-    try:
-        with open(path, encoding="utf-8") as handle:
-            text = handle.read()
-    except UnicodeDecodeError:
-        raise LibertyError(f"{path}: garbled Liberty (not UTF-8 text)") from None
-    return parse(text, path)
+    return parse(read_text(path, LibertyError, "Liberty file"), path)
 
 
 def numbers(text, where):
