@@ -85,8 +85,10 @@ endef
 $(foreach cell,$(LIBRARY_CELLS),$(eval $(call model_rules,$(cell))))
 
 # CORNER=NAME limits the characterisation to one corner
-# the programmable cells have an arc for each code, so their sessions are the longest and start first
-CHARACTERISE_ORDER := $(filter upd_pdly%,$(LIBRARY_CELLS)) $(filter-out upd_pdly%,$(LIBRARY_CELLS))
+# the domino gates (an arc from CLK with each input and one from each input) and the programmable cells (an arc
+# for each code) have the longest sessions, so they start first
+CHARACTERISE_ORDER := $(filter upd_dom%,$(LIBRARY_CELLS)) $(filter upd_pdly%,$(LIBRARY_CELLS)) \
+	$(filter-out upd_dom% upd_pdly%,$(LIBRARY_CELLS))
 characterise: $(foreach corner,$(if $(CORNER),$(CORNER),$(CORNERS)),$(foreach cell,$(CHARACTERISE_ORDER),build/char/$(corner)/$(cell).json))
 
 $(foreach corner,$(CORNERS),$(eval \
@@ -196,8 +198,10 @@ update: views liberty
 build/extracted/upd_dom2_1.spice: build/cases/gds/upd_dom2_1.gds build/cases/cells/upd_dom2_1/upd_dom2_1.spice
 	signoff extract signoff/cases.toml upd_dom2_1
 
-# the characteriser's tests simulate the extracted upd_dly4_1
-unit: build/extracted/upd_dly4_1.spice build/extracted/upd_dom2_1.spice build/cases/cells/upd_dom2_1/upd_dom2_1.lef
+# the characteriser's tests simulate the extracted upd_dly4_1, and the second simulation of the domino CLK arc
+# runs on the extracted upd_domor4_1
+unit: build/extracted/upd_dly4_1.spice build/extracted/upd_domor4_1.spice build/extracted/upd_dom2_1.spice \
+	build/cases/cells/upd_dom2_1/upd_dom2_1.lef
 	$(PYTHON) -m unittest discover -s tests -t .
 	$(PYTHON) -m upd.template --check $(TEMPLATE)
 	$(PYTHON) -m upd.spec $(SPECS)

@@ -6,7 +6,7 @@ set_clock_uncertainty 0.1 [get_clocks clk]
 
 set inputs [list [get_ports din] [get_ports rst_n]]
 set_input_delay 1.0 -clock clk $inputs
-set_output_delay 1.0 -clock clk [get_ports {tap_q[*] dout}]
+set_output_delay 1.0 -clock clk [get_ports {tap_q[*] dout any_q}]
 set_driving_cell -lib_cell sg13g2_buf_1 -pin X $inputs
 set_load 0.005 [all_outputs]
 

@@ -24,6 +24,12 @@ REFERENCE_STEP_PS = 5
 START_NS = 0.1
 SETTLE_NS = 10.0
 TAIL_NS = 0.1
+# a domino input rises this long after CLK, once FOOT has followed CLK at every corner
+CLOCK_LEAD_NS = 2.0
+FOOT = "FOOT"
+# a domino input that switches with CLK is marked so in an arc's side levels
+WITH_CLOCK = "with CLK"
+AFTER_CLOCK = "after CLK"
 
 POINT_FIELDS = ("delay_first", "slew_first", "delay_second", "slew_second", "supply_first", "supply_second",
                 "input_first", "input_second", "level_first", "level_second")
@@ -42,6 +48,26 @@ def select_pins(spec):
     if spec["class"] != "programmable":
         return []
     return [f"S{bit}" for bit in reversed(range(spec["select"]))]
+
+
+def charge_pins(spec):
+    """Pins whose capacitance comes from transients of their own, with the other inputs held: the select pins,
+    and the CLK of a domino gate, whose arcs move an input with it."""
+    if spec["class"] == "domino":
+        return ["CLK"]
+    return select_pins(spec)
+
+
+def legal(spec, levels):
+    """Whether a state of the inputs may stand: a domino gate's inputs are low while CLK is low."""
+    if spec["class"] != "domino":
+        return True
+    return bool(levels.get("CLK")) or not any(levels.get(pin) for pin in spec["inputs"] if pin != "CLK")
+
+
+def charge_states(spec, pin):
+    return [levels for levels in side_states(spec, pin) if legal(spec, {**levels, pin: 0})]
+
 
 
 def code_levels(spec, code):
@@ -72,6 +98,12 @@ def arcs(spec):
         return [("A", output, "positive_unate", {}, "")]
     if inputs == ["A"] and function == "!A":
         return [("A", output, "negative_unate", {}, "")]
+    if spec["class"] == "domino":
+        # CLK's arcs move one input with CLK, because an input may be high only while CLK is; each input's own
+        # arc rises with CLK already high and falls with CLK
+        data = [pin for pin in inputs if pin != "CLK"]
+        return ([("CLK", output, "positive_unate", {pin: WITH_CLOCK}, "") for pin in data]
+                + [(pin, output, "positive_unate", {"CLK": AFTER_CLOCK}, "") for pin in data])
     raise CharacteriseError(f"{spec['path']}: function: no arcs are known for {output} = {function}")
 
 
@@ -86,11 +118,21 @@ def ramp_ns(transition_ns):
     return transition_ns / (SLEW_HIGH - SLEW_LOW)
 
 
-def window(transition_ns):
-    """Start of the first edge, start of the second edge and the end of a point's transient, in ns."""
+def window(transition_ns, lead_ns=0.0):
+    """Start of the first edge, start of the second edge and the end of a point's transient, in ns; lead_ns
+    delays the first edge after the start."""
     ramp = ramp_ns(transition_ns)
-    second = START_NS + ramp + SETTLE_NS
-    return START_NS, second, second + ramp + SETTLE_NS
+    first = START_NS + lead_ns
+    second = first + ramp + SETTLE_NS
+    return first, second, second + ramp + SETTLE_NS
+
+
+def _lead(arc):
+    return CLOCK_LEAD_NS if AFTER_CLOCK in arc[3].values() else 0.0
+
+
+def _pulse(vdd, start, rise, fall, width, period):
+    return f"[ 0 {vdd:g} {start:.6g}n {rise:.6g}n {fall:.6g}n {width:.6g}n {period:.6g}n ]"
 
 
 def _edge(rising):
@@ -110,13 +152,21 @@ def _point_lines(arc_index, arc, i, j, corner, step_ps):
     half = DELAY_SHARE * vdd
     transition = TRANSITIONS_NS[i]
     ramp = ramp_ns(transition)
-    first, second, end = window(transition)
+    first, second, end = window(transition, _lead(arc))
     out_first_rises = sense == "positive_unate"
     width = second - first - ramp
     source = f"v{related.lower()}"
-    lines = [
-        f"* point {arc_index} {i} {j}",
-        f"alter @{source}[pulse] = [ 0 {vdd:g} {first:.6g}n {ramp:.6g}n {ramp:.6g}n {width:.6g}n {2 * end:.6g}n ]",
+    lines = [f"* point {arc_index} {i} {j}",
+             f"alter @{source}[pulse] = {_pulse(vdd, first, ramp, ramp, width, 2 * end)}"]
+    for pin, level in arc[3].items():
+        if level == WITH_CLOCK:
+            lines.append(f"alter @v{pin.lower()}[pulse] = {_pulse(vdd, first, ramp, ramp, width, 2 * end)}")
+        elif level == AFTER_CLOCK:
+            # CLK rises at the comparison transition and falls together with the input
+            clock = ramp_ns(TRANSITIONS_NS[COMPARISON[0]])
+            lines.append(f"alter @v{pin.lower()}[pulse] = "
+                         f"{_pulse(vdd, START_NS, clock, ramp, second - START_NS - clock, 2 * end)}")
+    lines += [
         f"alter cload = {LOADS_PF[j]:g}p",
         f"tran {step_ps:g}p {end + TAIL_NS:.6g}n",
         f"meas tran delay_first trig v({related}) val={half:.6g} rise=1 "
@@ -132,14 +182,21 @@ def _point_lines(arc_index, arc, i, j, corner, step_ps):
         f"meas tran level_first find v({output}) at={second:.6g}n",
         f"meas tran level_second find v({output}) at={end:.6g}n",
         "echo \"upd_point " + f"{arc_index} {i} {j} " + " ".join(f"$&{name}" for name in POINT_FIELDS) + "\"",
-        "destroy all",
     ]
+    if WITH_CLOCK in arc[3].values():
+        # the footer window: an input may still fall after CLK while FOOT holds NFOOT low
+        lines += [f"meas tran window trig v({related}) val={half:.6g} fall=1 "
+                  f"targ v(xdut.{FOOT}) val={half:.6g} fall=1",
+                  f"echo \"upd_window {arc_index} {i} {j} $&window\""]
+    lines.append("destroy all")
     return lines
 
 
 def _level_lines(levels, vdd):
     lines = []
     for pin, level in levels.items():
+        if isinstance(level, str):
+            continue
         value = vdd * level
         lines.append(f"alter @v{pin.lower()}[pulse] = [ {value:g} {value:g} 1n 1n 1n 1n 4n ]")
     return lines
@@ -154,9 +211,9 @@ def _select_lines(spec, corner, step_ps):
     first, second, end = window(transition)
     width = second - first - ramp
     lines = []
-    for pin in select_pins(spec):
+    for pin in charge_pins(spec):
         source = f"v{pin.lower()}"
-        for number, levels in enumerate(side_states(spec, pin)):
+        for number, levels in enumerate(charge_states(spec, pin)):
             lines.append(f"* select {pin} {number}")
             lines += _level_lines(levels, vdd)
             lines += [
@@ -174,14 +231,19 @@ def _select_lines(spec, corner, step_ps):
 def _leakage_lines(spec, corner):
     vdd = corner["vdd"]
     lines = []
-    for state in range(2 ** len(spec["inputs"])):
-        levels = {pin: (state >> bit) & 1 for bit, pin in enumerate(spec["inputs"])}
+    for levels in leakage_states(spec):
         lines += _level_lines(levels, vdd)
         lines += ["op", "let supply = i(vdd)",
                   "echo \"upd_leakage " + " ".join(f"{pin}={level}" for pin, level in levels.items())
                   + " $&supply\"",
                   "destroy all"]
     return lines
+
+
+def leakage_states(spec):
+    every = [{pin: (state >> bit) & 1 for bit, pin in enumerate(spec["inputs"])}
+             for state in range(2 ** len(spec["inputs"]))]
+    return [levels for levels in every if legal(spec, levels)]
 
 
 def deck(spec, netlist, corner, step_ps=STEP_PS, points=None):
@@ -203,9 +265,13 @@ def deck(spec, netlist, corner, step_ps=STEP_PS, points=None):
     cell_arcs = arcs(spec)
     saved = {f"v({arc[0]})" for arc in cell_arcs} | {f"v({spec['output']})", "i(vdd)"}
     saved |= {f"i(v{pin.lower()})" for pin in spec["inputs"]}
+    if spec["class"] == "domino":
+        saved.add(f"v(xdut.{FOOT})")
     lines += [".control", "save " + " ".join(sorted(saved))]
     for arc_index, arc in enumerate(cell_arcs):
-        lines += _level_lines(arc[3], vdd)
+        # every input not named by the arc is held low
+        held = {pin: 0 for pin in spec["inputs"] if pin != arc[0] and pin not in arc[3]}
+        lines += _level_lines({**arc[3], **held}, vdd)
         for i, j in chosen:
             lines += _point_lines(arc_index, arc, i, j, corner, step_ps)
     lines += _select_lines(spec, corner, step_ps)
@@ -217,13 +283,15 @@ def deck(spec, netlist, corner, step_ps=STEP_PS, points=None):
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 POINT_LINE = re.compile(rf"^upd_point (\d+) (\d+) (\d+)((?: {NUMBER}){{{len(POINT_FIELDS)}}})\s*$")
 LEAKAGE_LINE = re.compile(rf"^upd_leakage ((?:[A-Z][A-Z0-9_]*=[01] ?)+) ({NUMBER})\s*$")
-SELECT_LINE = re.compile(rf"^upd_select (S\d+) (\d+) ({NUMBER}) ({NUMBER})\s*$")
+WINDOW_LINE = re.compile(rf"^upd_window (\d+) (\d+) (\d+) ({NUMBER})\s*$")
+SELECT_LINE = re.compile(rf"^upd_select ([A-Z][A-Z0-9_]*) (\d+) ({NUMBER}) ({NUMBER})\s*$")
 
 
 def parse(text, spec, cell_arcs, chosen, where):
     """Reads the upd_point, upd_select and upd_leakage lines of a session; any other upd_ line or a missing one
     fails."""
     points = {}
+    windows = {}
     selects = {}
     leakage = {}
     done = False
@@ -234,6 +302,10 @@ def parse(text, spec, cell_arcs, chosen, where):
         if match:
             key = tuple(int(part) for part in match.group(1, 2, 3))
             points[key] = dict(zip(POINT_FIELDS, (float(value) for value in match.group(4).split())))
+            continue
+        match = WINDOW_LINE.match(line)
+        if match:
+            windows[tuple(int(part) for part in match.group(1, 2, 3))] = float(match.group(4))
             continue
         match = SELECT_LINE.match(line)
         if match:
@@ -254,13 +326,24 @@ def parse(text, spec, cell_arcs, chosen, where):
         arc, i, j = missing[0]
         raise CharacteriseError(f"{where}: no result for arc {arc} at transition {TRANSITIONS_NS[i]} ns and "
                                 f"load {LOADS_PF[j]} pF ({len(missing)} points missing); a measure failed")
-    wanted = [(pin, number) for pin in select_pins(spec) for number in range(len(side_states(spec, pin)))]
+    wanted = [(arc, i, j) for arc, item in enumerate(cell_arcs) if WITH_CLOCK in item[3].values() for i, j in chosen]
+    missing = [key for key in wanted if key not in windows]
+    if missing:
+        arc, i, j = missing[0]
+        raise CharacteriseError(f"{where}: no footer window for arc {arc} at transition {TRANSITIONS_NS[i]} ns and "
+                                f"load {LOADS_PF[j]} pF; a measure failed")
+    for key, value in windows.items():
+        if key not in points:
+            raise CharacteriseError(f"{where}: a footer window for arc {key[0]} at point {key[1]} {key[2]}, which "
+                                    f"has no result line")
+        points[key]["window"] = value
+    wanted = [(pin, number) for pin in charge_pins(spec) for number in range(len(charge_states(spec, pin)))]
     missing = [key for key in wanted if key not in selects]
     if missing or len(selects) != len(wanted):
         pin, number = missing[0] if missing else sorted(set(selects) - set(wanted))[0]
         raise CharacteriseError(f"{where}: {len(wanted) - len(missing)} of {len(wanted)} select transients were "
                                 f"measured (select {pin} {number} is missing or unknown); a measure failed")
-    states = 2 ** len(spec["inputs"])
+    states = len(leakage_states(spec))
     if len(leakage) != states:
         raise CharacteriseError(f"{where}: {len(leakage)} of {states} leakage states were measured")
     if not done:
@@ -290,7 +373,7 @@ def tables(spec, corner, cell_arcs, chosen, points, selects, leakage, where):
                                          "rise_power", "fall_power")}
         for i, j in chosen:
             point = points[(arc_index, i, j)]
-            first, second, end = window(TRANSITIONS_NS[i])
+            first, second, end = window(TRANSITIONS_NS[i], _lead(arc))
             for name, share in (("level_first", 1.0 if rising_first else 0.0),
                                 ("level_second", 0.0 if rising_first else 1.0)):
                 if abs(point[name] / vdd - share) > SETTLED_SHARE:
@@ -314,8 +397,9 @@ def tables(spec, corner, cell_arcs, chosen, points, selects, leakage, where):
             columns["cell_fall"].append(fall[0] * 1e9)
             columns["fall_transition"].append(fall[1] * 1e9)
             columns["fall_power"].append(fall[2] * 1e12)
-            capacitance[related]["rise"].append(-point["input_first"] / vdd * 1e12)
-            capacitance[related]["fall"].append(point["input_second"] / vdd * 1e12)
+            if related not in charge_pins(spec):
+                capacitance[related]["rise"].append(-point["input_first"] / vdd * 1e12)
+                capacitance[related]["fall"].append(point["input_second"] / vdd * 1e12)
         for name, values in columns.items():
             if name.startswith("cell_") or name.endswith("_transition"):
                 low = min(values)
@@ -324,11 +408,16 @@ def tables(spec, corner, cell_arcs, chosen, points, selects, leakage, where):
                                             f"is not a delay")
         entry = {"related_pin": related, "pin": output, "timing_sense": sense, "when": when, "sides": sides}
         entry.update({name: _table(values, chosen) for name, values in columns.items()})
+        if WITH_CLOCK in sides.values():
+            windows = [points[(arc_index, i, j)]["window"] * 1e9 for i, j in chosen]
+            if min(windows) <= 0:
+                raise CharacteriseError(f"{where}: {label}: a footer window of {min(windows)} ns is not a delay")
+            entry["footer_window"] = _table(windows, chosen)
         result_arcs.append(entry)
 
     # a select source delivers charge as the input source does
-    for pin in select_pins(spec):
-        for number in range(len(side_states(spec, pin))):
+    for pin in charge_pins(spec):
+        for number in range(len(charge_states(spec, pin))):
             rise, fall = selects[(pin, number)]
             capacitance[pin]["rise"].append(-rise / vdd * 1e12)
             capacitance[pin]["fall"].append(fall / vdd * 1e12)
@@ -345,9 +434,12 @@ def tables(spec, corner, cell_arcs, chosen, points, selects, leakage, where):
 
 
 def _state(spec, sides, related, level):
+    """The input levels after an edge of the related pin to level; an input that moves with CLK, or CLK that
+    falls with an input, is at the related pin's level."""
     values = []
     for pin in spec["inputs"]:
-        values.append(level if pin == related else sides.get(pin, 0))
+        side = sides.get(pin, 0)
+        values.append(level if pin == related or isinstance(side, str) else side)
     return tuple(values)
 
 

@@ -4,7 +4,7 @@ import os
 import sys
 from xml.sax.saxutils import escape
 
-from upd import characterise, kit, lef, liberty, spec as specs
+from upd import characterise, circuit, kit, lef, liberty, spec as specs
 from upd.files import write_atomic
 
 CORNERS = ("tt", "ss")
@@ -252,6 +252,8 @@ def pin_table(spec, cell):
 
 
 def timed_pins(spec):
+    if spec["class"] == "domino":
+        return ["CLK"]
     return [pin for pin in spec["inputs"] if pin not in characterise.select_pins(spec)]
 
 
@@ -356,12 +358,18 @@ def code_section(spec, cell, kit_cell):
     ]
 
 
+def opening(width, height):
+    transition, load = comparison_point()
+    return (f"The cell is {trimmed(width)} um wide and {trimmed(height)} um high. Every figure below is taken at the "
+            f"comparison point, an input transition of {ps(transition)} ps and a load of {trimmed(load * 1000)} fF, "
+            f"which are index points of the tables.")
+
+
 def page(spec, names, cell, kit_cell, size, svg_name):
     name = spec["cell"]
     kit_name = kit_label(spec)
     programmable = spec["class"] == "programmable"
     width, height = size
-    transition, load = comparison_point()
     kit_files = {corner: KIT_SHOWN + KIT_LIBERTY[corner] for corner in CORNERS}
     sources = [names["spec"], names["tt"], names["ss"], names["lef"], kit_files["tt"], kit_files["ss"]]
     header = ["Figure"] + [f"{name} {corner}" for corner in CORNERS] + [f"{kit_name} {corner}" for corner in CORNERS]
@@ -389,9 +397,7 @@ def page(spec, names, cell, kit_cell, size, svg_name):
         *(code_section(spec, cell, kit_cell) if programmable else []),
         "## Figures",
         "",
-        f"The cell is {trimmed(width)} um wide and {trimmed(height)} um high. Every figure below is taken at the "
-        f"comparison point, an input transition of {ps(transition)} ps and a load of {trimmed(load * 1000)} fF, "
-        f"which are index points of the tables. {edges}",
+        f"{opening(width, height)} {edges}",
         "",
         *table(header, figure_rows(spec, cell, kit_cell, width * height)),
         "",
@@ -409,6 +415,184 @@ def page(spec, names, cell, kit_cell, size, svg_name):
         "",
         f"The plot gives cell_rise and cell_fall {curves} against load at the input transition of the "
         f"comparison point, from the same Liberty files.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# domino gate
+
+DOMINO_ROLES = {"MP1": "precharge", "MP2": "keeper", "MN1": "footer", "MN2": "early evaluation",
+                "MP3": "charges GMN2 from NFOOT", "MN3": "resets GMN2", "MPO": "output inverter",
+                "MNO": "output inverter"}
+
+
+def domino_figures(library, name, path, data_pins):
+    """A domino gate's figures at the comparison point of one Liberty file: its CLK arc, each input's rising arc
+    and its footer window. The kit cell is read with figures() instead."""
+    result = figures(library, name, ["CLK", *data_pins], path, timed=["CLK"])
+    cell = library.find("cell", name)[0]
+    where = f"{path}: cell {name}"
+    output = result["output"]
+    transition, load = comparison_point()
+    rising = {}
+    for pin in data_pins:
+        timing = liberty.arc(cell, output, pin, where)
+        rising[pin] = {key: liberty.lookup(timing.one(key, where=f"{where}: arc {pin} to {output}"), transition,
+                                           load, f"{where}: {key}") for key in ("cell_rise", "rise_transition")}
+    result["rising"] = rising
+    result["window"] = _number(cell, liberty.WINDOW_ATTRIBUTE, where)
+    return result
+
+
+def domino_description(spec):
+    data = [pin for pin in spec["inputs"] if pin != "CLK"]
+    stages = len(spec["delay"])
+    return [
+        f"{spec['cell']} is a domino OR{len(data)} of drive strength {spec['drive']} with a delayed footer, after "
+        f"proposed circuit-1 of the delayed-footer domino paper (section II). While CLK is low, MP1 precharges "
+        f"the dynamic node DYN and {spec['output']} is low. While CLK is high, {spec['output']} rises once any of "
+        f"{and_list(data)} is high, so {spec['output']} = {spec['function']}.",
+        "",
+        f"The footer MN1 is driven by FOOT, which follows CLK through {count_words(stages)} inverter stages. At "
+        f"the start of evaluation the footer is still off, and an input that rises with CLK can pull DYN down only "
+        f"through the early path: the input charges NFOOT, MP3 passes NFOOT to GMN2 while {spec['output']} is "
+        f"low, and MN2 discharges DYN. Once FOOT has risen, MN1 holds NFOOT low and the gate evaluates as a footed "
+        f"domino gate. MN3 returns GMN2 to VSS once {spec['output']} is high, and the keeper MP2 holds DYN high "
+        f"while {spec['output']} is low. DYN, NFOOT, GMN2 and FOOT are labelled in the layout, so that a "
+        f"testbench can probe them after extraction.",
+    ]
+
+
+def _size(device):
+    fingers = f", {device.fingers} fingers" if device.fingers > 1 else ""
+    return f"{trimmed(device.w)}/{trimmed(device.l)}{fingers}"
+
+
+def device_rows(spec):
+    rows = []
+    for device in circuit.devices(spec):
+        name = device.name
+        if name.startswith(("MPF", "MNF")):
+            role = f"delay element, stage {int(name[3:]) + 1}"
+        elif name in DOMINO_ROLES:
+            role = DOMINO_ROLES[name]
+        else:
+            role = "evaluation"
+        rows.append([name, device.kind.upper(), device.drain, device.gate, device.source, _size(device), role])
+    return rows
+
+
+def sizing_text(spec):
+    evaluation, keeper = spec["evaluation"], spec["keeper"]
+    return (
+        f"The sizes start from sizing C4 of the schematic-level study of this circuit at SG13G2 (upstage-delay "
+        f"architecture, Domino gate). The keeper ratio is W/L of MP2 over W/L of one evaluation device, "
+        f"{trimmed(keeper['ratio'])} here ({trimmed(keeper['w'])}/{trimmed(keeper['l'])} against "
+        f"{trimmed(evaluation['w'])}/{trimmed(evaluation['l'])}). The kit's threshold falls as L grows, so MN2 is "
+        f"short ({trimmed(spec['mn2']['w'])}/{trimmed(spec['mn2']['l'])}) to keep GMN2 below its threshold in "
+        f"precharge, and it is no wider than an evaluation device, because a wider MN2 loads GMN2 and slows the "
+        f"early path. MN3 ({trimmed(spec['mn3']['w'])}/{trimmed(spec['mn3']['l'])}) is long, so that its "
+        f"leakage holds GMN2 down against the junction leakage of MP3 while GMN2 floats in precharge. The "
+        f"evaluation devices are at L = {trimmed(evaluation['l'])} um, which gave the highest unity noise gain "
+        f"in the study. The delay element has long-L stages, so that FOOT follows CLK by the footer window below. "
+        f"Whether the early path fires, that is whether GMN2 passes the threshold of MN2 before FOOT reaches 50% "
+        f"in an evaluation whose input rises with CLK, is printed at tt and ss by the stretch row domor4_early of "
+        f"`signoff run signoff/upd.toml`, and signoff/pending lists the corners where it does not.")
+
+
+def rule_text(spec, cell):
+    data = [pin for pin in spec["inputs"] if pin != "CLK"]
+    windows = " and ".join(f"{ps(cell[corner]['window'])} ps at {corner}" for corner in CORNERS)
+    transition, _ = comparison_point()
+    return [
+        "## Input rule",
+        "",
+        f"The inputs follow the rule of a footless domino gate. {and_list(data)} must be low while CLK is low, "
+        f"except in the footer window after CLK falls, while FOOT is still high and MN1 holds NFOOT low. While "
+        f"CLK is high an input rises at most once, and an input that has risen must stay high until CLK falls, "
+        f"because DYN does not recharge while CLK is high and {spec['output']} would keep its 1. An input held "
+        f"high after the window charges NFOOT, MP3 passes that level to GMN2, and MN2 fights MP1.",
+        "",
+        f"The footer window, from CLK falling to FOOT falling at 50%, is {windows}, at an input transition of "
+        f"{ps(transition)} ps on CLK (the Liberty attribute {liberty.WINDOW_ATTRIBUTE}). A source that drives an "
+        f"input must return it low within that window, as another domino gate or a pulse does. Both Liberty files "
+        f"mark the cell dont_use, so that synthesis never maps an AND-OR onto it.",
+        "",
+    ]
+
+
+def domino_rows(spec, cell, kit_cell, area):
+    data = [pin for pin in spec["inputs"] if pin != "CLK"]
+    mine = [cell[corner] for corner in CORNERS]
+    theirs = [kit_cell[corner] for corner in CORNERS]
+    columns = mine + theirs
+    rows = [["Conditions"] + [f"{fixed(figure['voltage'], 2)} V, {trimmed(figure['temperature'])} C"
+                              for figure in columns],
+            ["Area (um2)"] + [trimmed(area)] * 2 + [trimmed(figure["area"]) for figure in theirs]]
+    for key, label in (("cell_rise", "CLK to X rise delay"), ("cell_fall", "CLK to X fall delay"),
+                       ("rise_transition", "CLK to X rise slew"), ("fall_transition", "CLK to X fall slew")):
+        rows.append([f"{label} (ps)"] + [ps(figure["timing"]["CLK"][key]) for figure in mine] + ["", ""])
+    for key, kit_key, label in (("cell_rise", "cell_rise", "rise delay"),
+                                ("rise_transition", "rise_transition", "rise slew")):
+        rows.append([f"Slowest input to X {label} (ps)"]
+                    + [ps(max(figure["rising"][pin][key] for pin in data)) for figure in mine]
+                    + [ps(max(figure["timing"][pin][kit_key] for pin in data)) for figure in theirs])
+    rows.append(["Slowest input to X fall delay (ps)"] + ["", ""]
+                + [ps(max(figure["timing"][pin]["cell_fall"] for pin in data)) for figure in theirs])
+    rows.append(["CLK switching energy (fJ)"] + [fixed(figure["energy"]["CLK"] * 1000, 2) for figure in mine]
+                + ["", ""])
+    rows.append(["Mean leakage (pW)"] + [fixed(figure["leakage"], 1) for figure in columns])
+    rows.append(["Footer window (ps)"] + [ps(figure["window"]) for figure in mine] + ["", ""])
+    return rows
+
+
+def domino_page(spec, names, cell, kit_cell, size, svg_name):
+    name = spec["cell"]
+    kit_name = spec["nearest_kit_cell"]
+    width, height = size
+    kit_files = {corner: KIT_SHOWN + KIT_LIBERTY[corner] for corner in CORNERS}
+    sources = [names["spec"], names["tt"], names["ss"], names["lef"], kit_files["tt"], kit_files["ss"]]
+    header = ["Figure"] + [f"{name} {corner}" for corner in CORNERS] + [f"{kit_name} {corner}" for corner in CORNERS]
+    notes = "".join(" " + sentence for sentence in differences(cell, kit_cell))
+    lines = [
+        f"<!-- generated by python3 -m upd.datasheet from {and_list(sources)}; do not edit -->",
+        f"# {name}",
+        "",
+        *domino_description(spec),
+        "",
+        "## Devices",
+        "",
+        *table(["Device", "Kind", "Drain", "Gate", "Source", "W/L (um)", "Role"], device_rows(spec)),
+        "",
+        sizing_text(spec),
+        "",
+        *rule_text(spec, cell),
+        "## Pins",
+        "",
+        *pin_table(spec, cell),
+        "",
+        "## Figures",
+        "",
+        f"{opening(width, height)} Rise and fall name the edge of the output. The CLK arc is "
+        f"characterised with one input moving together with CLK, rising at its rising edge and falling at its "
+        f"falling edge, and is the slowest over the inputs. An input's arc rises with CLK already high, once FOOT "
+        f"has followed it. The nearest kit cell, {kit_name}, is given beside the cell, although it is a static "
+        f"gate with no clock.",
+        "",
+        *table(header, domino_rows(spec, cell, kit_cell, width * height)),
+        "",
+        f"The figures of {name} are read from {names['tt']} and {names['ss']}, which `make liberty` writes from "
+        f"ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size "
+        f"is read from {names['lef']}, which `make views` writes with `python3 -m upd.lef`. The figures of "
+        f"{kit_name} are read from the kit's {KIT_LIBERTY['tt']} and {KIT_LIBERTY['ss']}.{notes}",
+        "",
+        f"The switching energy is the rise_power and fall_power of the internal power of {spec['output']} "
+        f"related to CLK, one evaluation and one precharge without the energy that charges the load.",
+        "",
+        f"![{name} delay against load]({svg_name})",
+        "",
+        f"The plot gives cell_rise and cell_fall of the CLK arc of {name} against load at the input transition "
+        f"of the comparison point, from the same Liberty files.",
     ]
     return "\n".join(lines) + "\n"
 
@@ -526,18 +710,26 @@ def build(spec_path, tt_path, ss_path, lef_path, out):
 
     # the agreement of the Liberty area, pins and function with the other views is signoff's liberty check
     conditions = [(related, when) for related, _, _, _, when in characterise.arcs(spec) if when]
-    cell = corner_figures({"tt": tt_path, "ss": ss_path}, name, spec["inputs"], timed_pins(spec), conditions)
+    paths = {"tt": tt_path, "ss": ss_path}
+    if spec["class"] == "domino":
+        data = [pin for pin in spec["inputs"] if pin != "CLK"]
+        cell = {corner: domino_figures(liberty.read(paths[corner]), name, paths[corner], data) for corner in CORNERS}
+    else:
+        cell = corner_figures(paths, name, spec["inputs"], timed_pins(spec), conditions)
     width, height = lef.size(lef_path)
     folder = os.path.join(kit.root(), *KIT_FOLDER)
     kit_paths = {corner: os.path.join(folder, KIT_LIBERTY[corner]) for corner in CORNERS}
     if spec["class"] == "programmable":
         kit_cell = {corner: kit_chain(liberty.read(kit_paths[corner]), spec, kit_paths[corner]) for corner in CORNERS}
+    elif spec["class"] == "domino":
+        kit_cell = corner_figures(kit_paths, kit_name, [pin for pin in spec["inputs"] if pin != "CLK"])
     else:
         kit_cell = corner_figures(kit_paths, kit_name, spec["inputs"])
 
     names = {"spec": shown(spec_path), "tt": shown(tt_path), "ss": shown(ss_path), "lef": shown(lef_path)}
     svg_path = stem + ".svg"
-    text = page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path))
+    write_page = domino_page if spec["class"] == "domino" else page
+    text = write_page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path))
     return text, svg_path, svg(spec, names, cell)
 
 

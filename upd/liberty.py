@@ -14,6 +14,8 @@ DELAY_TEMPLATE = "TIMING_DELAY_7x7"
 POWER_TEMPLATE = "POWER_7x7"
 MAX_CAPACITANCE_PF = characterise.LOADS_PF[-1]
 MAX_TRANSITION_NS = characterise.TRANSITIONS_NS[-1]
+# a domino gate's footer window, a user attribute of its cell
+WINDOW_ATTRIBUTE = "upd_footer_window"
 
 
 class LibertyError(Exception):
@@ -262,10 +264,22 @@ def slowest(tables):
     return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
 
 
+def footer_window(data):
+    """The least footer window of a domino gate at the comparison point, in ns: from CLK falling to FOOT falling,
+    over the arcs that move each input with CLK."""
+    i, j = characterise.COMPARISON
+    found = [entry["footer_window"][i][j] for entry in data["arcs"] if "footer_window" in entry]
+    if not found:
+        raise LibertyError(f"{data['path']}: arcs: no footer window")
+    return min(found)
+
+
 def footprint(spec):
     # a programmable cell must stay out of hold repair, which takes any footprint that contains DLY or DEL
     if spec["class"] == "programmable":
         return f"PROG{spec['taps']}"
+    if spec["class"] == "domino":
+        return f"DOMOR{len(spec['inputs']) - 1}"
     count = len(spec["stages"])
     if spec["class"] == "hold":
         return f"DLYHOLD{count}"
@@ -299,6 +313,9 @@ def _cell_lines(data, spec, area):
     name = data["cell"]
     lines = [f"  cell ({name}) {{", f"    area : {_number(area)};",
              f'    cell_footprint : "{footprint(spec)}";']
+    # synthesis must never map an AND-OR onto a domino gate, whose X holds its 1 after an input falls
+    if spec["class"] == "domino":
+        lines += ["    dont_use : true;", f"    {WINDOW_ATTRIBUTE} : {_number(footer_window(data))};"]
     states = data["leakage"]
     mean = sum(state["value"] for state in states) / len(states)
     lines.append(f"    cell_leakage_power : {_number(mean)};")
@@ -312,8 +329,11 @@ def _cell_lines(data, spec, area):
             raise LibertyError(f"{data['path']}: pins.{pin}: missing")
         rise, fall = values["rise_capacitance"], values["fall_capacitance"]
         rise_mean, fall_mean = sum(rise) / len(rise), sum(fall) / len(fall)
-        lines += [f"    pin ({pin}) {{", "      direction : input;",
-                  f"      capacitance : {_number(max(rise_mean, fall_mean))};",
+        lines += [f"    pin ({pin}) {{", "      direction : input;"]
+        # the clock tree reconnects a domino gate's CLK, which a block therefore leaves free of dont_touch
+        if spec["class"] == "domino" and pin == "CLK":
+            lines.append("      clock : true;")
+        lines += [f"      capacitance : {_number(max(rise_mean, fall_mean))};",
                   f"      rise_capacitance : {_number(rise_mean)};",
                   f"      rise_capacitance_range ({_number(min(rise))}, {_number(max(rise))});",
                   f"      fall_capacitance : {_number(fall_mean)};",
@@ -344,20 +364,24 @@ def _cell_lines(data, spec, area):
             raise LibertyError(f"{data['path']}: arcs: {related} has the senses {', '.join(sorted(senses))}")
         sense = senses.pop()
         groups = _arc_groups(data["path"], spec, related, entries)
+        # a domino input's arc rises only: X falls when CLK does
+        edges = ("rise",) if spec["class"] == "domino" and related != "CLK" else ("rise", "fall")
         for when, condition, tables in groups:
             lines += ["      timing () {", f'        related_pin : "{related}";']
             if when:
                 lines += [f'        when : "{when}";', f'        sdf_cond : "{condition}";']
             lines += [f"        timing_sense : {sense};", "        timing_type : combinational;"]
             for key in TABLES:
-                lines += _table_group(key, DELAY_TEMPLATE, tables[key], "        ")
+                if any(edge in key for edge in edges):
+                    lines += _table_group(key, DELAY_TEMPLATE, tables[key], "        ")
             lines.append("      }")
         for when, _, tables in groups:
             lines += ["      internal_power () {", f'        related_pin : "{related}";']
             if when:
                 lines.append(f'        when : "{when}";')
             for key in POWER_TABLES:
-                lines += _table_group(key, POWER_TEMPLATE, tables[key], "        ")
+                if any(edge in key for edge in edges):
+                    lines += _table_group(key, POWER_TEMPLATE, tables[key], "        ")
             lines.append("      }")
     lines += ["    }", "  }"]
     return lines
@@ -371,6 +395,13 @@ def _arc_groups(path, spec, related, entries):
     if plain and conditional:
         raise LibertyError(f"{path}: arcs: {related} has arcs with and without when")
     selects = characterise.select_pins(spec)
+    if spec["class"] == "domino" and related == "CLK":
+        # CLK's arc is the slowest of those that move each input with it
+        inputs = [pin for pin in spec["inputs"] if pin != "CLK"]
+        if conditional or len(plain) != len(inputs):
+            raise LibertyError(f"{path}: arcs: CLK has {len(entries)} arcs where {len(inputs)} without when, one "
+                               f"for each input, were expected")
+        return [("", "", {key: slowest([entry[key] for entry in plain]) for key in TABLES + POWER_TABLES})]
     if not selects:
         if conditional or len(plain) != 1:
             raise LibertyError(f"{path}: arcs: {related} has {len(entries)} arcs where one arc without when "
@@ -425,6 +456,8 @@ def text(corner, cells):
         "  default_output_pin_cap : 0;",
         "  in_place_swap_mode : match_footprint;",
     ]
+    if any(spec["class"] == "domino" for _, spec, _ in cells):
+        lines.append(f"  define ({WINDOW_ATTRIBUTE}, cell, float);")
     percent = {"input_threshold_pct": characterise.DELAY_SHARE, "output_threshold_pct": characterise.DELAY_SHARE,
                "slew_lower_threshold_pct": characterise.SLEW_LOW, "slew_upper_threshold_pct": characterise.SLEW_HIGH}
     for key, share in percent.items():

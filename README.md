@@ -9,6 +9,7 @@ upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-lig
 | upd_dly4_1 | X = A, four stages, drive 1 | every view built, the cell checks of `signoff` passed, and routed in the block delay_line |
 | upd_hold1_1 | X = A, four stages, drive 1, hold fix | every view built, the cell checks of `signoff` passed, and routed in the block delay_line |
 | upd_pdly4_1 | X = A through the tap that S1 S0 selects, drive 1 | every view built, the cell checks of `signoff` passed, and routed in the block delay_line; the select waits are not characterised |
+| upd_domor4_1 | X = CLK & (A \| B \| C \| D), domino OR4 with a delayed footer, drive 1 | every view built and the cell checks of `signoff` passed; not yet in the block, and its constraints, falling input arcs and Verilog timing checks are not written |
 
 Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Verilog model and datasheet. Each datasheet (`cells/CELL/CELL.md`) gives the cell's figures at the comparison point (0.0966 ns input transition, 0.0234 pF load) beside those of its nearest kit cell, each with the file and command that made it. The areas below are the figures CELL.area_um2 of `signoff run signoff/upd.toml`, and the delays are the committed Liberty's at the comparison point.
 
@@ -17,10 +18,13 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 | upd_dly4_1 | 9 | 16.33 | 590.4/561.3 | 971.1/898.4 | 1.61 | DLY4 | sg13g2_dlygate4sd3_1, 16.33 um2, 463.6/480.2 ps tt |
 | upd_hold1_1 | 7 | 12.70 | 255.5/260.3 | 405.3/415.8 | 1.28 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
 | upd_pdly4_1 | 40 | 72.58 | 531.1/493.6 (code 0) to 1078.2/1056.2 (code 3) | 884.1/798.9 to 1835.4/1725.2 | 3.28 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
+| upd_domor4_1 | 42 | 76.20 | CLK to X 610.8/221.8, slowest input to X 187.3 rising | CLK to X 1012.2/342.4, input to X 279.5 rising | CLK 4.49, A to D 1.15 to 1.29 | DOMOR4 | sg13g2_or4_1, 14.52 um2, 180.1/299.5 ps tt from an input |
 
 upd_hold1_1 is the library's hold-fix cell. Its footprint contains DLY, so OpenROAD's hold repair may take it, but today hold repair takes sg13g2_dlygate4sd3_1 instead (see Using the cells in a block). Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.14 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.352 ns in that order and 0.472 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (120 ps) to within 10 ps of the 115 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
 upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 123.5 ps at tt (code 2 to 3, rising X, from benches/pdly4.sp), well below the other two steps of about 190 ps and 230 ps (the Liberty at the comparison point), because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
+
+upd_domor4_1 is the domino OR4 of proposed circuit-1 of the delayed-footer domino paper (section II). MP1 precharges DYN while CLK is low, the footer MN1 is driven by FOOT (CLK through four inverter stages, the last three at L = 0.4 um), and while FOOT is still low an input that rises with CLK can pull DYN down only through the early path of MP3 and MN2. MN3 resets GMN2 once X is high, and the keeper MP2 (ratio 0.3, 0.15/0.13) holds DYN high. The sizes are sizing C4 of the architecture's study, with the output inverter's PMOS at 2.24 um in two fingers. Its datasheet gives the device table, the sizing and the input rule: the inputs are low while CLK is low, except in the footer window after CLK falls (542.3 ps at tt and 870.6 ps at ss at the comparison transition, the Liberty attribute upd_footer_window), they rise at most once while CLK is high, and an input that has risen stays high until CLK falls. signoff/upd.toml states the rule to signoff as `precharge = "!CLK"` and `legal = "CLK | !(A | B | C | D)"`. The Liberty has X = CLK&(A|B|C|D), one CLK to X arc for both edges, characterised with one input rising and falling together with CLK and taken as the slowest over the four inputs, and a rising arc from each input with CLK already high. Both Liberty files mark the cell dont_use, and its footprint DOMOR4 keeps it out of hold repair. signoff's arcs check notes the CLK arc and the internal power of X as not simulated, because no legal input sequence it builds shows them, so tests/test_domino_char.py simulates CLK and A rising and falling together at the comparison point on the extracted netlist with a deck of its own, and holds the CLK to X delays within 2%, the slews within 3%, the footer window within 2% and the internal energy within 5% of the committed tt Liberty (610.4/221.7 ps against 610.8/221.8 ps, 65.5 fJ against 65.5 fJ). The constraint arcs, the falling input arcs under `!CLK`, the pulse widths and the Verilog model's timing checks are not written yet (rows plan:review:S2 to S4 and R14 to R18).
 
 The other cells of the design are not built yet. Each stands in `signoff/pending` until it is, and each must keep the rules below, which come from the design review.
 
@@ -82,7 +86,8 @@ The pins are placed after the Metal1 routes and before the Metal2 routes, which 
 | upd_dom2_1 | 29 | 18 | f2, CLK, DYN, NFOOT (the Metal2 routes go first) |
 | upd_dom8_1 | 50 | 24 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps beside the evaluation devices and MP3 are widened by 0.25 um to 0.7 um) |
 | upd_fingers2_2 | 6 | 4 | none; A finds no two landing points while its first stage shares its supply end with the second, because the first stage's output strap then walls in its gate, so after 24 widenings the first column is kept from sharing |
-| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0). The pins come first, and S0 finds no two landing points beside its select inverter after 24 widenings (4 to 5 minutes in `make case-misses`). Before the pins came first, the taps alone and the level outputs alone each found Metal2 heights but together did not, because the taps land on the short straps of the level-0 muxes where the level outputs start |
+| upd_domor4_1 | 42 | 20 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps before the columns from MP1 to the output inverter are widened by 0.25 um to 0.7 um) |
+| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0), because with the tree after the chain all eight taps cross into it. S0, S1 and S2 find pins once the gaps after their select inverters are 0.2 um wide, but the 14 Metal2 nets then find no set of heights, whether the pins or the Metal2 routes go first (t0 reaches no height). The architecture's in-order placement (each first-level mux after its two elements) was tried in upd.circuit and not kept: it puts the select lines over chain elements, whose output straps cross the band, so that nine nets of upd_pdly4_1 go to Metal2 and its S0 finds no pin. `make case-misses` takes 11 minutes on it |
 
 These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
 
@@ -94,6 +99,8 @@ These figures are from `python3 -m upd.layout` as `make views` and `make case-vi
 | ss | ss | 1.08 V | 125 C | wcs | liberty/upd_ss_1p08V_125C.lib |
 
 The corners are read from `signoff/upd.limits.toml`, and the model sections are those that signoff loads for the same corner. Tables are 7 by 7 on the kit's index values (input transition 0.0186 ns to 2.5074 ns, load 0.001 pF to 0.3 pF). The input is a straight ramp whose 20% to 80% time is the index value. Delay is measured from 50% to 50% and slew from 20% to 80%. Each transient holds both edges of the input, saves only the input, the output and the supply and input currents, and is destroyed once measured. The internal energy of an edge is what VDD delivers from the start of the input edge until the next one, less leakage and, on a rising output, less the load's CV2. Pin capacitance is the charge that the input source delivers over the swing, and leakage is measured at the operating point of each input state.
+
+A domino gate has four CLK arcs, each with one input moving together with CLK, rising at its rising edge and falling at its falling edge, because an input may be high only while CLK is, and the Liberty takes the slowest of the four entry by entry. Each input's own arc starts in precharge, raises CLK at the comparison transition, raises the input 2 ns later, once FOOT has followed CLK, and lowers both together, and only its rising edge goes into the Liberty. The CLK arcs also measure the footer window, from CLK falling to FOOT falling at 50%, and the Liberty gives the least over the inputs at the comparison point. CLK's capacitance comes from a transient of its own with every input low, and leakage is measured in the 17 legal input states (CLK high, or every input low). The session takes 392 transients a corner (270 s on this machine with two sessions running).
 
 A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time (2 by default, as CI plans for 2 cores), and the programmable cells start first because their sessions are the longest (upd_pdly4_1 took 156 s at tt and 166 s at ss on this machine with six sessions running, upd_hold1_1 about 8 s).
 
@@ -108,18 +115,18 @@ A block reads the project's LEF from `cells/CELL/CELL.lef`, its GDS from `build/
 | CORNERS | slow typ | without it the flow reads only LIB_FILES, and the project's Liberty never reaches timing or hold repair |
 | ADDITIONAL_SLOW_LIBS | liberty/upd_ss_1p08V_125C.lib | read beside the kit's slow library |
 | ADDITIONAL_TYP_LIBS | liberty/upd_tt_1p20V_27C.lib | read beside the kit's typical library, the early corner, because the library's own early corner is tt |
-| DONT_USE_CELLS | every project cell except the hold cells, so today upd_dly4_1 and upd_pdly4_1, while upd_hold1_1 stays usable | the resizer takes any delay cell as a port, fanout or repair buffer |
+| DONT_USE_CELLS | every project cell except the hold cells, so today upd_dly4_1, upd_domor4_1 and upd_pdly4_1, while upd_hold1_1 stays usable | the resizer takes any delay cell as a port, fanout or repair buffer |
 | MAKE_TRACKS | block/make_tracks.tcl | the template's grid, 0.48 um in x and 0.42 um in y, on Metal1 to Metal5, so that each pin's landing points lie on tracks |
 | PRE_FLOORPLAN_TCL, PRE_PDN_TCL, POST_PDN_TCL | block/pre_floorplan.tcl, block/pre_pdn.tcl, block/post_pdn.tcl | dont_touch on the project's instances, lifted around the power grid |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | the kit's decap cells break rule M1.b |
 
-The resizer removes or resizes a delay cell as if it were a buffer, even at positive slack, so the pre-floorplan hook sets dont_touch on every project instance whose cell has no clock pin. Cells with a clock pin stay free, because the clock tree reconnects them. The power grid's global_connect skips dont_touch instances (ODB-0383) and would leave their VDD and VSS open, so the hooks lift dont_touch before the grid and set it again after. DONT_USE_CELLS leaves hand-placed instances in place. It keeps the delay cells out of buffering, because the resizer takes the buffer of highest drive resistance for ports and prunes by footprint only where one footprint holds more than half of the usable buffers. With the list above, OpenROAD's `report_buffers -filtered` keeps only the kit's five buffers of footprint BU. Hold repair takes, among the usable buffers whose footprint contains DEL, DLY or dlygate, the one of highest delay driving its own input over area, and today that is sg13g2_dlygate4sd3_1, not upd_hold1_1 (reports/block.md). A programmable cell's selects are held with set_case_analysis, and OpenSTA then times the `when` arc of that code.
+The resizer removes or resizes a delay cell as if it were a buffer, even at positive slack, so the pre-floorplan hook sets dont_touch on every project instance whose cell has no clock pin. Cells with a clock pin stay free, because the clock tree reconnects them, and the CLK of a domino gate is a clock pin in its Liberty for that reason. The power grid's global_connect skips dont_touch instances (ODB-0383) and would leave their VDD and VSS open, so the hooks lift dont_touch before the grid and set it again after. DONT_USE_CELLS leaves hand-placed instances in place. It keeps the delay cells out of buffering, because the resizer takes the buffer of highest drive resistance for ports and prunes by footprint only where one footprint holds more than half of the usable buffers. With the list above, OpenROAD's `report_buffers -filtered` keeps only the kit's five buffers of footprint BU. Hold repair takes, among the usable buffers whose footprint contains DEL, DLY or dlygate, the one of highest delay driving its own input over area, and today that is sg13g2_dlygate4sd3_1, not upd_hold1_1 (reports/block.md). A programmable cell's selects are held with set_case_analysis, and OpenSTA then times the `when` arc of that code.
 
 `make block` places and routes two designs this way into `build/block/`, one flow run each, with one thread and OR_SEED = 1, on a 140 um die with a core of about 100 um (the stock power grid needs that much core for its TopMetal straps):
 
 | design | contents | clock |
 |---|---|---|
-| delay_line (`block/delay_line.v`) | upd_dly4_1, then four upd_pdly4_1 in series under the selects sel[1:0], each tap captured by a sg13g2_dfrbpq_1, and a shift chain of four sg13g2_dfrbpq_1 with upd_hold1_1 on each flip-flop to flip-flop path | 10 ns, so that code 3 meets setup at the slow corner |
+| delay_line (`block/delay_line.v`) | upd_dly4_1, then four upd_pdly4_1 in series under the selects sel[1:0], each tap captured by a sg13g2_dfrbpq_1, and a shift chain of four sg13g2_dfrbpq_1 with upd_hold1_1 on each flip-flop to flip-flop path. upd_domor4_1 takes the OR of the four captured taps: low-transparent latches (sg13g2_dllrq_1) hold them while clk is high and an sg13g2_and2_1 with clk keeps each input low while clk is low, as the input rule needs, and a sg13g2_dfrbpq_1 on the inverted clock takes X through an upd_hold1_1, because X falls about 0.2 ns after the falling edge at which it is taken | 10 ns, so that code 3 meets setup at the slow corner |
 | hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells | 10 ns |
 
 After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, and on a project cell or kit dlygate inserted as anything but a hold-fix cell. The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
@@ -136,6 +143,13 @@ The rows are measured by the project's benches in `benches/`, which signoff runs
 |---|---|---|---|---|
 | stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 255.3 ps | 405.2 ps |
 | pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 123.5 ps | 218.7 ps |
+| domor4_gmn2 | benches/domor4_precharge.sp | the threshold of MN2 less the higher V(GMN2) of the operating point with CLK and every input low and of the precharge after an evaluation with A high, at -40, 27 and 125 C | 331.1 mV at 27 C, 234.8 mV at 125 C (least) | 314.3 mV at 125 C |
+| domor4_reset | benches/domor4_eval.sp | V(GMN2) at the end of an evaluation in which A rises with CLK, as a share of VDD | 0.00003% | 0.0002% |
+| domor4_footer | benches/domor4_eval.sp | V(FOOT) at the end of that evaluation less V(FOOT) 20 ps after CLK crosses 50%, as a share of VDD | 99.2% | 98.9% |
+| domor4_early (stretch) | benches/domor4_eval.sp | the peak of V(GMN2) before FOOT reaches 50% less the threshold of MN2 | 134.1 mV | -31.7 mV (missed) |
+| domor4_precharge_input (stretch, the project's own row) | benches/domor4_hold.sp | the highest V(X) with CLK low and A held high through a 10 ns precharge, from 1 ns after X falls, as a share of VDD | 0.03% | 0.15% |
+
+The domino benches hold a device of MN2's W and L beside the cell, sweep its gate at Vds = VDD and Vbs = 0 and write the drain current to mn2_sweep.txt, and the functions of upd.threshold take the threshold of MN2 by the constant-current method at 100 nA times W/L at the bench's corner and temperature (359.4 mV at tt 27 C and 345.2 mV at ss 125 C). The post scripts `python3 -m upd.precharge` and `python3 -m upd.evaluation` read the run's log and that file, check that the deck's sweep device has the spec's MN2 size, and print the figures. The PSP model's own operating-point threshold of the same device at tt 27 C is 431.0 mV, 71.7 mV above the constant-current figure by the two definitions, and tests/test_threshold.py holds that difference to 72 mV within 12 mV, which a factor of 2 in the current (43.0 mV and 98.1 mV) or a PMOS in place of the NMOS falls outside. The evaluation bench uses 20 ps edges, so that CLK has reached VDD when V(FOOT) is read 20 ps after its 50% crossing. The early path fires where GMN2 rises past the threshold of MN2 before FOOT reaches 50%, which at ss 125 C it misses by 31.7 mV (listed in signoff/pending as aim:domor4_early).
 
 `python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, so that a delay cell added later joins the row, and signoff's rebuilt check compares the committed deck with the one `make views` writes. upd_dly4_1 and upd_hold1_1 both have four stages, so today the row holds only that each cell delays both edges, and no margin between two stage-count groups is measured yet. The figures are from `signoff run signoff/upd.toml`.
 
@@ -144,6 +158,11 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 | fault | patch | build | must fail |
 |---|---|---|---|
 | pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -401.9 ps at ss) |
+| domor4_delay_cut_odd | the last stage of the delay element of upd_domor4_1 takes its input from a floating net in both views | make cell-views CELL=upd_domor4_1 | spec:domor4_footer (caught: FOOT never crosses 50%, so the evaluation bench gives no figure) |
+| domor4_delay_cut_even | the same cut one stage earlier, so two stages follow the floating net | make cell-views CELL=upd_domor4_1 | spec:domor4_footer (caught the same way) |
+| domor4_no_mn3 | MN3 is left out of upd_domor4_1 in both views | make cell-views CELL=upd_domor4_1 | spec:domor4_reset (caught at 59.0% of VDD at tt) |
+
+xschem exits with status 10 on the undriven net of a cut fault, so both cut patches also let the netlist step take that status for upd_domor4_1 alone.
 
 ## Tools
 
@@ -156,7 +175,7 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 | ngspice with the kit's PSP103 OSDI files | characterisation, the benches and `make sizing` |
 | OpenSTA (`sta`) and Yosys | the unit tests that read the Liberty files, and the hold check of upd_hold1_1 |
 | Icarus Verilog | the unit tests of the Verilog models |
-| `python3` on PATH | upd.steps as signoff's `post` (standard library only) |
+| `python3` on PATH, with PyYAML | upd.steps, upd.precharge and upd.evaluation as signoff's `post`; the domino posts read the spec with PyYAML, which `.ci/run` installs for it where it is missing |
 | OpenROAD (`openroad -python`) with OpenROAD-flow-scripts' ihp-sg13g2 platform in `$FLOW_HOME` | the pin-access test (`make access`), and the block (`make block`) with the flow's Yosys and KLayout |
 | GNU make 4.3 or later | the build (the datasheet rule is a grouped target) |
 
@@ -167,12 +186,12 @@ The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and se
 | path | contents |
 |---|---|
 | specs/ | template.yaml (the row template, measured from the kit's sg13g2_inv_1) and one YAML spec per cell |
-| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, and the project's own checks (upd.steps, upd.holdfix, upd.codes, upd.access, upd.buffers, upd.block) |
+| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, and the project's own checks and measurements (upd.steps, upd.threshold, upd.precharge, upd.evaluation and upd.readings for the benches, upd.holdfix, upd.codes, upd.access, upd.buffers, upd.block) |
 | block/ | the block's Verilog, SDC, flow configuration and Tcl hooks |
 | reports/ | block.md, written by `python3 -m upd.block` |
 | cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef, CELL.v, CELL.md and CELL.svg |
 | liberty/ | the committed Liberty, one file per corner |
-| benches/ | the bench decks of the specification rows; order.sp is generated by `python3 -m upd.bench` |
+| benches/ | the bench decks of the specification rows (order.sp, pdly4.sp, domor4_precharge.sp, domor4_eval.sp and domor4_hold.sp); order.sp is generated by `python3 -m upd.bench` |
 | studies/ | study decks |
 | signoff/ | upd.toml, the locked upd.limits.toml, pending, and cases.toml for the generator cases |
 | tests/ | unit tests, their inputs, the generator cases and the abstract that the pin-access test must fail in tests/cases/, and the planted faults in tests/faults/ |

@@ -1,6 +1,6 @@
 # The block delay_line
 
-Written by `python3 -m upd.block` after `make block`, at commit 41588a8. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
+Written by `python3 -m upd.block` after `make block`, at commit 7f788e1 with uncommitted changes. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
 
 ## Buffers
 
@@ -18,52 +18,59 @@ It names sg13g2_dlygate4sd3_1 as the buffer that hold repair takes.
 
 ## delay_line
 
-26 cells of 836.4 um2 (fill cells not counted; 2507 fill cells). The flow took 61 s.
+46 cells of 1226.5 um2 (fill cells not counted; 2402 fill cells). The flow took 64 s.
 
 | cell | count |
 |---|---|
-| sg13g2_buf_1 | 6 |
-| sg13g2_buf_4 | 3 |
-| sg13g2_dfrbpq_1 | 8 |
+| sg13g2_and2_1 | 4 |
+| sg13g2_buf_1 | 9 |
+| sg13g2_buf_4 | 8 |
+| sg13g2_dfrbpq_1 | 9 |
+| sg13g2_dllrq_1 | 4 |
+| sg13g2_inv_1 | 1 |
 | upd_dly4_1 | 1 |
-| upd_hold1_1 | 4 |
+| upd_domor4_1 | 1 |
+| upd_hold1_1 | 5 |
 | upd_pdly4_1 | 4 |
 
 | code | setup slack, slow (ns) | hold slack, typical (ns) | setup slack, typical (ns) | hold slack, slow (ns) |
 |---|---|---|---|---|
-| 0 | 4.942 | 0.264 | 6.590 | 0.500 |
-| 1 | 3.620 | 0.264 | 5.822 | 0.500 |
-| 2 | 2.013 | 0.264 | 4.896 | 0.500 |
-| 3 | 1.136 | 0.264 | 4.400 | 0.500 |
+| 0 | 3.135 | 0.133 | 3.416 | 0.285 |
+| 1 | 3.135 | 0.133 | 3.416 | 0.285 |
+| 2 | 2.142 | 0.133 | 3.416 | 0.285 |
+| 3 | 1.265 | 0.133 | 3.416 | 0.285 |
 
-Worst setup slack at the slow corner: 1.136 ns (code 3). Worst hold slack at the typical corner: 0.264 ns (code 0).
+Worst setup slack at the slow corner: 1.265 ns (code 3). Worst hold slack at the typical corner: 0.133 ns (code 0).
 
 A to X of u_pdly1 (upd_pdly4_1) by OpenSTA on the routed design, beside the `when` arc of the corner's project Liberty at the comparison point (input transition 96.6 ps, load 23.4 fF). The instance's own input slew and load differ from that point, as the columns give.
 
 | code | corner | rise (ps) | fall (ps) | Liberty rise (ps) | Liberty fall (ps) | input slew (ps) | load (fF) |
 |---|---|---|---|---|---|---|---|
-| 0 | slow | 801 | 718 | 884.1 | 798.9 | 74 | 7.9 |
-| 1 | slow | 1133 | 1032 | 1214.7 | 1113.0 | 74 | 7.9 |
-| 2 | slow | 1534 | 1419 | 1616.7 | 1499.6 | 74 | 7.9 |
-| 3 | slow | 1753 | 1644 | 1835.4 | 1725.2 | 74 | 7.9 |
-| 0 | typ | 468 | 431 | 531.1 | 493.6 | 48 | 7.9 |
-| 1 | typ | 660 | 622 | 723.1 | 685.1 | 48 | 7.9 |
-| 2 | typ | 892 | 855 | 954.5 | 918.6 | 48 | 7.9 |
-| 3 | typ | 1016 | 994 | 1078.2 | 1056.2 | 48 | 7.9 |
+| 0 | slow | 805 | 721 | 884.1 | 798.9 | 78 | 8.4 |
+| 1 | slow | 1136 | 1035 | 1214.7 | 1113.0 | 78 | 8.4 |
+| 2 | slow | 1537 | 1422 | 1616.7 | 1499.6 | 78 | 8.4 |
+| 3 | slow | 1757 | 1648 | 1835.4 | 1725.2 | 78 | 8.4 |
+| 0 | typ | 471 | 432 | 531.1 | 493.6 | 51 | 8.4 |
+| 1 | typ | 663 | 625 | 723.1 | 685.1 | 51 | 8.4 |
+| 2 | typ | 894 | 858 | 954.5 | 918.6 | 51 | 8.4 |
+| 3 | typ | 1018 | 995 | 1078.2 | 1056.2 | 51 | 8.4 |
 
 Cells that each step inserted, classed by the names that OpenROAD gives them:
 
 | step | part | cell | inserted |
 |---|---|---|---|
-| global placement (remove_buffers, buffer_ports) | port buffer | sg13g2_buf_1 | 6 |
-| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_4 | 3 |
+| global placement (remove_buffers, buffer_ports) | port buffer | sg13g2_buf_1 | 7 |
+| global placement (remove_buffers, buffer_ports) | repair | sg13g2_buf_1 | 1 |
+| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_1 | 1 |
+| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_4 | 8 |
+| clock tree (clock_tree_synthesis, repair_timing) | repair | sg13g2_inv_1 | 1 |
 
-Removed: none.
+Removed: 1 sg13g2_inv_1 (clock tree (clock_tree_synthesis, repair_timing)).
 Hold repair inserted nothing.
 
 ## hold_chain
 
-28 cells of 685.8 um2 (fill cells not counted; 2547 fill cells). The flow took 58 s.
+28 cells of 685.8 um2 (fill cells not counted; 2547 fill cells). The flow took 53 s.
 
 | cell | count |
 |---|---|
