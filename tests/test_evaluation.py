@@ -17,9 +17,9 @@ SPEC = os.path.join(ROOT, "specs", "upd_domor4_1.yaml")
 LIMITS = os.path.join(ROOT, "signoff", "upd.limits.toml")
 # the ngspice output and sweep file of `signoff sim signoff/upd.toml domor4_eval --corner ss`, and the ngspice
 # output of `signoff sim signoff/upd.toml domor4_hold --corner ss`
-EVAL_LOG = os.path.join(CASES, "eval_ss.log")
+EVAL_LOG = os.path.join(CASES, "eval_ss_run.txt")
 SWEEP = os.path.join(CASES, "mn2_sweep_ss.txt")
-HOLD_LOG = os.path.join(CASES, "hold_ss.log")
+HOLD_LOG = os.path.join(CASES, "hold_ss_run.txt")
 # line numbers of some readings in those files
 GMN2_END_LINE = 47
 GMN2_EVAL_LINE = 51
