@@ -151,7 +151,7 @@ The rows are measured by the project's benches in `benches/`, which signoff runs
 
 The domino benches hold a device of MN2's W and L beside the cell, sweep its gate at Vds = VDD and Vbs = 0 and write the drain current to mn2_sweep.txt, and the functions of upd.threshold take the threshold of MN2 by the constant-current method at 100 nA times W/L at the bench's corner and temperature (359.4 mV at tt 27 C and 345.2 mV at ss 125 C). The post scripts `python3 -m upd.precharge` and `python3 -m upd.evaluation` read the run's log and that file, check that the deck's sweep device has the spec's MN2 size, and print the figures. The PSP model's own operating-point threshold of the same device at tt 27 C is 431.0 mV, 71.7 mV above the constant-current figure by the two definitions, and tests/test_threshold.py holds that difference to 72 mV within 12 mV, which a factor of 2 in the current (43.0 mV and 98.1 mV) or a PMOS in place of the NMOS falls outside. The evaluation bench uses 20 ps edges, so that CLK has reached VDD when V(FOOT) is read 20 ps after its 50% crossing. The early path fires where GMN2 rises past the threshold of MN2 before FOOT reaches 50%, which at ss 125 C it misses by 31.7 mV (listed in signoff/pending as aim:domor4_early).
 
-`$PYTHON_EXE studies/domor4_early.py` is a schematic-level study of the early path. It writes ten sizings of upd_domor4_1 into temporary copies, runs the evaluation and precharge benches on their schematics with `signoff sim --schematic` at tt and ss at -40, 27 and 125 C, and prints one table (about a minute). At the end of precharge GMN2 sits about 0.2 V below VSS, because the rest of X's fall couples the floating GMN2 down through the gate overlap of MP3 and MN3 once MN3 is off. MP3 then charges GMN2 slowly, since its source (NFOOT, about 0.54 V) is low against its bulk at VDD, so the early path fires only where that rate times the CLK to FOOT delay makes up the start below VSS and reaches the threshold of MN2. At ss 125 C the schematic of C4 misses by 119.5 mV, where the extracted cell misses by 31.7 mV, because the extracted delay element is slower (711 ps against 502 ps from CLK to FOOT). The delay element's first three stages at L = 0.5 um make the schematic fire at ss 125 C (40.7 mV) for 101 ps more CLK to X at tt and 172 ps at ss, and MN2 at 0.15/0.15 gains 84.9 mV there at no delay cost, because it loads GMN2 less. No sizing fires at -40 C. The cell keeps sizing C4.
+`$PYTHON_EXE studies/domor4_early.py` is a schematic-level study of the early path. It writes ten sizings of upd_domor4_1 into temporary copies, runs the evaluation and precharge benches on their schematics with `signoff sim --schematic` at tt and ss at -40, 27 and 125 C, and prints one table (about a minute). At the end of precharge GMN2 sits about 0.2 V below VSS, because the rest of X's fall couples the floating GMN2 down through the gate overlap of MP3 and MN3 once MN3 is off. MP3 then charges GMN2 slowly, since its source (NFOOT, about 0.54 V) is low against its bulk at VDD, so the early path fires only where that rate times the CLK to FOOT delay makes up the start below VSS and reaches the threshold of MN2. At ss 125 C the schematic of C4 misses by 119.5 mV, where the extracted cell misses by 31.7 mV, because the extracted delay element is slower (711 ps against 502 ps from CLK to FOOT). The delay element's first three stages at L = 0.5 um make the schematic fire at ss 125 C (40.7 mV) for 101 ps more CLK to X at tt and 172 ps at ss, and MN2 at 0.15/0.15 gains 84.9 mV there at no delay cost, because it loads GMN2 less. No sizing fires at -40 C. The cell keeps sizing C4: the layout writer could not draw the 0.15/0.15 MN2 (DYN reached no Metal2 height in `make views CELL=upd_domor4_1` on a copy), and the longer delay element costs more CLK to X than an aim is worth.
 
 `python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, so that a delay cell added later joins the row, and signoff's rebuilt check compares the committed deck with the one `make views` writes. upd_dly4_1 and upd_hold1_1 both have four stages, so today the row holds only that each cell delays both edges, and no margin between two stage-count groups is measured yet. The figures are from `signoff run signoff/upd.toml`.
 
