@@ -75,7 +75,7 @@ $(VIEWS)/cells/$(1)/$(1).v: specs/$(1).yaml $(COMMITTED_TT) upd/verilog.py upd/l
 	@mkdir -p $$(@D)
 	$(PYTHON) -m upd.verilog $$< --liberty $(COMMITTED_TT) --out $$@
 
-$(VIEWS)/cells/$(1)/$(1).md $(VIEWS)/cells/$(1)/$(1).svg &: specs/$(1).yaml $(COMMITTED_TT) $(COMMITTED_SS) cells/$(1)/$(1).lef upd/datasheet.py upd/liberty.py
+$(VIEWS)/cells/$(1)/$(1).md $(VIEWS)/cells/$(1)/$(1).svg &: specs/$(1).yaml $(COMMITTED_TT) $(COMMITTED_SS) cells/$(1)/$(1).lef upd/datasheet.py upd/liberty.py upd/buffers.py
 	@mkdir -p $$(@D)
 	$(PYTHON) -m upd.datasheet $$< --tt $(COMMITTED_TT) --ss $(COMMITTED_SS) --lef cells/$(1)/$(1).lef --out $(VIEWS)/cells/$(1)/$(1).md
 
@@ -121,10 +121,16 @@ access: $(ACCESS_LEFS)
 # own run folder from the committed LEF and Liberty and the GDS just built; every run starts afresh, and the flow
 # runs one step at a time, because its Makefile has no rule for some intermediate files under -j
 FLOW_HOME ?= /opt/orfs/flow
-BLOCKS := delay_line hold_chain
+BLOCKS := delay_line hold_chain hold_chain_kit
 BLOCK_SELECTS_delay_line := sel[0] sel[1]
 BLOCK_PROBE_delay_line := u_pdly1
 BLOCK_KIT_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+BLOCK_KIT_SLOW_LIB := $(FLOW_HOME)/platforms/ihp-sg13g2/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+BLOCK_LIBS := $(BLOCK_KIT_LIB) $(COMMITTED_TT) $(BLOCK_KIT_SLOW_LIB) $(COMMITTED_SS)
+BLOCK_HOLD_CELL := upd_hold1_1
+BLOCK_FIXTURE := build/block/buffers_fixture
+BLOCK_FIXTURE_LIBS := $(BLOCK_KIT_LIB) $(BLOCK_FIXTURE)/lib/$(LIBERTY_tt) $(BLOCK_KIT_SLOW_LIB) \
+	$(BLOCK_FIXTURE)/lib/$(LIBERTY_ss)
 BLOCK_INPUTS := $(foreach cell,$(LIBRARY_CELLS),build/gds/$(cell).gds cells/$(cell)/$(cell).lef) \
 	$(COMMITTED_TT) $(COMMITTED_SS) $(wildcard block/*) $(SPECS)
 # $(1) design, $(2) run folder
@@ -149,10 +155,37 @@ build/block/buffers/upd/buffers.txt: $(BLOCK_INPUTS)
 	$(call block_flow,delay_line,build/block/buffers) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
 	  > build/block/buffers/run.log 2>&1 || { tail -30 build/block/buffers/run.log; exit 1; }
 
-# upd.buffers fails on a filtered buffer whose footprint is not sg13g2_buf_1's; the report fails on a delay cell
+# the same under a fixture Liberty in which upd_hold1_1's delays are scaled so that its measure falls just below
+# 0.95 of sg13g2_dlygate4sd3_1's, under which hold repair must take the kit cell
+build/block/buffers_fixture/upd/buffers.txt: $(BLOCK_INPUTS)
+	rm -rf build/block/buffers_fixture && mkdir -p build/block/buffers_fixture/upd
+	$(PYTHON) -m upd.buffers fixture --cell $(BLOCK_HOLD_CELL) --against sg13g2_dlygate4sd3_1 --share 0.95 \
+	  --libraries $(BLOCK_LIBS) --out build/block/buffers_fixture/lib
+	$(call block_flow,delay_line,build/block/buffers_fixture) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
+	  ADDITIONAL_TYP_LIBS=$(CURDIR)/build/block/buffers_fixture/lib/$(LIBERTY_tt) \
+	  ADDITIONAL_SLOW_LIBS=$(CURDIR)/build/block/buffers_fixture/lib/$(LIBERTY_ss) \
+	  > build/block/buffers_fixture/run.log 2>&1 || { tail -30 build/block/buffers_fixture/run.log; exit 1; }
+
+# upd.buffers fails on a filtered buffer whose footprint is not sg13g2_buf_1's and on a hold buffer other than
+# upd_hold1_1, and must fail on the fixture's report for the hold buffer alone; the report fails on a delay cell
 # inserted as anything but a hold-fix cell, and on a negative setup or hold slack at either corner under any code
-block: build/block/buffers/upd/buffers.txt $(foreach design,$(BLOCKS),build/block/$(design)/upd/timing.txt)
-	$(PYTHON) -m upd.buffers build/block/buffers/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) --buffer sg13g2_buf_1
+block: build/block/buffers/upd/buffers.txt build/block/buffers_fixture/upd/buffers.txt \
+	$(foreach design,$(BLOCKS),build/block/$(design)/upd/timing.txt)
+	$(PYTHON) -m upd.buffers build/block/buffers/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) --buffer sg13g2_buf_1 \
+	  --hold $(BLOCK_HOLD_CELL) --measure $(BLOCK_LIBS)
+	@if $(PYTHON) -m upd.buffers build/block/buffers_fixture/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) \
+	    --buffer sg13g2_buf_1 --hold $(BLOCK_HOLD_CELL) --measure $(BLOCK_FIXTURE_LIBS) \
+	    > build/block/buffers_fixture/check.txt 2>&1; then \
+	  cat build/block/buffers_fixture/check.txt; \
+	  echo "error: hold repair still takes $(BLOCK_HOLD_CELL) with its delays scaled below 0.95 of the kit cell's" >&2; \
+	  exit 1; \
+	elif ! grep -q "hold repair takes sg13g2_dlygate4sd3_1, not $(BLOCK_HOLD_CELL)" build/block/buffers_fixture/check.txt; then \
+	  cat build/block/buffers_fixture/check.txt; \
+	  echo "error: the fixture's buffer report failed for another reason than its hold buffer" >&2; \
+	  exit 1; \
+	else \
+	  echo "build/block/buffers_fixture: with $(BLOCK_HOLD_CELL) scaled below 0.95 of sg13g2_dlygate4sd3_1, hold repair takes the kit cell, as it must"; \
+	fi
 	$(PYTHON) -m upd.block $(foreach design,$(BLOCKS),build/block/$(design)) \
 	  --buffers build/block/buffers/upd/buffers.txt --out build/block/block.md
 

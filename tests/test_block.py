@@ -69,7 +69,7 @@ class CommittedTest(unittest.TestCase):
         self.assertIn("Worst setup slack at the slow corner: 1.016 ns (code 3)", text)
         # the Liberty columns follow the committed Liberty, which FigureTest checks on its own
         self.assertRegex(text, r"\| 3 \| slow \| 1778 \| 1665 \| [0-9.]+ \| [0-9.]+ \| 77 \| 6\.4 \|")
-        self.assertIn("Hold repair inserted 14 sg13g2_dlygate4sd3_1.", text)
+        self.assertIn("Hold repair inserted 14 sg13g2_dlygate4sd3_1, 228.6 um2 in all.", text)
         self.assertIn("It names sg13g2_dlygate4sd3_1 as the buffer that hold repair takes.", text)
         self.assertIn("| global placement (remove_buffers, buffer_ports) | port buffer | sg13g2_buf_1 | 6 |", text)
 
@@ -138,7 +138,7 @@ class InsertionTest(unittest.TestCase):
     def test_delay_cell_as_hold_cell(self):
         status, out, text = self.inserted("stage 4_1_cts hold9 upd_hold1_1 CORE 12.7008")
         self.assertEqual(status, 0, out)
-        self.assertIn("Hold repair inserted 1 upd_hold1_1.", text)
+        self.assertIn("Hold repair inserted 1 upd_hold1_1, 12.7 um2 in all.", text)
 
 
 class GarbledTest(unittest.TestCase):

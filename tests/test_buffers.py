@@ -1,6 +1,7 @@
 import contextlib
 import io
 import os
+import tempfile
 import unittest
 
 from upd import buffers
@@ -11,6 +12,11 @@ COMMITTED = os.path.join(CASES, "delay_line.txt")
 KIT = os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "ihp-sg13g2", "lib",
                    "sg13g2_stdcell_typ_1p20V_25C.lib")
 UNPRINTED = os.path.join(CASES, "unprinted.lib")
+KIT_SLOW = os.path.join(os.environ.get("FLOW_HOME", ""), "platforms", "ihp-sg13g2", "lib",
+                        "sg13g2_stdcell_slow_1p08V_125C.lib")
+PROJECT_TT = os.path.join(ROOT, "liberty", "upd_tt_1p20V_27C.lib")
+PROJECT_SS = os.path.join(ROOT, "liberty", "upd_ss_1p08V_125C.lib")
+LIBRARIES = [KIT, PROJECT_TT, KIT_SLOW, PROJECT_SS]
 
 
 def case(name):
@@ -103,6 +109,112 @@ class FootprintTest(unittest.TestCase):
     def test_missing_liberty(self):
         with self.assertRaisesRegex(buffers.BufferError, "no such Liberty file"):
             buffers.footprint(os.path.join(CASES, "absent.lib"), "sg13g2_buf_1")
+
+
+def libraries(paths=LIBRARIES):
+    from upd import liberty
+    return [(path, liberty.read(path)) for path in paths]
+
+
+class MeasureTest(unittest.TestCase):
+    def test_hand_calculation(self):
+        # the rows at 96.6 ps input transition, loads 0.001 and 0.0234 pF, interpolated at the cell's own input
+        # capacitance; the typical corner is the faster for both cells, and its lesser edge sets the measure:
+        # sg13g2_dlygate4sd3_1 rise 0.385669 + (1.50175 - 1) / 22.4 * (0.463611 - 0.385669) = 0.387415 ns over
+        # 16.3296 um2 is 23.725 ps/um2; upd_hold1_1 fall 0.352398 + (1.40876 - 1) / 22.4 * (0.434369 - 0.352398)
+        # = 0.353894 ns over 14.5152 um2 is 24.381 ps/um2
+        found = libraries()
+        self.assertAlmostEqual(buffers.measure(found, "sg13g2_dlygate4sd3_1"), 23.725, delta=0.002)
+        self.assertAlmostEqual(buffers.measure(found, "upd_hold1_1"), 24.381, delta=0.002)
+
+    def test_least_corner_in_both_orders(self):
+        with open(PROJECT_SS, encoding="utf-8") as handle:
+            text = handle.read()
+        with tempfile.TemporaryDirectory() as folder:
+            # an ss library whose upd_hold1_1 is faster than the tt one
+            fast = os.path.join(folder, "upd_ss_fast.lib")
+            with open(fast, "w", encoding="utf-8") as handle:
+                handle.write(buffers.scaled(text, "upd_hold1_1", 0.5))
+            tt_only = buffers.measure(libraries([PROJECT_TT]), "upd_hold1_1")
+            ss_only = buffers.measure(libraries([fast]), "upd_hold1_1")
+            self.assertLess(ss_only, tt_only)
+            for order in ([PROJECT_TT, fast], [fast, PROJECT_TT]):
+                with self.subTest(first=os.path.basename(order[0])):
+                    self.assertAlmostEqual(buffers.measure(libraries(order), "upd_hold1_1"), ss_only)
+
+    def test_scaled_touches_only_the_cell(self):
+        with open(PROJECT_TT, encoding="utf-8") as handle:
+            text = handle.read()
+        changed = buffers.scaled(text, "upd_hold1_1", 0.9)
+        before, after = text.splitlines(), changed.splitlines()
+        self.assertEqual(len(before), len(after))
+        differing = [number for number, (old, new) in enumerate(zip(before, after)) if old != new]
+        self.assertEqual(len(differing), 14)
+        start = text[:text.index("cell (upd_hold1_1)")].count("\n")
+        end = text[:text.index("cell (upd_pdly4_1)")].count("\n")
+        self.assertTrue(all(start < number < end for number in differing))
+
+    def test_missing_cell_and_table(self):
+        with self.assertRaisesRegex(buffers.BufferError, "no library holds upd_none_1"):
+            buffers.measure(libraries([PROJECT_TT]), "upd_none_1")
+        with self.assertRaisesRegex(buffers.BufferError, "no cell upd_none_1 to scale"):
+            buffers.scaled("library (x) {\n}\n", "upd_none_1", 0.9)
+        with self.assertRaisesRegex(buffers.BufferError, "has no cell_rise or cell_fall table"):
+            buffers.scaled("library (x) {\n  cell (upd_none_1) {\n  }\n}\n", "upd_none_1", 0.9)
+
+
+class HoldTest(unittest.TestCase):
+    def report(self, folder, hold):
+        with open(COMMITTED, encoding="utf-8") as handle:
+            text = handle.read()
+        path = os.path.join(folder, "report.txt")
+        with open(path, "w", encoding="utf-8") as handle:
+            handle.write(text.replace("sg13g2_dlygate4sd3_1 is the buffer chosen", f"{hold} is the buffer chosen"))
+        return path
+
+    def run_hold(self, report, measure=()):
+        out, err = io.StringIO(), io.StringIO()
+        argv = [report, "--liberty", KIT, "--hold", "upd_hold1_1"]
+        if measure:
+            argv += ["--measure", *measure]
+        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+            status = buffers.main(argv)
+        return status, out.getvalue(), err.getvalue()
+
+    def test_hold_buffer_must_be_the_cell(self):
+        with tempfile.TemporaryDirectory() as folder:
+            status, out, err = self.run_hold(self.report(folder, "upd_hold1_1"), LIBRARIES)
+            self.assertEqual(status, 0, err)
+            self.assertIn("measure upd_hold1_1 = 24.381 ps/um2", out)
+            self.assertIn("measure sg13g2_dlygate4sd3_1 = 23.725 ps/um2", out)
+            status, _, err = self.run_hold(self.report(folder, "sg13g2_dlygate4sd3_1"))
+            self.assertEqual(status, 1)
+            self.assertIn("hold repair takes sg13g2_dlygate4sd3_1, not upd_hold1_1", err)
+
+    def test_fixture_falls_just_below(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out, err = io.StringIO(), io.StringIO()
+            with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                status = buffers.main(["fixture", "--cell", "upd_hold1_1", "--against", "sg13g2_dlygate4sd3_1",
+                                       "--share", "0.95", "--libraries", *LIBRARIES, "--out", folder])
+            self.assertEqual(status, 0, err.getvalue())
+            self.assertEqual(sorted(os.listdir(folder)), sorted(os.path.basename(path) for path in LIBRARIES[1::2]))
+            scaled = libraries([KIT, os.path.join(folder, os.path.basename(PROJECT_TT)), KIT_SLOW,
+                                os.path.join(folder, os.path.basename(PROJECT_SS))])
+            theirs = buffers.measure(scaled, "sg13g2_dlygate4sd3_1")
+            mine = buffers.measure(scaled, "upd_hold1_1")
+            self.assertLess(mine, 0.95 * theirs)
+            self.assertGreater(mine, 0.93 * theirs)
+
+    def test_fixture_without_project_library(self):
+        with tempfile.TemporaryDirectory() as folder:
+            err = io.StringIO()
+            with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(err):
+                status = buffers.main(["fixture", "--cell", "sg13g2_dlygate4sd1_1", "--against",
+                                       "sg13g2_dlygate4sd3_1", "--share", "0.95", "--libraries", KIT, KIT_SLOW,
+                                       "--out", folder])
+            self.assertEqual(status, 1)
+            self.assertIn("no project library", err.getvalue())
 
 
 if __name__ == "__main__":

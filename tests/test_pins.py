@@ -121,9 +121,10 @@ class CellPinTest(unittest.TestCase):
                 with self.subTest(cell=builder.spec["cell"], port=port):
                     self.assertGreaterEqual(len(found[port]), landing.LEAST_POINTS)
 
-    def test_hold_cell_in_seven_sites(self):
-        # sg13g2_dlygate4sd1_1 takes 8 sites (14.52 um2), and upd_hold1_1 is meant to be smaller
-        self.assertEqual(self.built[HOLD].sites, 7)
+    def test_hold_cell_in_eight_sites(self):
+        # hold repair must find upd_hold1_1 smaller than sg13g2_dlygate4sd3_1 (9 sites, 16.33 um2); its long-L
+        # second and third stages take it from 7 sites to 8 (14.52 um2)
+        self.assertEqual(self.built[HOLD].sites, 8)
 
     def test_dly4_in_nine_sites(self):
         self.assertEqual(self.built[DLY4].sites, 9)

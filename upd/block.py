@@ -275,8 +275,10 @@ def section(design, specs_folder):
     hold = Counter({master: count for stage, added, _ in design.steps
                     for (part, master), count in added.items() if part == "hold repair"})
     if hold:
+        areas = {master: area for stage in design.stages.values() for master, _, area in stage.values()}
+        total = sum(count * areas[master] for master, count in hold.items())
         lines.append("Hold repair inserted " + ", ".join(f"{count} {master}" for master, count in sorted(hold.items()))
-                     + ".")
+                     + f", {total:.1f} um2 in all.")
     else:
         lines.append("Hold repair inserted nothing.")
     lines.append("")

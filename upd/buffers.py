@@ -1,17 +1,21 @@
 import argparse
 import math
+import os
 import re
 import sys
 from collections import namedtuple
 
 from upd import liberty
-from upd.files import read_text
+from upd.files import read_text, write_atomic
 
 USABLE = "Buffer Report:"
 FILTERED = "Filtered Buffer Report:"
 HOLD = "Hold Buffer Report:"
 HEADER = (["Cell", "Drive", "Drive", "Leak", "Site", "Cell", "VT"], ["Res", "Res*Cin", "Ht", "Footpt", "Type"])
 HOLD_LINE = re.compile(r"(\S+) is the buffer chosen for hold fixing")
+MEASURE_TRANSITION_NS = 0.0966
+# the kit's hold buffers, which hold repair weighs against the project's
+KIT_HOLD_CELLS = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd2_1", "sg13g2_dlygate4sd3_1")
 RULE = re.compile(r"-+")
 STARS = re.compile(r"\*+")
 
@@ -126,16 +130,126 @@ def check(report, expected):
             f"buffer" for cell, found in report.filtered if found != expected]
 
 
+def _interpolated(group, transition, load, where):
+    """A table entry at an index point of input transition, interpolated linearly in load."""
+    index_1, index_2, rows = liberty.table(group, where)
+    row = next((values for value, values in zip(index_1, rows) if math.isclose(value, transition, rel_tol=1e-9)),
+               None)
+    if row is None:
+        raise BufferError(f"{where}: {group.kind} has no index_1 point at {transition}")
+    if not index_2[0] <= load <= index_2[-1]:
+        raise BufferError(f"{where}: {group.kind}: a load of {load} pF lies outside its index_2")
+    upper = next(k for k in range(1, len(index_2)) if load <= index_2[k])
+    share = (load - index_2[upper - 1]) / (index_2[upper] - index_2[upper - 1])
+    return row[upper - 1] + share * (row[upper] - row[upper - 1])
+
+
+def measure(libraries, cell, transition=MEASURE_TRANSITION_NS):
+    """The hold repair's measure of a buffer in ps/um2: the lesser of its rise and fall delay from A to its
+    output while it drives its own input capacitance, least over the libraries that hold it (one a corner), over
+    its area. Hold repair takes the input transition from its own target slew, which report_buffers does not
+    print, so this takes the comparison point's transition."""
+    delays, areas = [], set()
+    for path, library in libraries:
+        found = library.find("cell", cell)
+        if not found:
+            continue
+        group = found[0]
+        where = f"{path}: cell {cell}"
+        try:
+            areas.add(float(group.attributes["area"]))
+            load = float(group.one("pin", "A", where).attributes["capacitance"])
+            outputs = [pin for pin in group.find("pin") if pin.attributes.get("direction", "").strip('"') == "output"]
+            if len(outputs) != 1:
+                raise BufferError(f"{where}: {len(outputs)} output pins where one was expected")
+            timing = liberty.arc(group, outputs[0].name, "A", where)
+            delays.append(min(_interpolated(timing.one(key, where=where), transition, load, where)
+                              for key in ("cell_rise", "cell_fall")))
+        except (KeyError, ValueError, liberty.LibertyError) as error:
+            raise BufferError(f"{where}: {error}") from None
+    if not delays:
+        raise BufferError(f"no library holds {cell}")
+    if len(areas) != 1:
+        raise BufferError(f"{cell} has the areas {sorted(areas)} in different libraries")
+    return min(delays) * 1000 / areas.pop()
+
+
+def scaled(text, cell, factor):
+    """A Liberty text in which every cell_rise and cell_fall entry of cell is multiplied by factor, for a
+    fixture of the hold buffer test."""
+    start = text.find(f"cell ({cell})")
+    if start < 0:
+        raise BufferError(f"no cell {cell} to scale")
+    end = text.find("\n  cell (", start + 1)
+    end = len(text) if end < 0 else end
+    body = text[start:end]
+
+    def scale_group(match):
+        def scale_row(row):
+            values = [float(value) * factor for value in row.group(1).split(",")]
+            return '"' + ", ".join(f"{value:.6g}" for value in values) + '"'
+        values = re.sub(r'"([^"]*)"', scale_row, match.group(2))
+        return match.group(1) + values
+
+    body, count = re.subn(r"(cell_(?:rise|fall) \(\w+\) \{[^}]*?values \()([^)]*)", scale_group, body)
+    if not count:
+        raise BufferError(f"cell {cell} has no cell_rise or cell_fall table")
+    return text[:start] + body + text[end:]
+
+
+def fixture(argv):
+    """Writes copies of the project's libraries (those whose file name starts with upd_) in which one cell's
+    delays are scaled so that its measure falls 1% below share times another cell's."""
+    parser = argparse.ArgumentParser(prog="python3 -m upd.buffers fixture")
+    parser.add_argument("--cell", required=True, help="the cell whose delays are scaled")
+    parser.add_argument("--against", required=True, help="the cell whose measure sets the factor")
+    parser.add_argument("--share", type=float, required=True, help="the share of its measure to fall below")
+    parser.add_argument("--libraries", nargs="+", required=True, help="the libraries of every corner")
+    parser.add_argument("--out", required=True, help="the folder of the scaled copies")
+    args = parser.parse_args(argv)
+    try:
+        libraries = [(path, liberty.read(path)) for path in args.libraries]
+        mine, theirs = measure(libraries, args.cell), measure(libraries, args.against)
+        factor = 0.99 * args.share * theirs / mine
+        project = [path for path in args.libraries if os.path.basename(path).startswith("upd_")]
+        if not project:
+            raise BufferError("no project library (a file name that starts with upd_) among the libraries")
+        os.makedirs(args.out, exist_ok=True)
+        written = []
+        for path in project:
+            target = os.path.join(args.out, os.path.basename(path))
+            write_atomic(target, scaled(read_text(path, BufferError, "Liberty"), args.cell, factor))
+            written.append(target)
+        check_libraries = [(path, liberty.read(written[project.index(path)]) if path in project else library)
+                           for path, library in libraries]
+        after = measure(check_libraries, args.cell)
+    except (BufferError, liberty.LibertyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{args.cell}: delays times {factor:.4f}, so its measure goes from {mine:.3f} to {after:.3f} ps/um2, "
+          f"against {args.share:g} of {args.against}'s {theirs:.3f} ({args.share * theirs:.3f}); wrote "
+          + ", ".join(written))
+    return 0
+
+
 def main(argv):
+    if argv and argv[0] == "fixture":
+        return fixture(argv[1:])
     parser = argparse.ArgumentParser(prog="python3 -m upd.buffers")
     parser.add_argument("report", help="the saved output of report_buffers -filtered")
     parser.add_argument("--liberty", required=True, help="the kit Liberty that holds the minimum buffer")
     parser.add_argument("--buffer", default="sg13g2_buf_1", help="the kit's minimum buffer")
+    parser.add_argument("--hold", help="the cell that hold repair must take")
+    parser.add_argument("--measure", nargs="+", default=[], metavar="LIBERTY",
+                        help="the libraries of every corner, from which the hold buffers' measures are printed")
     args = parser.parse_args(argv)
     try:
         report = read(args.report)
         expected = footprint(args.liberty, args.buffer)
-    except BufferError as error:
+        libraries = [(path, liberty.read(path)) for path in args.measure]
+        candidates = [cell for cell, _ in report.usable if cell.startswith("upd_hold") or cell in KIT_HOLD_CELLS]
+        measures = {cell: measure(libraries, cell) for cell in candidates} if libraries else {}
+    except (BufferError, liberty.LibertyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -143,12 +257,17 @@ def main(argv):
     for cell, found in report.filtered:
         print(f"  {cell:<24} {found}")
     print(f"hold buffer: {report.hold}")
+    for cell, value in measures.items():
+        print(f"measure {cell} = {value:.3f} ps/um2 at {MEASURE_TRANSITION_NS * 1000:g} ps input transition")
     failures = check(report, expected)
+    if args.hold and report.hold != args.hold:
+        failures.append(f"hold repair takes {report.hold}, not {args.hold}")
     for failure in failures:
         print(f"error: {args.report}: {failure}", file=sys.stderr)
     if failures:
         return 1
-    print(f"{args.report}: every filtered buffer has the footprint {expected} of {args.buffer}")
+    print(f"{args.report}: every filtered buffer has the footprint {expected} of {args.buffer}"
+          + (f", and hold repair takes {args.hold}" if args.hold else ""))
     return 0
 
 

@@ -4,7 +4,7 @@ import os
 import sys
 from xml.sax.saxutils import escape
 
-from upd import characterise, circuit, kit, lef, liberty, spec as specs
+from upd import buffers, characterise, circuit, kit, lef, liberty, spec as specs
 from upd.files import write_atomic
 
 CORNERS = ("tt", "ss")
@@ -19,6 +19,8 @@ KIT_MUXES = {2: ("sg13g2_mux4_1", 4), 1: ("sg13g2_mux2_1", 2)}
 COUNT_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven",
                "twelve")
 DIRECTIONS = {"I": "input", "O": "output", "B": "supply"}
+# the kit cell that hold repair takes where the project's hold cell loses
+HOLD_RIVAL = "sg13g2_dlygate4sd3_1"
 
 
 class DatasheetError(Exception):
@@ -358,6 +360,35 @@ def code_section(spec, cell, kit_cell):
     ]
 
 
+def hold_measures(spec, paths, kit_paths):
+    """The hold repair's measure of the cell and of sg13g2_dlygate4sd3_1 at the comparison transition, from the
+    project's and the kit's libraries of both corners."""
+    libraries = [(path, liberty.read(path)) for corner in CORNERS for path in (kit_paths[corner], paths[corner])]
+    try:
+        return {cell: buffers.measure(libraries, cell) for cell in (spec["cell"], HOLD_RIVAL)}
+    except buffers.BufferError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def hold_section(spec, measures):
+    mine, theirs = measures[spec["cell"]], measures[HOLD_RIVAL]
+    return [
+        "## Hold repair",
+        "",
+        f"{spec['cell']} is the library's hold-fix cell, the one that OpenROAD's hold repair (repair_timing) "
+        f"inserts. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes "
+        f"the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target "
+        f"slew and taken as the least over the corners, is highest for its area, and a smaller cell within 5% of "
+        f"that best one takes its place. The footprint DLYHOLD4 contains DLY. A block must mark every other "
+        f"project delay cell dont_use (DONT_USE_CELLS), because upd_dly4_1 has a higher measure and would be "
+        f"taken instead, while {spec['cell']} stays usable. At the comparison point's input transition its "
+        f"measure is {fixed(mine, 2)} ps/um2 against {fixed(theirs, 2)} ps/um2 for {HOLD_RIVAL}, the best of "
+        f"the kit's dlygates (`python3 -m upd.buffers` prints both in `make block`). Its early tables come from "
+        f"the tt Liberty and its late tables from the ss Liberty.",
+        "",
+    ]
+
+
 def opening(width, height):
     transition, load = comparison_point()
     return (f"The cell is {trimmed(width)} um wide and {trimmed(height)} um high. Every figure below is taken at the "
@@ -365,7 +396,7 @@ def opening(width, height):
             f"which are index points of the tables.")
 
 
-def page(spec, names, cell, kit_cell, size, svg_name):
+def page(spec, names, cell, kit_cell, size, svg_name, measures=None):
     name = spec["cell"]
     kit_name = kit_label(spec)
     programmable = spec["class"] == "programmable"
@@ -395,6 +426,7 @@ def page(spec, names, cell, kit_cell, size, svg_name):
         *pin_table(spec, cell),
         "",
         *(code_section(spec, cell, kit_cell) if programmable else []),
+        *(hold_section(spec, measures) if spec["class"] == "hold" else []),
         "## Figures",
         "",
         f"{opening(width, height)} {edges}",
@@ -728,8 +760,11 @@ def build(spec_path, tt_path, ss_path, lef_path, out):
 
     names = {"spec": shown(spec_path), "tt": shown(tt_path), "ss": shown(ss_path), "lef": shown(lef_path)}
     svg_path = stem + ".svg"
-    write_page = domino_page if spec["class"] == "domino" else page
-    text = write_page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path))
+    if spec["class"] == "domino":
+        text = domino_page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path))
+    else:
+        measures = hold_measures(spec, paths, kit_paths) if spec["class"] == "hold" else None
+        text = page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path), measures)
     return text, svg_path, svg(spec, names, cell)
 
 

@@ -9,7 +9,7 @@ module upd_hold1_1 (X, A);
 
   // delays at the comparison point of the tt Liberty
   specify
-    (A => X) = (0.255, 0.260);
+    (A => X) = (0.460, 0.434);
   endspecify
 endmodule
 `endcelldefine

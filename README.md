@@ -16,11 +16,11 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 | cell | sites | area (um2) | rise/fall tt (ps) | rise/fall ss (ps) | A capacitance tt (fF) | cell_footprint | nearest kit cell |
 |---|---|---|---|---|---|---|---|
 | upd_dly4_1 | 9 | 16.33 | 590.4/561.3 | 971.1/898.4 | 1.61 | DLY4 | sg13g2_dlygate4sd3_1, 16.33 um2, 463.6/480.2 ps tt |
-| upd_hold1_1 | 7 | 12.70 | 255.5/260.3 | 405.3/415.8 | 1.28 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
+| upd_hold1_1 | 8 | 14.52 | 460.3/434.4 | 751.9/704.5 | 1.41 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
 | upd_pdly4_1 | 40 | 72.58 | 531.1/493.6 (code 0) to 1078.2/1056.2 (code 3) | 884.1/798.9 to 1835.4/1725.2 | 3.28 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
 | upd_domor4_1 | 42 | 76.20 | CLK to X 610.8/221.8, slowest input to X 187.3 rising | CLK to X 1012.2/342.4, input to X 279.5 rising | CLK 4.49, A to D 1.15 to 1.29 | DOMOR4 | sg13g2_or4_1, 14.52 um2, 180.1/299.5 ps tt from an input |
 
-upd_hold1_1 is the library's hold-fix cell. Its footprint contains DLY, so OpenROAD's hold repair may take it, but today hold repair takes sg13g2_dlygate4sd3_1 instead (see Using the cells in a block). Its stages are 0.15/0.15/0.13, 0.15/0.20/0.15, 0.15/0.30/0.14 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two slow stages and the kit's drive-1 output stage. `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.352 ns in that order and 0.472 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (120 ps) to within 10 ps of the 115 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
+upd_hold1_1 is the library's hold-fix cell, and OpenROAD's hold repair takes it over the kit's dlygates. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target slew and least over the corners, is highest over its area, and a smaller cell within 5% of that best one takes its place (RepairHold::findHoldBuffer in OpenROAD's source). The footprint DLYHOLD4 contains DLY. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.40, 0.15/0.30/0.35 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two long-L stages and the kit's drive-1 output stage, in 8 sites (14.52 um2, below the 16.33 um2 of sg13g2_dlygate4sd3_1). At the comparison point's input transition of 96.6 ps, where `python3 -m upd.buffers` computes the measure (report_buffers does not print the resizer's own target slew), it is 24.38 ps/um2 at tt and 39.57 ps/um2 at ss, against 23.72 and 35.91 for sg13g2_dlygate4sd3_1, 14.12 and 20.86 for sg13g2_dlygate4sd2_1 and 10.39 and 15.45 for sg13g2_dlygate4sd1_1. Its output transition at the comparison point is 118.2/109.9 ps (rise/fall) at tt and 188.5/177.7 ps at ss, 1.14 and 1.17 times sg13g2_buf_1's rise but 1.37 and 1.35 times its fall (80.3 ps and 131.2 ps), so the falling edge misses the bound of 1.2 (aim:hold1_fall_slew in signoff/pending): within 8 sites, a third stage strong enough for that edge left the measure below sg13g2_dlygate4sd3_1's in every sizing tried on scratch copies (about 40, at schematic level and extracted, not kept). `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.513 ns in that order and 0.740 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (227 ps) to within 10 ps of the 218 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
 upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 123.5 ps at tt (code 2 to 3, rising X, from benches/pdly4.sp), well below the other two steps of about 190 ps and 230 ps (the Liberty at the comparison point), because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
@@ -75,12 +75,12 @@ A net whose PMOS and NMOS diffusions face each other in one column is joined by 
 
 A port's pin is all of its net's Metal1. A router reaches it with a Via1 at a crossing of the template's tracks (0.48 um in x, 0.42 um in y, as the block's tracks are), so the writer gives every port at least two landing points: crossings on its Metal1 at which one of the kit's single-cut Via1 forms (Via1_XX, Via1_XY, Via1_YX or Via1_YY) keeps M1.b with its Metal1 pad to every other net and the rails, and Mn.b and V1.b with its Metal2 pad and cut to every Metal2 shape and via of the cell, whatever its net, because the LEF gives the router all Metal2 as OBS. Where a port's own metal has fewer than two such points, the writer adds the smallest piece of Metal1 that makes them up. That piece is a bar on a track that holds two crossings of the track, or a bar along a track line that holds two tracks, joined to the port's metal by overlap or by a stub over the whole height the two share, or a new contact on one of the port's gates under such a bar, with a GatPoly bar from the gate where the track misses it. A new contact goes on a gate that spans both rows (an inverter's input) where the port has one, because a transmission gate's strips end at its rows. A new contact may take the place of the lone contact that routing put on a port's only gate, where no bar can join that one. Every piece of Metal1 keeps M1.d. The whole cell is shifted in 5 nm steps over one site, and the shift that needs the fewest sites is kept.
 
-The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 routes then fail, they go first and the pins keep clear of them instead, and only where that fails too are the gaps widened. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times. It then places the cell once more, again with up to 24 widenings, with those columns kept from being turned to share a diffusion with the column after them, because a column turned to share its supply end has its output strap on the far side of its gate. After that it stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included. upd_hold1_1 keeps 7 sites with its third stage at L = 0.14 um, because at 0.15 um X finds no landing point in 7 sites.
+The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 routes then fail, they go first and the pins keep clear of them instead, and only where that fails too are the gaps widened. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times. It then places the cell once more, again with up to 24 widenings, with those columns kept from being turned to share a diffusion with the column after them, because a column turned to share its supply end has its output strap on the far side of its gate. After that it stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included.
 
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
 | upd_dly4_1 | 9 | 8 | none |
-| upd_hold1_1 | 7 | 8 | none |
+| upd_hold1_1 | 8 | 8 | none |
 | upd_pdly4_1 | 40 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
 | upd_ptap2_1 | 19 | 18 | t0, m0_0 |
 | upd_dom2_1 | 29 | 18 | f2, CLK, DYN, NFOOT (the Metal2 routes go first) |
@@ -120,16 +120,17 @@ A block reads the project's LEF from `cells/CELL/CELL.lef`, its GDS from `build/
 | PRE_FLOORPLAN_TCL, PRE_PDN_TCL, POST_PDN_TCL | block/pre_floorplan.tcl, block/pre_pdn.tcl, block/post_pdn.tcl | dont_touch on the project's instances, lifted around the power grid |
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | the kit's decap cells break rule M1.b |
 
-The resizer removes or resizes a delay cell as if it were a buffer, even at positive slack, so the pre-floorplan hook sets dont_touch on every project instance whose cell has no clock pin. Cells with a clock pin stay free, because the clock tree reconnects them, and the CLK of a domino gate is a clock pin in its Liberty for that reason. The power grid's global_connect skips dont_touch instances (ODB-0383) and would leave their VDD and VSS open, so the hooks lift dont_touch before the grid and set it again after. DONT_USE_CELLS leaves hand-placed instances in place. It keeps the delay cells out of buffering, because the resizer takes the buffer of highest drive resistance for ports and prunes by footprint only where one footprint holds more than half of the usable buffers. With the list above, OpenROAD's `report_buffers -filtered` keeps only the kit's five buffers of footprint BU. Hold repair takes, among the usable buffers whose footprint contains DEL, DLY or dlygate, the one of highest delay driving its own input over area, and today that is sg13g2_dlygate4sd3_1, not upd_hold1_1 (reports/block.md). A programmable cell's selects are held with set_case_analysis, and OpenSTA then times the `when` arc of that code.
+The resizer removes or resizes a delay cell as if it were a buffer, even at positive slack, so the pre-floorplan hook sets dont_touch on every project instance whose cell has no clock pin. Cells with a clock pin stay free, because the clock tree reconnects them, and the CLK of a domino gate is a clock pin in its Liberty for that reason. The power grid's global_connect skips dont_touch instances (ODB-0383) and would leave their VDD and VSS open, so the hooks lift dont_touch before the grid and set it again after. DONT_USE_CELLS leaves hand-placed instances in place. It keeps the delay cells out of buffering, because the resizer takes the buffer of highest drive resistance for ports and prunes by footprint only where one footprint holds more than half of the usable buffers. With the list above, OpenROAD's `report_buffers -filtered` keeps only the kit's five buffers of footprint BU. Hold repair takes, among the usable buffers whose footprint contains DEL, DLY or dlygate, the one of highest delay driving its own input over area, and with this list that is upd_hold1_1 (reports/block.md). A programmable cell's selects are held with set_case_analysis, and OpenSTA then times the `when` arc of that code.
 
-`make block` places and routes two designs this way into `build/block/`, one flow run each, with one thread and OR_SEED = 1, on a 140 um die with a core of about 100 um (the stock power grid needs that much core for its TopMetal straps):
+`make block` places and routes three designs this way into `build/block/`, one flow run each, with one thread and OR_SEED = 1, on a 140 um die with a core of about 100 um (the stock power grid needs that much core for its TopMetal straps):
 
 | design | contents | clock |
 |---|---|---|
 | delay_line (`block/delay_line.v`) | upd_dly4_1, then four upd_pdly4_1 in series under the selects sel[1:0], each tap captured by a sg13g2_dfrbpq_1, and a shift chain of four sg13g2_dfrbpq_1 with upd_hold1_1 on each flip-flop to flip-flop path. upd_domor4_1 takes the OR of the four captured taps: low-transparent latches (sg13g2_dllrq_1) hold them while clk is high and an sg13g2_and2_1 with clk keeps each input low while clk is low, as the input rule needs, and a sg13g2_dfrbpq_1 on the inverted clock takes X through an upd_hold1_1, because X falls about 0.2 ns after the falling edge at which it is taken | 10 ns, so that code 3 meets setup at the slow corner |
-| hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells | 10 ns |
+| hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells, under the block's dont_use list with every kit cell available. Hold repair inserted 14 upd_hold1_1 (203.2 um2) | 10 ns |
+| hold_chain_kit (`block/hold_chain_kit.mk`) | the same chain with upd_hold1_1 dont_use as well, so that hold repair has only the kit's dlygates. It inserted 14 sg13g2_dlygate4sd3_1 (228.6 um2) | 10 ns |
 
-After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, and on a project cell or kit dlygate inserted as anything but a hold-fix cell. The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
+After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1 and the hold buffer is upd_hold1_1, and prints the measure of each hold buffer. `python3 -m upd.buffers fixture` writes copies of the project's Liberty files in which upd_hold1_1's cell_rise and cell_fall entries are scaled by 0.915, so that its measure falls 1% below 0.95 of sg13g2_dlygate4sd3_1's, and `make block` runs report_buffers again under them and fails unless upd.buffers then fails for the hold buffer alone, naming sg13g2_dlygate4sd3_1. tests/test_buffers.py holds the printed measures to a hand calculation from the two cells' table entries. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, and on a project cell or kit dlygate inserted as anything but a hold-fix cell. The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
 
 ## Sign-off
 
@@ -141,7 +142,7 @@ The rows are measured by the project's benches in `benches/`, which signoff runs
 
 | row | bench | what it measures | tt | ss |
 |---|---|---|---|---|
-| stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 255.3 ps | 405.2 ps |
+| stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 434.3 ps | 704.5 ps |
 | pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 123.5 ps | 218.7 ps |
 | domor4_gmn2 | benches/domor4_precharge.sp | the threshold of MN2 less the higher V(GMN2) of the operating point with CLK and every input low and of the precharge after an evaluation with A high, at -40, 27 and 125 C | 331.1 mV at 27 C, 234.8 mV at 125 C (least) | 314.3 mV at 125 C |
 | domor4_reset | benches/domor4_eval.sp | V(GMN2) at the end of an evaluation in which A rises with CLK, as a share of VDD | 0.00003% | 0.0002% |

@@ -24,7 +24,7 @@ This table is the project's record of which test or run covers each finding of t
 | R18. A Verilog model that compares levels sees CLK and A fall in the same time step of a legal cycle and drives X unknown where the transistors give 0. | The input rule is checked with `specify` timing checks and a notifier, never by levels within one time step. | None yet. Waits for the Verilog model of upd_domor4_1 and a test in which CLK and A fall together. Row plan:review:R18. |
 | M1. A block using upd_hold1_1 and upd_pdly4_1 stopped in global routing with no access point for upd_hold1_1's X (a 0.20 um pin beside its own net's metal written as OBS) or upd_pdly4_1's S0 (a pin in a 0.56 um gap under the VDD rail, under Metal2 OBS), in both orientations, while every cell check passed. | A port's pin holds all of its net's Metal1 in the GDS and the LEF, and OBS holds only other nets and the Metal2. The layout writer gives every port at least two crossings of the template's tracks where a Via1 with its Metal1 and Metal2 pads keeps the kit's spacing to every other shape of the cell, and stops with the cell and pin named where it cannot. | `make access` (`python3 -m upd.access`, in `make test`) runs OpenROAD's pin access on every library cell and drawn generator case in R0 and MX at seven site offsets beside kit cells, under the template's tracks and the platform's stock make_tracks.tcl, and fails on any pin without an access point. tests/test_access.py holds that the abstract of upd_hold1_1 from before this change (tests/cases/access) fails under both track sets and that upd_dly4_1 with pin A shrunk into its OBS fails, and tests the reading of the router's output. tests/test_lef.py fails an abstract whose port has Metal1 outside its pin, joined by touching, through Via1 and Metal2, through GatPoly and through diffusion. tests/test_pins.py tests the landing rule at and just past M1.b, Mn.b and V1.b and the named error. upd_fingers2_2 found no landing points for A while its first column shared its supply end with the second; the writer now keeps that column apart as a last try, and the case is drawn in 6 sites and passes. |
 | M2. Port buffering took upd_dly4_1 for six ports, and repair_design inserted sg13g2_dlygate4sd3_1 as fanout buffers, because the resizer treats any delay cell as a buffer, takes the weakest for ports, and prunes by footprint only where one footprint holds more than half of the usable buffers (5 of 10 with the project's two buffers). | Every project cell with a buffer's or an inverter's function, other than the hold cells, is in DONT_USE_CELLS, in the block and in the README's recipe. | block/common.mk derives that list from the specs (every cell whose class is not hold). `make block` runs OpenROAD's `report_buffers -filtered` under the block's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every filtered buffer has the footprint of sg13g2_buf_1 (BU); tests/test_buffers.py holds a report with a delay cell in the filtered list failing, and garbled and missing reports failing. reports/block.md lists the filtered buffers and the cells that each step of both flows inserted, and `python3 -m upd.block` fails on a project delay cell or a kit dlygate inserted as anything but a hold-fix cell (tests/test_block.py: a dlygate as port buffer and upd_dly4_1 as repair buffer fail, a hold cell from hold repair passes). |
-| M3. Hold repair took upd_dly4_1, then sg13g2_dlygate4sd3_1, and upd_hold1_1 only when both were dont_use, because it takes the highest self-loaded delay over area among DEL, DLY and dlygate footprints. | Under the dont_use recipe of M2, upd_hold1_1 is sized to at least 0.95 of sg13g2_dlygate4sd3_1's measure in a smaller area. | None yet. reports/block.md shows hold_chain's hold repair taking 14 sg13g2_dlygate4sd3_1 and `report_buffers -filtered` naming sg13g2_dlygate4sd3_1 as the hold buffer, so the finding still stands. upd_hold1_1 is not resized yet. |
+| M3. Hold repair took upd_dly4_1, then sg13g2_dlygate4sd3_1, and upd_hold1_1 only when both were dont_use, because it takes the highest self-loaded delay over area among DEL, DLY and dlygate footprints. | Under the dont_use recipe of M2, upd_hold1_1 is sized to at least 0.95 of sg13g2_dlygate4sd3_1's measure in a smaller area. | upd_hold1_1 has two long-L stages in 8 sites (14.52 um2), and its measure at the comparison transition is 24.38 ps/um2 against 23.72 for sg13g2_dlygate4sd3_1 (least over tt and ss). `make block` runs `report_buffers -filtered` under delay_line's libraries and dont_use list, and `python3 -m upd.buffers --hold upd_hold1_1` fails unless it names upd_hold1_1 as the hold buffer. The same run under a fixture Liberty with upd_hold1_1's delays scaled to 1% below 0.95 of the kit cell's measure must fail for its hold buffer alone, and does (sg13g2_dlygate4sd3_1). tests/test_buffers.py holds both measures to a hand calculation from their table entries. reports/block.md shows hold_chain's hold repair inserting 14 upd_hold1_1 (203.2 um2), and hold_chain_kit, with upd_hold1_1 dont_use, 14 sg13g2_dlygate4sd3_1 (228.6 um2). The cell's falling output transition is 1.37 times sg13g2_buf_1's at tt, above the bound of 1.2 (aim:hold1_fall_slew). |
 | M4. A generator change that drops upd_pdly4_1's drive pair passes LVS and pdly4_code, while the output transition grows from 107 ps to about 1 ns. | The pdly4 bench prints the output transition over sg13g2_mux4_1's at that corner, and a row bounds the ratio at 1.2. | None yet. The slew row and the planted fault pdly4_no_drive are not written. |
 | M5. upd_pdly4_1's last step is far below the others, because the last tap drives no next element. | Every tap carries the same load, and the least step is at least 0.8 of the greatest. | None yet. The taps are not loaded alike (least step 123.5 ps at tt against about 190 ps and 230 ps for the others, from `signoff run signoff/upd.toml` and the Liberty), and the step ratio row is not written. |
 | M6. Sizing S1 of the domino gate has a transient GMN2 margin of only 27 mV at ff 150 C. | Sizing C4 keeps 113 mV in DC and transient at every corner. | Row domor4_gmn2 (benches/domor4_precharge.sp, the DC operating point and a precharge after an evaluation with A high) passes at tt and ss at -40, 27 and 125 C, with the least margin 234.8 mV at tt 125 C. The ff corners and 150 C wait for make corners (plan:study:corners). |

@@ -8,27 +8,31 @@ upd_hold1_1 is a non-inverting hold-fix cell of drive strength 1. It is built fr
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
 | X | output |  |  |
-| A | input | 1.283 | 1.262 |
+| A | input | 1.409 | 1.388 |
 | VDD | supply |  |  |
 | VSS | supply |  |  |
 
+## Hold repair
+
+upd_hold1_1 is the library's hold-fix cell, the one that OpenROAD's hold repair (repair_timing) inserts. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target slew and taken as the least over the corners, is highest for its area, and a smaller cell within 5% of that best one takes its place. The footprint DLYHOLD4 contains DLY. A block must mark every other project delay cell dont_use (DONT_USE_CELLS), because upd_dly4_1 has a higher measure and would be taken instead, while upd_hold1_1 stays usable. At the comparison point's input transition its measure is 24.38 ps/um2 against 23.72 ps/um2 for sg13g2_dlygate4sd3_1, the best of the kit's dlygates (`python3 -m upd.buffers` prints both in `make block`). Its early tables come from the tt Liberty and its late tables from the ss Liberty.
+
 ## Figures
 
-The cell is 3.36 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output. The nearest kit cell, sg13g2_dlygate4sd1_1, is given beside the cell.
+The cell is 3.84 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output. The nearest kit cell, sg13g2_dlygate4sd1_1, is given beside the cell.
 
 | Figure | upd_hold1_1 tt | upd_hold1_1 ss | sg13g2_dlygate4sd1_1 tt | sg13g2_dlygate4sd1_1 ss |
 | --- | --- | --- | --- | --- |
 | Conditions | 1.20 V, 27 C | 1.08 V, 125 C | 1.20 V, 25 C | 1.08 V, 125 C |
-| Area (um2) | 12.7008 | 12.7008 | 14.5152 | 14.5152 |
-| Rise delay (ps) | 255.5 | 405.3 | 216.1 | 326.8 |
-| Fall delay (ps) | 260.3 | 415.8 | 229.3 | 343.8 |
-| Rise slew (ps) | 105.9 | 164.8 | 103.8 | 160.7 |
-| Fall slew (ps) | 86.9 | 142.5 | 78.9 | 129.9 |
-| Switching energy (fJ) | 16.49 | 13.38 | 25.03 | 19.95 |
-| Mean leakage (pW) | 86.2 | 446.4 | 186.8 | 914.9 |
-| Leakage by state (pW) | !A 107.2, A 65.3 | !A 588.7, A 304.0 | !A&!X 196.8, A&X 176.8 | !A&!X 1032.1, A&X 797.6 |
-| Delay per area (ps/um2) | 20.30 | 32.32 | 15.34 | 23.10 |
-| Delay per area over sg13g2_dlygate4sd1_1 | 1.323 | 1.399 |  |  |
+| Area (um2) | 14.5152 | 14.5152 | 14.5152 | 14.5152 |
+| Rise delay (ps) | 460.3 | 751.9 | 216.1 | 326.8 |
+| Fall delay (ps) | 434.4 | 704.5 | 229.3 | 343.8 |
+| Rise slew (ps) | 118.2 | 188.5 | 103.8 | 160.7 |
+| Fall slew (ps) | 109.9 | 177.7 | 78.9 | 129.9 |
+| Switching energy (fJ) | 19.84 | 15.88 | 25.03 | 19.95 |
+| Mean leakage (pW) | 155.0 | 620.5 | 186.8 | 914.9 |
+| Leakage by state (pW) | !A 181.7, A 128.4 | !A 758.7, A 482.3 | !A&!X 196.8, A&X 176.8 | !A&!X 1032.1, A&X 797.6 |
+| Delay per area (ps/um2) | 30.82 | 50.17 | 15.34 | 23.10 |
+| Delay per area over sg13g2_dlygate4sd1_1 | 2.008 | 2.172 |  |  |
 
 The figures of upd_hold1_1 are read from liberty/upd_tt_1p20V_27C.lib and liberty/upd_ss_1p08V_125C.lib, which `make liberty` writes from ngspice runs of `python3 -m upd.characterise` on the netlist that `signoff extract` writes. Its size is read from cells/upd_hold1_1/upd_hold1_1.lef, which `make views` writes with `python3 -m upd.lef`. The figures of sg13g2_dlygate4sd1_1 are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib. Note that the kit's tt library is characterised at 25 C, while the project's is at 27 C.
 
