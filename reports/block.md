@@ -1,6 +1,6 @@
 # The block delay_line
 
-Written by `python3 -m upd.block` after `make block`, at commit 6b684f0. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
+Written by `python3 -m upd.block` after `make block`, at commit 38fe5b4. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
 
 ## Buffers
 
@@ -14,11 +14,11 @@ Written by `python3 -m upd.block` after `make block`, at commit 6b684f0. The flo
 | sg13g2_buf_2 | BU |
 | sg13g2_buf_1 | BU |
 
-It names sg13g2_dlygate4sd3_1 as the buffer that hold repair takes.
+It names upd_hold1_1 as the buffer that hold repair takes.
 
 ## delay_line
 
-46 cells of 1226.5 um2 (fill cells not counted; 2402 fill cells). The flow took 48 s.
+46 cells of 1235.6 um2 (fill cells not counted; 2400 fill cells). The flow took 69 s.
 
 | cell | count |
 |---|---|
@@ -35,25 +35,25 @@ It names sg13g2_dlygate4sd3_1 as the buffer that hold repair takes.
 
 | code | setup slack, slow (ns) | hold slack, typical (ns) | setup slack, typical (ns) | hold slack, slow (ns) |
 |---|---|---|---|---|
-| 0 | 3.135 | 0.133 | 3.416 | 0.285 |
-| 1 | 3.135 | 0.133 | 3.416 | 0.285 |
-| 2 | 2.142 | 0.133 | 3.416 | 0.285 |
-| 3 | 1.265 | 0.133 | 3.416 | 0.285 |
+| 0 | 3.145 | 0.143 | 3.421 | 0.286 |
+| 1 | 3.145 | 0.143 | 3.421 | 0.286 |
+| 2 | 2.135 | 0.143 | 3.421 | 0.286 |
+| 3 | 1.258 | 0.143 | 3.421 | 0.286 |
 
-Worst setup slack at the slow corner: 1.265 ns (code 3). Worst hold slack at the typical corner: 0.133 ns (code 0).
+Worst setup slack at the slow corner: 1.258 ns (code 3). Worst hold slack at the typical corner: 0.143 ns (code 0).
 
 A to X of u_pdly1 (upd_pdly4_1) by OpenSTA on the routed design, beside the `when` arc of the corner's project Liberty at the comparison point (input transition 96.6 ps, load 23.4 fF). The instance's own input slew and load differ from that point, as the columns give.
 
 | code | corner | rise (ps) | fall (ps) | Liberty rise (ps) | Liberty fall (ps) | input slew (ps) | load (fF) |
 |---|---|---|---|---|---|---|---|
-| 0 | slow | 805 | 721 | 884.1 | 798.9 | 78 | 8.4 |
-| 1 | slow | 1136 | 1035 | 1214.7 | 1113.0 | 78 | 8.4 |
-| 2 | slow | 1537 | 1422 | 1616.7 | 1499.6 | 78 | 8.4 |
-| 3 | slow | 1757 | 1648 | 1835.4 | 1725.2 | 78 | 8.4 |
-| 0 | typ | 471 | 432 | 531.1 | 493.6 | 51 | 8.4 |
-| 1 | typ | 663 | 625 | 723.1 | 685.1 | 51 | 8.4 |
-| 2 | typ | 894 | 858 | 954.5 | 918.6 | 51 | 8.4 |
-| 3 | typ | 1018 | 995 | 1078.2 | 1056.2 | 51 | 8.4 |
+| 0 | slow | 808 | 724 | 884.1 | 798.9 | 74 | 9.3 |
+| 1 | slow | 1139 | 1039 | 1214.7 | 1113.0 | 74 | 9.3 |
+| 2 | slow | 1541 | 1425 | 1616.7 | 1499.6 | 74 | 9.3 |
+| 3 | slow | 1760 | 1651 | 1835.4 | 1725.2 | 74 | 9.3 |
+| 0 | typ | 473 | 434 | 531.1 | 493.6 | 48 | 9.3 |
+| 1 | typ | 664 | 626 | 723.1 | 685.1 | 48 | 9.3 |
+| 2 | typ | 896 | 860 | 954.5 | 918.6 | 48 | 9.3 |
+| 3 | typ | 1020 | 997 | 1078.2 | 1056.2 | 48 | 9.3 |
 
 Cells that each step inserted, classed by the names that OpenROAD gives them:
 
@@ -70,7 +70,35 @@ Hold repair inserted nothing.
 
 ## hold_chain
 
-28 cells of 685.8 um2 (fill cells not counted; 2547 fill cells). The flow took 39 s.
+28 cells of 660.4 um2 (fill cells not counted; 2555 fill cells). The flow took 56 s.
+
+| cell | count |
+|---|---|
+| sg13g2_buf_1 | 3 |
+| sg13g2_buf_4 | 3 |
+| sg13g2_dfrbpq_1 | 8 |
+| upd_hold1_1 | 14 |
+
+| code | setup slack, slow (ns) | hold slack, typical (ns) | setup slack, typical (ns) | hold slack, slow (ns) |
+|---|---|---|---|---|
+| none | 8.188 | 0.263 | 8.503 | 0.329 |
+
+Worst setup slack at the slow corner: 8.188 ns (code none). Worst hold slack at the typical corner: 0.263 ns (code none).
+
+Cells that each step inserted, classed by the names that OpenROAD gives them:
+
+| step | part | cell | inserted |
+|---|---|---|---|
+| global placement (remove_buffers, buffer_ports) | port buffer | sg13g2_buf_1 | 3 |
+| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_4 | 3 |
+| clock tree (clock_tree_synthesis, repair_timing) | hold repair | upd_hold1_1 | 14 |
+
+Removed: none.
+Hold repair inserted 14 upd_hold1_1, 203.2 um2 in all.
+
+## hold_chain_kit
+
+28 cells of 685.8 um2 (fill cells not counted; 2547 fill cells). The flow took 43 s.
 
 | cell | count |
 |---|---|
@@ -94,5 +122,5 @@ Cells that each step inserted, classed by the names that OpenROAD gives them:
 | clock tree (clock_tree_synthesis, repair_timing) | hold repair | sg13g2_dlygate4sd3_1 | 14 |
 
 Removed: none.
-Hold repair inserted 14 sg13g2_dlygate4sd3_1.
+Hold repair inserted 14 sg13g2_dlygate4sd3_1, 228.6 um2 in all.
 
