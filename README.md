@@ -20,7 +20,7 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 | upd_pdly4_1 | 40 | 72.58 | 531.1/493.6 (code 0) to 1078.2/1056.2 (code 3) | 884.1/798.9 to 1835.4/1725.2 | 3.28 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
 | upd_domor4_1 | 42 | 76.20 | CLK to X 610.8/221.8, slowest input to X 187.3 rising | CLK to X 1012.2/342.4, input to X 279.5 rising | CLK 4.49, A to D 1.15 to 1.29 | DOMOR4 | sg13g2_or4_1, 14.52 um2, 180.1/299.5 ps tt from an input |
 
-upd_hold1_1 is the library's hold-fix cell, and OpenROAD's hold repair takes it over the kit's dlygates. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target slew and least over the corners, is highest over its area, and a smaller cell within 5% of that best one takes its place (RepairHold::findHoldBuffer in OpenROAD's source). The footprint DLYHOLD4 contains DLY. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.40, 0.15/0.30/0.35 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two long-L stages and the kit's drive-1 output stage, in 8 sites (14.52 um2, below the 16.33 um2 of sg13g2_dlygate4sd3_1). At the comparison point's input transition of 96.6 ps, where `python3 -m upd.buffers` computes the measure (report_buffers does not print the resizer's own target slew), it is 24.38 ps/um2 at tt and 39.57 ps/um2 at ss, against 23.72 and 35.91 for sg13g2_dlygate4sd3_1, 14.12 and 20.86 for sg13g2_dlygate4sd2_1 and 10.39 and 15.45 for sg13g2_dlygate4sd1_1. Its output transition at the comparison point is 118.2/109.9 ps (rise/fall) at tt and 188.5/177.7 ps at ss, 1.14 and 1.17 times sg13g2_buf_1's rise but 1.37 and 1.35 times its fall (80.3 ps and 131.2 ps), so the falling edge misses the bound of 1.2 (aim:hold1_fall_slew in signoff/pending): within 8 sites, a third stage strong enough for that edge left the measure below sg13g2_dlygate4sd3_1's in every sizing tried on scratch copies (about 40, at schematic level and extracted, not kept). `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.513 ns in that order and 0.740 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (227 ps) to within 10 ps of the 218 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
+upd_hold1_1 is the library's hold-fix cell, and OpenROAD's hold repair takes it over the kit's dlygates. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target slew and least over the corners, is highest over its area, and a smaller cell within 5% of that best one takes its place (RepairHold::findHoldBuffer in OpenROAD's public source). On this machine's OpenROAD a sizing whose measure at 96.6 ps was 0.97 of sg13g2_dlygate4sd3_1's was not taken, so the 5% margin may not apply to the installed version, or its target slew sets the two cells apart more than 96.6 ps does, and `make block` therefore relies on what report_buffers names. The footprint DLYHOLD4 contains DLY. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.40, 0.15/0.30/0.35 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two long-L stages and the kit's drive-1 output stage, in 8 sites (14.52 um2, below the 16.33 um2 of sg13g2_dlygate4sd3_1). At the comparison point's input transition of 96.6 ps, where `python3 -m upd.buffers` computes the measure (report_buffers does not print the resizer's own target slew), it is 24.38 ps/um2 at tt and 39.57 ps/um2 at ss, against 23.72 and 35.91 for sg13g2_dlygate4sd3_1, 14.12 and 20.86 for sg13g2_dlygate4sd2_1 and 10.39 and 15.45 for sg13g2_dlygate4sd1_1. Its output transition at the comparison point is 118.2/109.9 ps (rise/fall) at tt and 188.5/177.7 ps at ss, 1.14 and 1.17 times sg13g2_buf_1's rise but 1.37 and 1.35 times its fall (80.3 ps and 131.2 ps), so the falling edge misses the bound of 1.2 (aim:hold1_fall_slew in signoff/pending): within 8 sites, a third stage strong enough for that edge left the measure below sg13g2_dlygate4sd3_1's in every sizing tried on scratch copies (about 40, at schematic level and extracted, not kept). `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.513 ns in that order and 0.740 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (227 ps) to within 10 ps of the 218 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
 upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 123.5 ps at tt (code 2 to 3, rising X, from benches/pdly4.sp), well below the other two steps of about 190 ps and 230 ps (the Liberty at the comparison point), because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
