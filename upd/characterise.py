@@ -69,7 +69,6 @@ def charge_states(spec, pin):
     return [levels for levels in side_states(spec, pin) if legal(spec, {**levels, pin: 0})]
 
 
-
 def code_levels(spec, code):
     return {pin: (code >> int(pin[1:])) & 1 for pin in select_pins(spec)}
 
