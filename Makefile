@@ -14,8 +14,8 @@ VIEWS := build/views
 VIEW_KINDS := sch spice py lef
 MODEL_KINDS := v md svg
 
-# characterisation sessions run one a core; CI plans for 2 cores
-JOBS ?= 2
+# characterisation sessions, flows and views run one a core
+JOBS ?= $(shell nproc)
 
 # the corners of signoff/upd.limits.toml and their Liberty files
 CORNERS := tt ss
@@ -25,10 +25,13 @@ COMMITTED_TT := liberty/$(LIBERTY_tt)
 COMMITTED_SS := liberty/$(LIBERTY_ss)
 CHARACTERISER := upd/characterise.py upd/corner.py upd/spec.py signoff/upd.limits.toml .spiceinit
 
-.PHONY: all views cell-views case-views cases case-misses access update test unit signoff sizing clean characterise liberty models block block-report
+.PHONY: all build views cell-views case-views cases case-misses access update test unit signoff sizing clean characterise liberty models block block-report mn2
 .DELETE_ON_ERROR:
 
-all: views liberty models
+all:
+	@$(MAKE) --no-print-directory -j$(JOBS) build
+
+build: views liberty models
 
 # $(1) cell, $(2) spec folder, $(3) view tree, $(4) GDS folder, $(5) target that collects the views
 define cell_rules
@@ -59,7 +62,11 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),specs,$(VIEWS),build/gd
 $(VIEWS)/benches/order.sp: $(SPECS) $(GENERATOR)
 	$(PYTHON) -m upd.bench $(SPECS) --out $@
 
-views: $(VIEWS)/benches/order.sp
+# the block's MAKE_TRACKS hook holds the template's pitches as numbers, so that it reads no variable of the project
+$(VIEWS)/block/make_tracks.tcl: $(TEMPLATE) upd/tracks.py upd/template.py
+	$(PYTHON) -m upd.tracks $< --out $@
+
+views: $(VIEWS)/benches/order.sp $(VIEWS)/block/make_tracks.tcl
 
 # extraction, characterisation and the views read from the committed Liberty
 define model_rules
@@ -75,21 +82,28 @@ $(VIEWS)/cells/$(1)/$(1).v: specs/$(1).yaml $(COMMITTED_TT) upd/verilog.py upd/l
 	@mkdir -p $$(@D)
 	$(PYTHON) -m upd.verilog $$< --liberty $(COMMITTED_TT) --out $$@
 
-$(VIEWS)/cells/$(1)/$(1).md $(VIEWS)/cells/$(1)/$(1).svg &: specs/$(1).yaml $(COMMITTED_TT) $(COMMITTED_SS) cells/$(1)/$(1).lef upd/datasheet.py upd/liberty.py upd/buffers.py
+$(VIEWS)/cells/$(1)/$(1).md $(VIEWS)/cells/$(1)/$(1).svg &: specs/$(1).yaml $(COMMITTED_TT) $(COMMITTED_SS) cells/$(1)/$(1).lef upd/datasheet.py upd/liberty.py upd/buffers.py upd/mn2.py $(EARLY_PATH_REPORT_$(1))
 	@mkdir -p $$(@D)
 	$(PYTHON) -m upd.datasheet $$< --tt $(COMMITTED_TT) --ss $(COMMITTED_SS) --lef cells/$(1)/$(1).lef --out $(VIEWS)/cells/$(1)/$(1).md
 
 models: $(foreach kind,$(MODEL_KINDS),$(VIEWS)/cells/$(1)/$(1).$(kind))
 endef
 
+# the study of MN2 that the domino gate's datasheet reads
+EARLY_PATH_REPORT_upd_domor4_1 := reports/domor4_mn2.md
+
 $(foreach cell,$(LIBRARY_CELLS),$(eval $(call model_rules,$(cell))))
+
+# CLK to X of upd_domor4_1 with and without MN2 at tt and ss, written over the committed report that its datasheet reads
+mn2: build/extracted/upd_domor4_1.spice
+	$(PYTHON) -m upd.mn2 specs/upd_domor4_1.yaml --netlist $< --folder build/mn2 --out reports/domor4_mn2.md
 
 # CORNER=NAME limits the characterisation to one corner
 # the domino gates (an arc from CLK with each input and one from each input) and the programmable cells (an arc
 # for each code) have the longest sessions, so they start first
 CHARACTERISE_ORDER := $(filter upd_dom%,$(LIBRARY_CELLS)) $(filter upd_pdly%,$(LIBRARY_CELLS)) \
 	$(filter-out upd_dom% upd_pdly%,$(LIBRARY_CELLS))
-characterise: $(foreach corner,$(if $(CORNER),$(CORNER),$(CORNERS)),$(foreach cell,$(CHARACTERISE_ORDER),build/char/$(corner)/$(cell).json))
+characterise: $(foreach cell,$(CHARACTERISE_ORDER),$(foreach corner,$(if $(CORNER),$(CORNER),$(CORNERS)),build/char/$(corner)/$(cell).json))
 
 $(foreach corner,$(CORNERS),$(eval \
 build/liberty/$(LIBERTY_$(corner)): $(foreach cell,$(LIBRARY_CELLS),build/char/$(corner)/$(cell).json $(VIEWS)/cells/$(cell)/$(cell).lef) upd/liberty.py ; \
@@ -133,10 +147,12 @@ BLOCK_FIXTURE_LIBS := $(BLOCK_KIT_LIB) $(BLOCK_FIXTURE)/lib/$(LIBERTY_tt) $(BLOC
 	$(BLOCK_FIXTURE)/lib/$(LIBERTY_ss)
 BLOCK_INPUTS := $(foreach cell,$(LIBRARY_CELLS),build/gds/$(cell).gds cells/$(cell)/$(cell).lef) \
 	$(COMMITTED_TT) $(COMMITTED_SS) $(wildcard block/*) $(SPECS)
-# $(1) design, $(2) run folder
+# $(1) design, $(2) run folder; the flow itself gets no variable of the project's, as in a user's block, and only
+# the report scripts read UPD_OUT, UPD_SELECTS and UPD_PROBE
 block_flow = $(MAKE) --no-print-directory -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/$(1).mk \
-	UPD_ROOT=$(CURDIR) WORK_HOME=$(CURDIR)/$(2) UPD_OUT=$(CURDIR)/$(2)/upd \
-	UPD_SELECTS="$(BLOCK_SELECTS_$(1))" UPD_PROBE="$(BLOCK_PROBE_$(1))"
+	WORK_HOME=$(CURDIR)/$(2) OR_SEED=1 NUM_CORES=1
+block_report = $(call block_flow,$(1),$(2)) UPD_OUT=$(CURDIR)/$(2)/upd UPD_SELECTS="$(BLOCK_SELECTS_$(1))" \
+	UPD_PROBE="$(BLOCK_PROBE_$(1))"
 
 $(foreach design,$(BLOCKS),$(eval \
 build/block/$(design)/upd/timing.txt: $(BLOCK_INPUTS) ; \
@@ -146,13 +162,13 @@ build/block/$(design)/upd/timing.txt: $(BLOCK_INPUTS) ; \
 	  { tail -30 build/block/$(design)/flow.log; echo "error: the flow of $(design) failed; build/block/$(design)/flow.log" >&2; exit 1; } ; \
 	echo "flow $$$$(( $$$$(date +%s) - start ))" > build/block/$(design)/upd/wall.txt && \
 	echo "== flow of $(design): $$$$(( $$$$(date +%s) - start )) s" && \
-	$(call block_flow,$(design),build/block/$(design)) run RUN_SCRIPT=$(CURDIR)/block/report.tcl > build/block/$(design)/report.log 2>&1 || \
+	$(call block_report,$(design),build/block/$(design)) run RUN_SCRIPT=$(CURDIR)/block/report.tcl > build/block/$(design)/report.log 2>&1 || \
 	  { tail -30 build/block/$(design)/report.log; exit 1; } ))
 
 # report_buffers under delay_line's configuration, in a folder of its own
 build/block/buffers/upd/buffers.txt: $(BLOCK_INPUTS)
 	rm -rf build/block/buffers && mkdir -p build/block/buffers/upd
-	$(call block_flow,delay_line,build/block/buffers) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
+	$(call block_report,delay_line,build/block/buffers) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
 	  > build/block/buffers/run.log 2>&1 || { tail -30 build/block/buffers/run.log; exit 1; }
 
 # the same under a fixture Liberty in which upd_hold1_1's delays are scaled so that its measure falls just below
@@ -161,7 +177,7 @@ build/block/buffers_fixture/upd/buffers.txt: $(BLOCK_INPUTS)
 	rm -rf build/block/buffers_fixture && mkdir -p build/block/buffers_fixture/upd
 	$(PYTHON) -m upd.buffers fixture --cell $(BLOCK_HOLD_CELL) --against sg13g2_dlygate4sd3_1 --share 0.95 \
 	  --libraries $(BLOCK_LIBS) --out build/block/buffers_fixture/lib
-	$(call block_flow,delay_line,build/block/buffers_fixture) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
+	$(call block_report,delay_line,build/block/buffers_fixture) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
 	  ADDITIONAL_TYP_LIBS=$(CURDIR)/build/block/buffers_fixture/lib/$(LIBERTY_tt) \
 	  ADDITIONAL_SLOW_LIBS=$(CURDIR)/build/block/buffers_fixture/lib/$(LIBERTY_ss) \
 	  > build/block/buffers_fixture/run.log 2>&1 || { tail -30 build/block/buffers_fixture/run.log; exit 1; }
@@ -187,7 +203,7 @@ block: build/block/buffers/upd/buffers.txt build/block/buffers_fixture/upd/buffe
 	  echo "build/block/buffers_fixture: with $(BLOCK_HOLD_CELL) scaled below 0.95 of sg13g2_dlygate4sd3_1, hold repair takes the kit cell, as it must"; \
 	fi
 	$(PYTHON) -m upd.block $(foreach design,$(BLOCKS),build/block/$(design)) \
-	  --buffers build/block/buffers/upd/buffers.txt --out build/block/block.md
+	  --buffers build/block/buffers/upd/buffers.txt --hold-only hold_chain=$(BLOCK_HOLD_CELL) --out build/block/block.md
 
 # copies the report of the last `make block` over the committed one
 block-report: block
@@ -220,6 +236,7 @@ update: views liberty
 	  for kind in $(VIEW_KINDS); do cp $(VIEWS)/cells/$$cell/$$cell.$$kind cells/$$cell/$$cell.$$kind; done; \
 	done
 	cp $(VIEWS)/benches/order.sp benches/order.sp
+	cp $(VIEWS)/block/make_tracks.tcl block/make_tracks.tcl
 	@mkdir -p liberty
 	cp $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner))) liberty/
 	$(MAKE) --no-print-directory models
@@ -237,6 +254,7 @@ unit: build/extracted/upd_dly4_1.spice build/extracted/upd_domor4_1.spice build/
 	build/cases/cells/upd_dom2_1/upd_dom2_1.lef
 	$(PYTHON) -m unittest discover -s tests -t .
 	$(PYTHON) -m upd.template --check $(TEMPLATE)
+	$(PYTHON) -m upd.recipe $(SPECS) --design block/hold_chain.mk
 	$(PYTHON) -m upd.spec $(SPECS)
 	$(PYTHON) -m upd.holdfix --early $(COMMITTED_TT) --late $(COMMITTED_SS)
 	$(PYTHON) -m upd.codes $(COMMITTED_TT) $(COMMITTED_SS)
@@ -244,20 +262,18 @@ unit: build/extracted/upd_dly4_1.spice build/extracted/upd_domor4_1.spice build/
 signoff: views liberty models block
 	signoff run signoff/upd.toml
 
-# each stage prints its wall time
+# each stage prints its wall time; the views come first, so that the layouts that the unit tests read are written
+# in parallel, and the listed-miss check, one long layout run, goes beside the characterisation sessions
 test:
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) views && echo "== make views: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory unit && echo "== make unit: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory views && echo "== make views: $$(( $$(date +%s) - start )) s"
-	@for corner in $(CORNERS); do \
-	  start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) characterise CORNER=$$corner || exit 1; \
-	  echo "== make characterise CORNER=$$corner: $$(( $$(date +%s) - start )) s"; \
-	done
-	@start=$$(date +%s); $(MAKE) --no-print-directory liberty models && echo "== make liberty models: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) case-misses characterise && \
+	  echo "== make case-misses characterise: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) liberty models && echo "== make liberty models: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) block && echo "== make block: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory signoff && echo "== make signoff: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory -j$(JOBS) cases && echo "== make cases: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory access && echo "== make access: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory case-misses && echo "== make case-misses: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

@@ -141,6 +141,59 @@ class InsertionTest(unittest.TestCase):
         self.assertIn("Hold repair inserted 1 upd_hold1_1, 12.7 um2 in all.", text)
 
 
+class HoldOnlyTest(unittest.TestCase):
+    def run_with(self, master, other=None, option="hold_chain=upd_hold1_1"):
+        """hold_chain with every hold-repair instance made MASTER, and the first of them OTHER where given."""
+        with Copy("hold_chain") as copy:
+            lines = read(copy.path("instances.txt")).splitlines()
+            names = sorted({line.split()[2] for line in lines if line.split()[2].startswith("hold")})
+            edited = []
+            for line in lines:
+                fields = line.split()
+                if fields[2] in names:
+                    fields[3] = other if other and fields[2] == names[0] else master
+                    if master is None:
+                        continue
+                edited.append(" ".join(fields))
+            with open(copy.path("instances.txt"), "w", encoding="utf-8") as handle:
+                handle.write("\n".join(edited) + "\n")
+            out, err = io.StringIO(), io.StringIO()
+            with tempfile.TemporaryDirectory() as scratch:
+                with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+                    status = block.main([copy.folder, "--buffers", BUFFERS, "--hold-only", option,
+                                         "--out", os.path.join(scratch, "block.md")])
+        return status, out.getvalue() + err.getvalue()
+
+    def test_hold_cell_alone(self):
+        status, out = self.run_with("upd_hold1_1")
+        self.assertEqual(status, 0, out)
+
+    def test_kit_cell_beside_it(self):
+        status, out = self.run_with("upd_hold1_1", other="sg13g2_dlygate4sd3_1")
+        self.assertEqual(status, 1)
+        self.assertIn("hold repair inserted 1 sg13g2_dlygate4sd3_1 beside upd_hold1_1", out)
+
+    def test_kit_cell_with_one_hold_cell(self):
+        status, out = self.run_with("sg13g2_dlygate4sd3_1", other="upd_hold1_1")
+        self.assertEqual(status, 1)
+        self.assertRegex(out, r"hold repair inserted \d+ sg13g2_dlygate4sd3_1 beside upd_hold1_1")
+
+    def test_nothing_inserted(self):
+        status, out = self.run_with(None)
+        self.assertEqual(status, 1)
+        self.assertIn("hold_chain: hold repair inserted nothing, where it must insert upd_hold1_1", out)
+
+    def test_garbled_option(self):
+        status, out = self.run_with("upd_hold1_1", option="hold_chain")
+        self.assertEqual(status, 1)
+        self.assertIn("not DESIGN=CELL", out)
+
+    def test_unknown_design(self):
+        status, out = self.run_with("upd_hold1_1", option="hold_loop=upd_hold1_1")
+        self.assertEqual(status, 1)
+        self.assertIn("hold_loop, which is not among the run folders", out)
+
+
 class GarbledTest(unittest.TestCase):
     def fails(self, design, name, old, new, message):
         with Copy(design) as copy:

@@ -1,4 +1,6 @@
+import glob
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -6,7 +8,7 @@ import unittest
 
 import klayout.db as db
 
-from upd import lef
+from upd import circuit, lef, spec
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -31,6 +33,19 @@ LABELS = {"VSS": (720, 0), "VDD": (720, 3780), "A": (470, 1685), "X": (970, 1900
 DYN_METAL = (650, 2400, 800, 2900)
 LOOSE_METAL = (1200, 1000, 1330, 1400)
 METAL2_SHAPE = (100, 2600, 300, 3000)
+# A's gate is a 0.13 um strip over 0.15 um of Activ (0.0195 um2), and X contacts 0.3 by 0.24 um of diffusion
+# (0.072 um2)
+GATE_STRIP = (405, 950, 535, 1780)
+GATE_ACTIV = (200, 1050, 750, 1200)
+DRAIN_ACTIV = (820, 660, 1120, 900)
+GATE = [(GATPOLY, (370, 1580, 570, 1780)), (GATPOLY, GATE_STRIP), (CONT, (390, 1600, 550, 1760)),
+        (ACTIV, GATE_ACTIV)]
+DRAIN = [(CONT, (890, 700, 1050, 860)), (ACTIV, DRAIN_ACTIV)]
+
+# the library cell of the hand calculation; its GDS is built by make views, which make unit runs first
+HAND_CELL = "upd_dly4_1"
+# a one-finger drain runs 0.34 um past its gate, the PCell's Cnt_f 0.11 to the contact, Cnt_a 0.16 and Cnt_c 0.07
+DRAIN_LENGTH = 0.34
 
 
 def rail_metal(width=1440):
@@ -46,8 +61,9 @@ def probe_metal(width=1440):
     return rail_metal(width) + STUB_METAL + SIGNAL_METAL + [DYN_METAL, LOOSE_METAL]
 
 
-def build_gds(path, boundary=(0, 0, 1440, 3780), labels=None, pins=None, rail_width=1440, extra=()):
-    """extra holds (layer, box) pairs drawn over the probe."""
+def build_gds(path, boundary=(0, 0, 1440, 3780), labels=None, pins=None, rail_width=1440, extra=(),
+              devices=GATE + DRAIN):
+    """devices holds the shapes of A's gate and X's drain, and extra (layer, box) pairs drawn over the probe."""
     labels = LABELS if labels is None else labels
     pins = probe_pins(rail_width) if pins is None else pins
     layout = db.Layout()
@@ -66,7 +82,7 @@ def build_gds(path, boundary=(0, 0, 1440, 3780), labels=None, pins=None, rail_wi
     for text, (x, y) in labels.items():
         cell.shapes(layout.layer(*METAL1_LABEL)).insert(db.Text(text, db.Trans(db.Point(x, y))))
     draw(METAL2, METAL2_SHAPE)
-    for layer, box in extra:
+    for layer, box in list(devices) + list(extra):
         draw(layer, box)
     layout.write(path)
     return path
@@ -92,6 +108,12 @@ def parse_lef(text):
         elif pin is not None and words[0] in ("DIRECTION", "USE", "SHAPE"):
             pin["words"].append(" ".join(words[:2]))
     return pins, obs
+
+
+def pin_blocks(text):
+    """The lines of each PIN block up to its PORT, by pin name."""
+    return {match.group(1): match.group(2).splitlines()
+            for match in re.finditer(r"^  PIN (\S+)\n(.*?)^    PORT$", text, re.M | re.S)}
 
 
 def region(boxes):
@@ -249,6 +271,80 @@ class LefTest(unittest.TestCase):
     def test_boundary_height_and_origin_fail(self):
         self.assert_fails(self.gds(boundary=(0, 0, 1440, 3781)), NETLIST, "boundary height is 3.781")
         self.assert_fails(self.gds(boundary=(1, 0, 1441, 3780)), NETLIST, "boundary origin is 0.001 0")
+
+    def test_antenna_areas_in_the_kit_form(self):
+        blocks = pin_blocks(self.write(self.gds()))
+        self.assertEqual(blocks["A"], ["    DIRECTION INPUT ;", "    USE SIGNAL ;", "    ANTENNAMODEL OXIDE1 ;",
+                                       "      ANTENNAGATEAREA 0.0195 LAYER Metal1 ;"])
+        self.assertEqual(blocks["X"], ["    DIRECTION OUTPUT ;", "    USE SIGNAL ;",
+                                       "    ANTENNADIFFAREA 0.072 LAYER Metal1 ;"])
+        for rail in ("VDD", "VSS"):
+            self.assertFalse([line for line in blocks[rail] if "ANTENNA" in line])
+
+    def test_area_rounding(self):
+        self.assertEqual([lef.um2(area) for area in (19500, 632400, 149, 150, 49, 2_000_000)],
+                         ["0.0195", "0.6324", "0.0001", "0.0002", "0", "2"])
+
+    def test_inout_signal_pin_has_no_area(self):
+        netlist = os.path.join(self.folder.name, "lef_probe.spice")
+        with open(NETLIST, encoding="utf-8") as handle:
+            text = handle.read().replace("A:I", "A:B")
+        with open(netlist, "w", encoding="utf-8") as handle:
+            handle.write(text)
+        blocks = pin_blocks(self.write(self.gds(), netlist))
+        self.assertEqual(blocks["A"], ["    DIRECTION INOUT ;", "    USE SIGNAL ;"])
+
+    def test_input_reaching_no_gate_fails(self):
+        self.assert_fails(self.gds(devices=DRAIN), NETLIST, "lef_probe: input pin A reaches no gate")
+        # Activ that ends on the end of the strip makes no gate, and 1 nm more of it makes 0.00013 um2
+        bottom = GATE_STRIP[1]
+        touching = GATE[:3] + [(ACTIV, (200, 800, 750, bottom))] + DRAIN
+        self.assert_fails(self.gds(devices=touching), NETLIST, "input pin A reaches no gate")
+        overlapping = GATE[:3] + [(ACTIV, (200, 800, 750, bottom + 1))] + DRAIN
+        blocks = pin_blocks(self.write(self.gds(devices=overlapping)))
+        self.assertIn("      ANTENNAGATEAREA 0.0001 LAYER Metal1 ;", blocks["A"])
+
+    def test_output_reaching_no_diffusion_fails(self):
+        self.assert_fails(self.gds(devices=GATE), NETLIST, "lef_probe: output pin X reaches no source/drain")
+        # the diffusion 1 nm clear of X's contact
+        beside = GATE + [DRAIN[0], (ACTIV, (1051, 660, 1120, 900))]
+        self.assert_fails(self.gds(devices=beside), NETLIST, "output pin X reaches no source/drain diffusion")
+
+    def test_library_cell_by_hand(self):
+        devices = circuit.devices(spec.load(os.path.join(ROOT, "specs", f"{HAND_CELL}.yaml")))
+        drains = [device for device in devices if device.drain == "X"]
+        self.assertEqual([device.fingers for device in drains], [1, 1])
+        expected = {"A": sum(device.w * device.l * device.fingers for device in devices if device.gate == "A"),
+                    "X": sum(device.w * DRAIN_LENGTH for device in drains)}
+        self.assertAlmostEqual(expected["A"], 0.3 * 0.13 + 0.15 * 0.13, places=9)
+        self.assertAlmostEqual(expected["X"], (1.12 + 0.74) * 0.34, places=9)
+
+        gds = os.path.join(ROOT, "build", "gds", f"{HAND_CELL}.gds")
+        self.assertTrue(os.path.isfile(gds), f"{gds} is missing; make views builds it")
+        netlist = os.path.join(ROOT, "cells", HAND_CELL, f"{HAND_CELL}.spice")
+        lef.write_lef(gds, netlist, os.path.join(ROOT, "specs", "template.yaml"), self.out)
+        for path in (self.out, os.path.join(ROOT, "cells", HAND_CELL, f"{HAND_CELL}.lef")):
+            with open(path, encoding="utf-8") as handle:
+                blocks = pin_blocks(handle.read())
+            for pin, key in (("A", "ANTENNAGATEAREA"), ("X", "ANTENNADIFFAREA")):
+                with self.subTest(lef=path, pin=pin):
+                    figures = [float(line.split()[1]) for line in blocks[pin] if line.split()[0] == key]
+                    self.assertEqual(len(figures), 1)
+                    self.assertLessEqual(abs(figures[0] - expected[pin]), 1e-4)
+
+    def test_committed_pins_have_their_areas(self):
+        paths = sorted(glob.glob(os.path.join(ROOT, "cells", "*", "*.lef")))
+        self.assertTrue(paths)
+        wanted = {"INPUT": ["ANTENNAMODEL", "ANTENNAGATEAREA"], "OUTPUT": ["ANTENNADIFFAREA"], "INOUT": []}
+        for path in paths:
+            with open(path, encoding="utf-8") as handle:
+                blocks = pin_blocks(handle.read())
+            self.assertTrue(blocks, path)
+            for pin, lines in blocks.items():
+                with self.subTest(lef=os.path.basename(path), pin=pin):
+                    direction = lines[0].split()[1]
+                    found = [line.split()[0] for line in lines if line.split()[0].startswith("ANTENNA")]
+                    self.assertEqual(found, wanted[direction])
 
     def test_command_line_error(self):
         missing = os.path.join(self.folder.name, "lef_probe.gds")

@@ -6,6 +6,7 @@ import sys
 
 import yaml
 
+from upd import template as templates
 from upd.files import write_atomic
 
 SITE_NAME = "CoreSite"
@@ -15,7 +16,7 @@ OFFSETS = 7
 NEIGHBOURS = ("sg13g2_inv_1", "sg13g2_buf_1")
 ORIENTATIONS = (("R0", "N"), ("MX", "FS"))
 TRACK_SETS = ("template", "stock")
-LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+LAYERS = templates.TRACK_LAYERS
 TIME_LIMIT = 600
 
 RUN_SCRIPT = '''\
@@ -131,9 +132,7 @@ def write_def(cells, kit, site, height):
 def track_commands(tracks, template, platform):
     if tracks == "stock":
         return [f"source {os.path.join(platform, 'make_tracks.tcl')}"]
-    grid = template["grid"]
-    return [f"make_tracks {layer} -x_offset 0 -x_pitch {grid['x_pitch']} -y_offset 0 -y_pitch {grid['y_pitch']}"
-            for layer in LAYERS]
+    return templates.track_commands(template["grid"])
 
 
 def read_template(path):
@@ -260,7 +259,7 @@ def main(argv=None):
     for tracks in args.tracks:
         try:
             failures, points = check(args.lefs, tracks, args.folder, args.template, args.platform)
-        except AccessError as error:
+        except (AccessError, templates.TemplateError) as error:
             print(f"error: {error}", file=sys.stderr)
             return 1
         for (master, pin), (count, distinct) in sorted(points.items()):

@@ -206,8 +206,20 @@ class Design:
         wall = os.path.join(folder, "upd", "wall.txt")
         self.wall = _number(_lines(wall)[0][1][-1], wall) if os.path.isfile(wall) else None
 
-    def failures(self):
+    def hold_cells(self):
+        return Counter({master: count for _, added, _ in self.steps
+                        for (part, master), count in added.items() if part == "hold repair"})
+
+    def failures(self, hold_only=None):
         found = [f"{self.name}: {text}" for text in misplaced(self.steps)]
+        if hold_only is not None:
+            inserted = self.hold_cells()
+            if not inserted:
+                found.append(f"{self.name}: hold repair inserted nothing, where it must insert {hold_only}")
+            others = [f"{count} {master}" for master, count in sorted(inserted.items()) if master != hold_only]
+            if others:
+                found.append(f"{self.name}: hold repair inserted {', '.join(others)} beside {hold_only}, where "
+                             f"it must insert {hold_only} alone")
         for (code, corner, check), slack in self.slacks.items():
             if slack < 0:
                 found.append(f"{self.name}: code {code}: {check} slack {slack:.3f} ns at the {corner} corner")
@@ -272,8 +284,7 @@ def section(design, specs_folder):
     removed = [f"{count} {master} ({STEP_NAMES.get(stage, stage)})"
                for stage, _, gone in design.steps for master, count in sorted(gone.items())]
     lines += ["", f"Removed: {', '.join(removed) if removed else 'none'}."]
-    hold = Counter({master: count for stage, added, _ in design.steps
-                    for (part, master), count in added.items() if part == "hold repair"})
+    hold = design.hold_cells()
     if hold:
         areas = {master: area for stage in design.stages.values() for master, _, area in stage.values()}
         total = sum(count * areas[master] for master, count in hold.items())
@@ -323,13 +334,24 @@ def main(argv=None):
     parser.add_argument("folders", nargs="+", help="a run folder of make block, such as build/block/delay_line")
     # the buffer list is judged by upd.buffers, which `make block` runs first; this only reports it
     parser.add_argument("--buffers", required=True, help="report_buffers -filtered output of the block")
+    parser.add_argument("--hold-only", action="append", default=[], metavar="DESIGN=CELL",
+                        help="fail unless hold repair in DESIGN inserted CELL and nothing else")
     parser.add_argument("--specs", default="specs")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
+        hold_only = {}
+        for entry in args.hold_only:
+            design, _, cell = entry.partition("=")
+            if not design or not cell:
+                raise BlockError(f"--hold-only {entry}: not DESIGN=CELL")
+            hold_only[design] = cell
         report = buffers.read(args.buffers)
         designs = [Design(folder) for folder in args.folders]
-        failures = [failure for design in designs for failure in design.failures()]
+        unknown = sorted(set(hold_only) - {design.name for design in designs})
+        if unknown:
+            raise BlockError(f"--hold-only names {', '.join(unknown)}, which is not among the run folders")
+        failures = [failure for design in designs for failure in design.failures(hold_only.get(design.name))]
         write_atomic(args.out, text(designs, report, ROOT, args.specs) + "\n")
     except (BlockError, buffers.BufferError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)

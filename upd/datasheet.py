@@ -4,7 +4,8 @@ import os
 import sys
 from xml.sax.saxutils import escape
 
-from upd import buffers, characterise, circuit, kit, lef, liberty, spec as specs
+from upd import buffers, characterise, circuit, kit, lef, liberty, mn2, spec as specs
+from upd import files
 from upd.files import write_atomic
 
 CORNERS = ("tt", "ss")
@@ -21,6 +22,11 @@ COUNT_WORDS = ("no", "one", "two", "three", "four", "five", "six", "seven", "eig
 DIRECTIONS = {"I": "input", "O": "output", "B": "supply"}
 # the kit cell that hold repair takes where the project's hold cell loses
 HOLD_RIVAL = "sg13g2_dlygate4sd3_1"
+# the study of each domino gate that gives CLK to X with and without its early path
+EARLY_PATH_REPORTS = {mn2.CELL: mn2.REPORT}
+# a change of CLK to X below this share, the tolerance of the second simulations, leaves the timing to the delay
+# element
+EARLY_PATH_SHARE = 0.02
 
 
 class DatasheetError(Exception):
@@ -175,11 +181,11 @@ def delay_per_area(figure, inputs, area):
 
 def shown(path):
     """A path as the page names it, relative to the repository root the command runs in."""
-    relative = os.path.relpath(path) if os.path.isabs(path) else os.path.normpath(path)
-    if relative == ".." or relative.startswith(".." + os.sep):
+    relative = files.shown(path)
+    if relative == ".." or relative.startswith("../"):
         raise DatasheetError(f"{path}: lies outside the repository; the page names its inputs relative to the "
                              f"folder the command runs in")
-    return relative.replace(os.sep, "/")
+    return relative
 
 
 # formatting
@@ -578,12 +584,56 @@ def domino_rows(spec, cell, kit_cell, area):
     return rows
 
 
-def domino_page(spec, names, cell, kit_cell, size, svg_name):
+def early_path_report(spec, path=None):
+    """CLK to X with and without MN2 in ps, from the study's report, and the report's path."""
+    if path is None:
+        if spec["cell"] not in EARLY_PATH_REPORTS:
+            raise DatasheetError(f"{spec['path']}: no study of MN2 is known for {spec['cell']}; the datasheet of a "
+                                 f"domino gate gives CLK to X with and without its early path")
+        path = os.path.join(characterise.ROOT, EARLY_PATH_REPORTS[spec["cell"]])
+    try:
+        return mn2.read_report(path), path
+    except mn2.StudyError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def early_path_section(spec, names, early):
+    output = spec["output"]
+    rows = [[corner] + [fixed(early[corner][variant][edge], 1) for variant in mn2.VARIANTS for edge in mn2.EDGES]
+            for corner in CORNERS]
+    header = ["Corner"] + [f"CLK to {output} {edge} {variant} MN2 (ps)" for variant in mn2.VARIANTS
+                           for edge in mn2.EDGES]
+    changes = {corner: max(abs(value) for value in early[corner]["difference"].values()) for corner in CORNERS}
+    share = max(abs(early[corner]["difference"][edge]) / early[corner]["with"][edge]
+                for corner in CORNERS for edge in mn2.EDGES)
+    shifts = " and ".join(f"{fixed(changes[corner], 1)} ps at {corner}" for corner in CORNERS)
+    if share < EARLY_PATH_SHARE:
+        outcome = "so the timing of the cell rests on the delay element"
+    else:
+        outcome = "so the early path sets part of the timing of the cell"
+    return [
+        "## Early path",
+        "",
+        f"The worth of the early path is the change of CLK to {output} when MN2 is removed. The table gives CLK to "
+        f"{output} at the comparison point on the netlist that `signoff extract` writes and on a copy of it without "
+        f"the device line of MN2, each the slowest of the CLK arcs as in the Liberty. The figures are read from "
+        f"{names['early']}, which `python3 -m upd.mn2` writes from ngspice runs of the characteriser on both "
+        f"netlists.",
+        "",
+        *table(header, rows),
+        "",
+        f"MN2 moves CLK to {output} by at most {shifts}, no more than {fixed(share * 100, 1)}% of the delay, "
+        f"{outcome}.",
+    ]
+
+
+def domino_page(spec, names, cell, kit_cell, size, svg_name, early):
     name = spec["cell"]
     kit_name = spec["nearest_kit_cell"]
     width, height = size
     kit_files = {corner: KIT_SHOWN + KIT_LIBERTY[corner] for corner in CORNERS}
-    sources = [names["spec"], names["tt"], names["ss"], names["lef"], kit_files["tt"], kit_files["ss"]]
+    sources = [names["spec"], names["tt"], names["ss"], names["lef"], names["early"], kit_files["tt"],
+               kit_files["ss"]]
     header = ["Figure"] + [f"{name} {corner}" for corner in CORNERS] + [f"{kit_name} {corner}" for corner in CORNERS]
     notes = "".join(" " + sentence for sentence in differences(cell, kit_cell))
     lines = [
@@ -625,6 +675,8 @@ def domino_page(spec, names, cell, kit_cell, size, svg_name):
         "",
         f"The plot gives cell_rise and cell_fall of the CLK arc of {name} against load at the input transition "
         f"of the comparison point, from the same Liberty files.",
+        "",
+        *early_path_section(spec, names, early),
     ]
     return "\n".join(lines) + "\n"
 
@@ -728,8 +780,9 @@ def svg(spec, names, cell):
 
 # writing
 
-def build(spec_path, tt_path, ss_path, lef_path, out):
-    """The page and the plot as text, and the plot's path beside the page."""
+def build(spec_path, tt_path, ss_path, lef_path, out, early_path=None):
+    """The page and the plot as text, and the plot's path beside the page. A domino gate's page also reads the
+    study of MN2 (early_path, or the one EARLY_PATH_REPORTS names)."""
     stem, extension = os.path.splitext(out)
     if extension != ".md":
         raise DatasheetError(f"{out}: the datasheet is a Markdown file ending in .md")
@@ -761,7 +814,9 @@ def build(spec_path, tt_path, ss_path, lef_path, out):
     names = {"spec": shown(spec_path), "tt": shown(tt_path), "ss": shown(ss_path), "lef": shown(lef_path)}
     svg_path = stem + ".svg"
     if spec["class"] == "domino":
-        text = domino_page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path))
+        early, early_path = early_path_report(spec, early_path)
+        names["early"] = shown(early_path)
+        text = domino_page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path), early)
     else:
         measures = hold_measures(spec, paths, kit_paths) if spec["class"] == "hold" else None
         text = page(spec, names, cell, kit_cell, (width, height), os.path.basename(svg_path), measures)

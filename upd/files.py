@@ -35,6 +35,12 @@ def read_text(path, error, what):
         raise error(f"{path}: garbled {what} (not UTF-8 text)") from None
 
 
+def shown(path):
+    """A path as a generated file names it: relative to the folder the command runs in, with forward slashes."""
+    relative = os.path.relpath(path) if os.path.isabs(path) else os.path.normpath(path)
+    return relative.replace(os.sep, "/")
+
+
 def write_atomic(path, content):
     folder = os.path.dirname(os.path.abspath(path))
     os.makedirs(folder, exist_ok=True)

@@ -9,7 +9,7 @@ upstage-delay is a library of delay, hold-fix, programmable-delay and keeper-lig
 | upd_dly4_1 | X = A, four stages, drive 1 | every view built, the cell checks of `signoff` passed, and routed in the block delay_line |
 | upd_hold1_1 | X = A, four stages, drive 1, hold fix | every view built, the cell checks of `signoff` passed, and routed in the block delay_line |
 | upd_pdly4_1 | X = A through the tap that S1 S0 selects, drive 1 | every view built, the cell checks of `signoff` passed, and routed in the block delay_line; the select waits are not characterised |
-| upd_domor4_1 | X = CLK & (A \| B \| C \| D), domino OR4 with a delayed footer, drive 1 | every view built and the cell checks of `signoff` passed; not yet in the block, and its constraints, falling input arcs and Verilog timing checks are not written |
+| upd_domor4_1 | X = CLK & (A \| B \| C \| D), domino OR4 with a delayed footer, drive 1 | every view built, the cell checks of `signoff` passed, and routed in the block delay_line; its constraints, falling input arcs and Verilog timing checks are not written |
 
 Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Verilog model and datasheet. Each datasheet (`cells/CELL/CELL.md`) gives the cell's figures at the comparison point (0.0966 ns input transition, 0.0234 pF load) beside those of its nearest kit cell, each with the file and command that made it. The areas below are the figures CELL.area_um2 of `signoff run signoff/upd.toml`, and the delays are the committed Liberty's at the comparison point.
 
@@ -40,6 +40,8 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
     make          # builds every view of every cell in specs/ into build/
     make test     # runs the unit tests, builds and characterises every cell, routes the block and runs the sign-off
 
+Both run `JOBS` sessions at a time (characterisation, views, flows and generator cases), and JOBS defaults to the number of cores that `nproc` gives, so `make JOBS=2` holds a run to two.
+
 `make views` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, the GDS into `build/gds/CELL.gds`, and the stage-order bench into `build/views/benches/order.sp`. `make views CELL=NAME` builds one cell only, and `make cell-views CELL=NAME` also copies that cell's schematic, netlist, layout script and LEF over the committed ones (a planted fault's build uses it).
 
 `make characterise` extracts each cell with `signoff extract` into `build/extracted/CELL.spice` and runs `python3 -m upd.characterise` on that netlist, one ngspice session for each cell and corner, into `build/char/CORNER/CELL.json` (`CORNER=tt` limits it to one corner). A session prints its progress every seven points. `make liberty` writes `build/liberty/upd_tt_1p20V_27C.lib` and `build/liberty/upd_ss_1p08V_125C.lib` from those files. `make models` writes each cell's Verilog model (`CELL.v`), datasheet (`CELL.md`) and delay plot (`CELL.svg`) from the committed Liberty in `liberty/`, so that they rebuild exactly.
@@ -48,11 +50,25 @@ The other cells of the design are not built yet. Each stands in `signoff/pending
 
 `make sizing` prints the schematic-level delays of upd_dly4_1 and upd_hold1_1 beside those of sg13g2_dlygate4sd3_1 and sg13g2_dlygate4sd1_1 at the comparison point at tt, and the CLK to X delays of the domino OR8 generator case (studies/dom8_schematic.sp, with A rising and falling at the CLK edges). It is a design study; the datasheet's figures come from the characterisation.
 
-`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1 is a listed miss, because the writer cannot draw it yet (see Layout writer): the Makefile leaves it out of the build (`CASE_MISSES`), its items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs, prints whether it still fails.
+`make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1 is a listed miss, because the writer cannot draw it yet (see Layout writer): the Makefile leaves it out of the build (`CASE_MISSES`), its items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs beside the characterisation sessions because it is one long layout run, prints whether it still fails.
 
 `make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
 
-`.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage (the characterisation of each corner is a stage of its own) and ends by printing `signoff/pending`.
+`.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage and ends by printing `signoff/pending`. Two runs of commit 777b7b3 on fresh clones, made at the same time on separate cores of one eight-core machine, took these times:
+
+| stage | six cores, `taskset -c 2-7` (s) | two cores, `taskset -c 0,1` (s) | share on two cores for ten cells (s) |
+|---|---|---|---|
+| make views | 225 | 236 | 120 |
+| make unit | 224 | 226 | 240 |
+| make case-misses characterise | 1335 | 1559 | 1120 |
+| make liberty models | 3 | 6 | |
+| make block | 102 | 139 | 150 |
+| make signoff | 283 | 655 | 450 |
+| make cases | 354 | 381 | 300 with access |
+| make access | 204 | 214 | |
+| whole run | 2732 | 3418 | 2380 |
+
+The two-core run is over the planned total, and views, characterisation with the listed-miss check, signoff and the cases are over their shares (aim:ci_two_cores in signoff/pending). The layout writer took 3.5 minutes on upd_domor4_1 here at commit 82f7a3b as well as at this one, and the listed-miss check of upd_ptap8_1 alone takes about 20 minutes of one core.
 
 ## Layout writer
 
@@ -77,6 +93,8 @@ A port's pin is all of its net's Metal1. A router reaches it with a Via1 at a cr
 
 The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 routes then fail, they go first and the pins keep clear of them instead, and only where that fails too are the gaps widened. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times. It then places the cell once more, again with up to 24 widenings, with those columns kept from being turned to share a diffusion with the column after them, because a column turned to share its supply end has its output strap on the far side of its gate. After that it stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included.
 
+`python3 -m upd.lef` writes the abstract from the GDS. As in the kit's LEF, each input pin carries `ANTENNAMODEL OXIDE1` and its ANTENNAGATEAREA, the GatPoly over Activ that its net reaches, and each output pin its ANTENNADIFFAREA, the source and drain Activ that its net contacts, both on Metal1 and in um2 to four places, so that OpenROAD's antenna check and repair see the cells. The writer stops with the cell and pin named where an input reaches no gate or an output no diffusion. tests/test_lef.py holds upd_dly4_1's figures to a hand calculation from its device list (A 0.0585 um2, the W x L of its first stage, and X 0.6324 um2, the output stage's widths times the 0.34 um that a drain runs past its gate), and every input and output pin of the committed LEFs to one area each.
+
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
 | upd_dly4_1 | 9 | 8 | none |
@@ -87,7 +105,7 @@ The pins are placed after the Metal1 routes and before the Metal2 routes, which 
 | upd_dom8_1 | 50 | 24 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps beside the evaluation devices and MP3 are widened by 0.25 um to 0.7 um) |
 | upd_fingers2_2 | 6 | 4 | none; A finds no two landing points while its first stage shares its supply end with the second, because the first stage's output strap then walls in its gate, so after 24 widenings the first column is kept from sharing |
 | upd_domor4_1 | 42 | 20 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps before the columns from MP1 to the output inverter are widened by 0.25 um to 0.7 um) |
-| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0), because with the tree after the chain all eight taps cross into it. S0, S1 and S2 find pins once the gaps after their select inverters are 0.2 um wide, but the 14 Metal2 nets then find no set of heights, whether the pins or the Metal2 routes go first (t0 reaches no height). The architecture's in-order placement (each first-level mux after its two elements) was tried in upd.circuit and not kept: it puts the select lines over chain elements, whose output straps cross the band, so that nine nets of upd_pdly4_1 go to Metal2 and its S0 finds no pin. `make case-misses` takes 11 minutes on it |
+| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0), because with the tree after the chain all eight taps cross into it. S0, S1 and S2 find pins once the gaps after their select inverters are 0.2 um wide, but the 14 Metal2 nets then find no set of heights, whether the pins or the Metal2 routes go first (t0 reaches no height). The architecture's in-order placement (each first-level mux after its two elements) was tried in upd.circuit and not kept: it puts the select lines over chain elements, whose output straps cross the band, so that nine nets of upd_pdly4_1 go to Metal2 and its S0 finds no pin. `make case-misses` took 1227 s on it in the .ci/run of commit bf38009 on two cores |
 
 These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
 
@@ -100,43 +118,57 @@ These figures are from `python3 -m upd.layout` as `make views` and `make case-vi
 
 The corners are read from `signoff/upd.limits.toml`, and the model sections are those that signoff loads for the same corner. Tables are 7 by 7 on the kit's index values (input transition 0.0186 ns to 2.5074 ns, load 0.001 pF to 0.3 pF). The input is a straight ramp whose 20% to 80% time is the index value. Delay is measured from 50% to 50% and slew from 20% to 80%. Each transient holds both edges of the input, saves only the input, the output and the supply and input currents, and is destroyed once measured. The internal energy of an edge is what VDD delivers from the start of the input edge until the next one, less leakage and, on a rising output, less the load's CV2. Pin capacitance is the charge that the input source delivers over the swing, and leakage is measured at the operating point of each input state.
 
-A domino gate has four CLK arcs, each with one input moving together with CLK, rising at its rising edge and falling at its falling edge, because an input may be high only while CLK is, and the Liberty takes the slowest of the four entry by entry. Each input's own arc starts in precharge, raises CLK at the comparison transition, raises the input 2 ns later, once FOOT has followed CLK, and lowers both together, and only its rising edge goes into the Liberty. The CLK arcs also measure the footer window, from CLK falling to FOOT falling at 50%, and the Liberty gives the least over the inputs at the comparison point. CLK's capacitance comes from a transient of its own with every input low, and leakage is measured in the 17 legal input states (CLK high, or every input low). The session takes 392 transients a corner (270 s on this machine with two sessions running).
+A domino gate has four CLK arcs, each with one input moving together with CLK, rising at its rising edge and falling at its falling edge, because an input may be high only while CLK is, and the Liberty takes the slowest of the four entry by entry. Each input's own arc starts in precharge, raises CLK at the comparison transition, raises the input 2 ns later, once FOOT has followed CLK, and lowers both together, and only its rising edge goes into the Liberty. The CLK arcs also measure the footer window, from CLK falling to FOOT falling at 50%, and the Liberty gives the least over the inputs at the comparison point. CLK's capacitance comes from a transient of its own with every input low, and leakage is measured in the 17 legal input states (CLK high, or every input low). The session takes 392 transients a corner (421 s at tt and 458 s at ss in the .ci/run of commit bf38009 on two cores, `taskset -c 0,1`, with two sessions running).
 
-A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time (2 by default, as CI plans for 2 cores), and the programmable cells start first because their sessions are the longest (upd_pdly4_1 took 156 s at tt and 166 s at ss on this machine with six sessions running, upd_hold1_1 about 8 s).
+A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time, and the domino and programmable cells start first because their sessions are the longest (in the same run upd_pdly4_1 took 290 s at tt and 335 s at ss, and upd_hold1_1 17 s).
 
 The time step is 10 ps. tests/test_characterise.py holds the delay and slew of two table points to within 1 ps of a run at a 5 ps step. Whole tables of upd_dly4_1 at tt from `upd.characterise.run` at steps of 20, 10 and 5 ps (runs made once while choosing the step, and not committed) differed from the 5 ps table by up to 1.4 ps in delay and 2.7 ps in slew at 20 ps, and by up to 0.4 ps and 0.6 ps at 10 ps, which took 8.6 s a corner.
 
 ## Using the cells in a block
 
-A block reads the project's LEF from `cells/CELL/CELL.lef`, its GDS from `build/gds/CELL.gds` (`make views`) and its Liberty from `liberty/`. In OpenROAD-flow-scripts on the ihp-sg13g2 platform they enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the corner lists, because the platform ignores ADDITIONAL_LIBS. Every LEF macro needs its GDS, or the merge stops. `block/common.mk` is the recipe, and the settings are these:
+A block reads the project's LEF from `cells/CELL/CELL.lef`, its GDS from `build/gds/CELL.gds` (`make views`) and its Liberty from `liberty/`. In OpenROAD-flow-scripts on the ihp-sg13g2 platform they enter through ADDITIONAL_LEFS, ADDITIONAL_GDS and the corner lists, because the platform ignores ADDITIONAL_LIBS. Every LEF macro needs its GDS, or the merge stops.
+
+A block's configuration sets UPD to the path of a clone of this repository (`UPD = /home/user/upstage-delay`), its own DESIGN_NAME, VERILOG_FILES, SDC_FILE, DIE_AREA and CORE_AREA, and each setting of this table as a line `export SETTING = VALUE`. The hooks read no variable of their own, so nothing else is needed.
 
 | setting | value | reason |
 |---|---|---|
-| CORNERS | slow typ | without it the flow reads only LIB_FILES, and the project's Liberty never reaches timing or hold repair |
-| ADDITIONAL_SLOW_LIBS | liberty/upd_ss_1p08V_125C.lib | read beside the kit's slow library |
-| ADDITIONAL_TYP_LIBS | liberty/upd_tt_1p20V_27C.lib | read beside the kit's typical library, the early corner, because the library's own early corner is tt |
-| DONT_USE_CELLS | every project cell except the hold cells, so today upd_dly4_1, upd_domor4_1 and upd_pdly4_1, while upd_hold1_1 stays usable | the resizer takes any delay cell as a port, fanout or repair buffer |
-| MAKE_TRACKS | block/make_tracks.tcl | the template's grid, 0.48 um in x and 0.42 um in y, on Metal1 to Metal5, so that each pin's landing points lie on tracks |
-| PRE_FLOORPLAN_TCL, PRE_PDN_TCL, POST_PDN_TCL | block/pre_floorplan.tcl, block/pre_pdn.tcl, block/post_pdn.tcl | dont_touch on the project's instances, lifted around the power grid |
-| FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | the kit's decap cells break rule M1.b |
+| PLATFORM | `ihp-sg13g2` | the kit's platform in the flow |
+| ADDITIONAL_LEFS | `$(wildcard $(UPD)/cells/*/*.lef)` | the abstract of every cell |
+| ADDITIONAL_GDS | `$(foreach cell,$(notdir $(basename $(ADDITIONAL_LEFS))),$(UPD)/build/gds/$(cell).gds)` | the layout of every cell whose abstract is read |
+| ADDITIONAL_TYP_LIBS | `$(UPD)/liberty/upd_tt_1p20V_27C.lib` | read beside the kit's typical library, the early corner, because the library's own early corner is tt |
+| ADDITIONAL_SLOW_LIBS | `$(UPD)/liberty/upd_ss_1p08V_125C.lib` | read beside the kit's slow library |
+| CORNERS | `slow typ` | without it the flow reads only LIB_FILES, and the project's Liberty never reaches timing or hold repair |
+| DONT_USE_CELLS | `upd_dly* upd_pdly* upd_dom*` | the resizer takes any delay cell as a port, fanout or repair buffer, and the patterns cover the cells still to come while the hold cell upd_hold1_1 stays usable |
+| MAKE_TRACKS | `$(UPD)/block/make_tracks.tcl` | the template's grid, 0.48 um in x and 0.42 um in y, on Metal1 to Metal5, so that each pin's landing points lie on tracks |
+| PRE_FLOORPLAN_TCL | `$(UPD)/block/pre_floorplan.tcl` | dont_touch on the project's instances that have no clock pin |
+| PRE_PDN_TCL | `$(UPD)/block/pre_pdn.tcl` | lifts dont_touch before the power grid connects the supplies |
+| POST_PDN_TCL | `$(UPD)/block/post_pdn.tcl` | sets dont_touch again after the power grid |
 
-The resizer removes or resizes a delay cell as if it were a buffer, even at positive slack, so the pre-floorplan hook sets dont_touch on every project instance whose cell has no clock pin. Cells with a clock pin stay free, because the clock tree reconnects them, and the CLK of a domino gate is a clock pin in its Liberty for that reason. The power grid's global_connect skips dont_touch instances (ODB-0383) and would leave their VDD and VSS open, so the hooks lift dont_touch before the grid and set it again after. DONT_USE_CELLS leaves hand-placed instances in place. It keeps the delay cells out of buffering, because the resizer takes the buffer of highest drive resistance for ports and prunes by footprint only where one footprint holds more than half of the usable buffers. With the list above, OpenROAD's `report_buffers -filtered` keeps only the kit's five buffers of footprint BU. Hold repair takes, among the usable buffers whose footprint contains DEL, DLY or dlygate, the one of highest delay driving its own input over area, and with this list that is upd_hold1_1 (reports/block.md). A programmable cell's selects are held with set_case_analysis, and OpenSTA then times the `when` arc of that code.
+`block/common.mk` holds exactly these lines. `python3 -m upd.recipe`, which `make unit` runs, fails where the table and common.mk differ in a name or a value, where common.mk exports or a hook reads a variable that the table lacks, where `block/hold_chain.mk` sets anything but the table's settings, with their values, and the design's own, and where a spec's cell is neither a hold cell nor under a DONT_USE_CELLS pattern, or a hold cell is under one. block/make_tracks.tcl is written by `python3 -m upd.tracks` from `specs/template.yaml`, with the pitches as numbers, and signoff's rebuilt check compares it with the one that `make views` writes.
+
+Fill cells are the platform's own list, which holds the decap cells sg13g2_decap_4 and sg13g2_decap_8 beside sg13g2_fill_1 and sg13g2_fill_2, so FILL_CELLS is not set. An earlier recipe left the decap cells out on the claim that they break rule M1.b beside the project's cells, which no run here reproduced. signoff's abutment check places the cells beside sg13g2_decap_4 and sg13g2_decap_8 as well as its own neighbours (`abuts` in signoff/upd.toml), and the routed delay_line holds 681 decap cells beside the project's cells, and both pass (see Sign-off for the figures).
+
+The resizer removes or resizes a delay cell as if it were a buffer, even at positive slack, so the pre-floorplan hook sets dont_touch on every project instance whose cell has no clock pin. Cells with a clock pin stay free, because the clock tree reconnects them, and the CLK of a domino gate is a clock pin in its Liberty for that reason. The power grid's global_connect skips dont_touch instances (ODB-0383) and would leave their VDD and VSS open, so the hooks lift dont_touch before the grid and set it again after. DONT_USE_CELLS leaves hand-placed instances in place. It keeps the delay cells out of buffering, because the resizer takes the buffer of highest drive resistance for ports and prunes by footprint only where one footprint holds more than half of the usable buffers. The list is given as patterns, because a user copies it once, and every fixed delay cell drawn later has a higher hold measure than upd_hold1_1, so a list of today's names would let hold repair take the new cell. With the patterns, OpenROAD's `report_buffers -filtered` keeps only the kit's five buffers of footprint BU. Hold repair takes, among the usable buffers whose footprint contains DEL, DLY or dlygate, the one of highest delay driving its own input over area, and with this list that is upd_hold1_1 (reports/block.md). A programmable cell's selects are held with set_case_analysis, and OpenSTA then times the `when` arc of that code.
 
 `make block` places and routes three designs this way into `build/block/`, one flow run each, with one thread and OR_SEED = 1, on a 140 um die with a core of about 100 um (the stock power grid needs that much core for its TopMetal straps):
 
 | design | contents | clock |
 |---|---|---|
 | delay_line (`block/delay_line.v`) | upd_dly4_1, then four upd_pdly4_1 in series under the selects sel[1:0], each tap captured by a sg13g2_dfrbpq_1, and a shift chain of four sg13g2_dfrbpq_1 with upd_hold1_1 on each flip-flop to flip-flop path. upd_domor4_1 takes the OR of the four captured taps: low-transparent latches (sg13g2_dllrq_1) hold them while clk is high and an sg13g2_and2_1 with clk keeps each input low while clk is low, as the input rule needs, and a sg13g2_dfrbpq_1 on the inverted clock takes X through an upd_hold1_1, because X falls about 0.2 ns after the falling edge at which it is taken | 10 ns, so that code 3 meets setup at the slow corner |
-| hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells, under the block's dont_use list with every kit cell available. Hold repair inserted 14 upd_hold1_1 (203.2 um2) | 10 ns |
+| hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells. Its configuration, `block/hold_chain.mk`, is written from the settings table alone, with its own design files, die and clock, so that CI runs the recipe as a user does. Hold repair inserted 14 upd_hold1_1 (203.2 um2) | 10 ns |
 | hold_chain_kit (`block/hold_chain_kit.mk`) | the same chain with upd_hold1_1 dont_use as well, so that hold repair has only the kit's dlygates. It inserted 14 sg13g2_dlygate4sd3_1 (228.6 um2) | 10 ns |
 
-After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1 and the hold buffer is upd_hold1_1, and prints the measure of each hold buffer. `python3 -m upd.buffers fixture` writes copies of the project's Liberty files in which upd_hold1_1's cell_rise and cell_fall entries are scaled by 0.915, so that its measure falls 1% below 0.95 of sg13g2_dlygate4sd3_1's, and `make block` runs report_buffers again under them and fails unless upd.buffers then fails for the hold buffer alone, naming sg13g2_dlygate4sd3_1. tests/test_buffers.py holds the printed measures to a hand calculation from the two cells' table entries. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, and on a project cell or kit dlygate inserted as anything but a hold-fix cell. The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
+The counts and areas in this table are from reports/block.md, which `make block-report` wrote at commit bf38009.
+
+After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1 and the hold buffer is upd_hold1_1, and prints the measure of each hold buffer. `python3 -m upd.buffers fixture` writes copies of the project's Liberty files in which upd_hold1_1's cell_rise and cell_fall entries are scaled by 0.915, so that its measure falls 1% below 0.95 of sg13g2_dlygate4sd3_1's, and `make block` runs report_buffers again under them and fails unless upd.buffers then fails for the hold buffer alone, naming sg13g2_dlygate4sd3_1. tests/test_buffers.py holds the printed measures to a hand calculation from the two cells' table entries. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, on a project cell or kit dlygate inserted as anything but a hold-fix cell, and unless hold repair in hold_chain inserted upd_hold1_1 and nothing else (`--hold-only hold_chain=upd_hold1_1`). The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
 
 ## Sign-off
 
 `signoff run signoff/upd.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on the pending list, `signoff/pending`, which holds one row with its reason for every cell, specification row, fault, study and release item that is not built yet. No release is cut while that list holds a row.
 
 `signoff/upd.limits.toml` is the locked specification (kind, kit, corners and rows). It is copied unchanged from the lock and is never edited here.
+
+signoff's abutment check places every pair of the project's cells in every flip beside each other and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8 (`abuts` in signoff/upd.toml, which replaces signoff's own three neighbours, so those are named again). `signoff run signoff/upd.toml --only abutment -v` at commit bf38009 found no violation on 132 side-by-side junctions in 15 rows. Its routed check on delay_line, which the flow filled with 671 sg13g2_decap_8, 10 sg13g2_decap_4, 20 sg13g2_fill_1 and 11 sg13g2_fill_2 (the final stage of build/block/delay_line/upd/instances.txt), matched 2036 devices in LVS and found no violation in the kit's DRC (`signoff run signoff/upd.toml --only routed -v`).
 
 The rows are measured by the project's benches in `benches/`, which signoff runs at tt and ss on the extracted cells. `python3 -m upd.steps` runs after each as signoff's `post`, reads the delays that the deck measured, and prints the least step (it exits non-zero and prints no figure where a measure failed or is missing).
 
@@ -164,8 +196,18 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 | domor4_delay_cut_odd | the last stage of the delay element of upd_domor4_1 takes its input from a floating net in both views | make cell-views CELL=upd_domor4_1 | spec:domor4_footer (caught: FOOT never crosses 50%, so the evaluation bench gives no figure) |
 | domor4_delay_cut_even | the same cut one stage earlier, so two stages follow the floating net | make cell-views CELL=upd_domor4_1 | spec:domor4_footer (caught the same way) |
 | domor4_no_mn3 | MN3 is left out of upd_domor4_1 in both views | make cell-views CELL=upd_domor4_1 | spec:domor4_reset (caught at 59.0% of VDD at tt) |
+| domor4_no_mn2 | MN2 is left out of upd_domor4_1 in both views | make cell-views CELL=upd_domor4_1 | spec:domor4_reset is named, and nothing fails: a listed miss (upd:faults:domor4_no_mn2 in signoff/pending) |
 
 xschem exits with status 10 on the undriven net of a cut fault, so both cut patches also let the netlist step take that status for upd_domor4_1 alone.
+
+domor4_no_mn2 stays a listed miss, because no row can see MN2 go and the design is not weakened so that one could. `make mn2` runs `python3 -m upd.mn2`, which copies the extracted netlist of upd_domor4_1, removes the device line of MN2 (it fails where it finds no such line or more than one), and runs the characteriser's CLK arcs at the comparison point on both netlists at tt and ss. It writes reports/domor4_mn2.md, from which the datasheet's Early path section takes its table. tests/test_mn2.py holds the figure with MN2 within 2% of the committed tt Liberty's CLK to X.
+
+| corner | CLK to X with MN2, rise/fall (ps) | without MN2, rise/fall (ps) |
+|---|---|---|
+| tt | 610.8/221.8 | 612.4/218.8 |
+| ss | 1012.2/342.4 | 1009.5/337.3 |
+
+The figures are from reports/domor4_mn2.md. MN2 moves CLK to X by at most 5.1 ps, so the timing of the gate rests on its delay element, and the delayed footer buys noise immunity only while FOOT is low.
 
 ## Tools
 
@@ -189,13 +231,13 @@ The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and se
 | path | contents |
 |---|---|
 | specs/ | template.yaml (the row template, measured from the kit's sg13g2_inv_1) and one YAML spec per cell |
-| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, and the project's own checks and measurements (upd.steps, upd.threshold, upd.precharge, upd.evaluation and upd.readings for the benches, upd.holdfix, upd.codes, upd.access, upd.buffers, upd.block) |
-| block/ | the block's Verilog, SDC, flow configuration and Tcl hooks |
-| reports/ | block.md, written by `python3 -m upd.block` |
+| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, the tracks hook's writer (upd.tracks), and the project's own checks, measurements and studies (upd.steps, upd.threshold, upd.precharge, upd.evaluation and upd.readings for the benches, upd.holdfix, upd.codes, upd.access, upd.buffers, upd.block, upd.recipe, upd.mn2) |
+| block/ | the block's Verilog, SDC, flow configuration and Tcl hooks; make_tracks.tcl is generated by `python3 -m upd.tracks` |
+| reports/ | block.md, written by `python3 -m upd.block`, and domor4_mn2.md, written by `python3 -m upd.mn2` |
 | cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef, CELL.v, CELL.md and CELL.svg |
 | liberty/ | the committed Liberty, one file per corner |
 | benches/ | the bench decks of the specification rows (order.sp, pdly4.sp, domor4_precharge.sp, domor4_eval.sp and domor4_hold.sp); order.sp is generated by `python3 -m upd.bench` |
 | studies/ | study decks |
 | signoff/ | upd.toml, the locked upd.limits.toml, pending, and cases.toml for the generator cases |
 | tests/ | unit tests, their inputs, the generator cases and the abstract that the pin-access test must fail in tests/cases/, and the planted faults in tests/faults/ |
-| docs/review.md | which test or run covers each finding of the design review |
+| doc/design_review.rst | the review table: each finding of the design review with its severity, its fix and the test or run that covers it |
