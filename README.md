@@ -105,7 +105,7 @@ The pins are placed after the Metal1 routes and before the Metal2 routes, which 
 | upd_dom8_1 | 50 | 24 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps beside the evaluation devices and MP3 are widened by 0.25 um to 0.7 um) |
 | upd_fingers2_2 | 6 | 4 | none; A finds no two landing points while its first stage shares its supply end with the second, because the first stage's output strap then walls in its gate, so after 24 widenings the first column is kept from sharing |
 | upd_domor4_1 | 42 | 20 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps before the columns from MP1 to the output inverter are widened by 0.25 um to 0.7 um) |
-| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0), because with the tree after the chain all eight taps cross into it. S0, S1 and S2 find pins once the gaps after their select inverters are 0.2 um wide, but the 14 Metal2 nets then find no set of heights, whether the pins or the Metal2 routes go first (t0 reaches no height). The architecture's in-order placement (each first-level mux after its two elements) was tried in upd.circuit and not kept: it puts the select lines over chain elements, whose output straps cross the band, so that nine nets of upd_pdly4_1 go to Metal2 and its S0 finds no pin. `make case-misses` took 1227 s on it in the .ci/run of commit bf38009 on two cores |
+| upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0), because with the tree after the chain all eight taps cross into it. S0, S1 and S2 find pins once the gaps after their select inverters are 0.2 um wide, but the 14 Metal2 nets then find no set of heights, whether the pins or the Metal2 routes go first (t0 reaches no height). The architecture's in-order placement (each first-level mux after its two elements) was tried in upd.circuit and not kept: it puts the select lines over chain elements, whose output straps cross the band, so that nine nets of upd_pdly4_1 go to Metal2 and its S0 finds no pin. `make case-misses` took 1227 s on it in the two-core .ci/run of commit bf38009, a commit of the review repairs that did not land (its work is in commit a9c4a6e) |
 
 These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
 
@@ -118,7 +118,7 @@ These figures are from `python3 -m upd.layout` as `make views` and `make case-vi
 
 The corners are read from `signoff/upd.limits.toml`, and the model sections are those that signoff loads for the same corner. Tables are 7 by 7 on the kit's index values (input transition 0.0186 ns to 2.5074 ns, load 0.001 pF to 0.3 pF). The input is a straight ramp whose 20% to 80% time is the index value. Delay is measured from 50% to 50% and slew from 20% to 80%. Each transient holds both edges of the input, saves only the input, the output and the supply and input currents, and is destroyed once measured. The internal energy of an edge is what VDD delivers from the start of the input edge until the next one, less leakage and, on a rising output, less the load's CV2. Pin capacitance is the charge that the input source delivers over the swing, and leakage is measured at the operating point of each input state.
 
-A domino gate has four CLK arcs, each with one input moving together with CLK, rising at its rising edge and falling at its falling edge, because an input may be high only while CLK is, and the Liberty takes the slowest of the four entry by entry. Each input's own arc starts in precharge, raises CLK at the comparison transition, raises the input 2 ns later, once FOOT has followed CLK, and lowers both together, and only its rising edge goes into the Liberty. The CLK arcs also measure the footer window, from CLK falling to FOOT falling at 50%, and the Liberty gives the least over the inputs at the comparison point. CLK's capacitance comes from a transient of its own with every input low, and leakage is measured in the 17 legal input states (CLK high, or every input low). The session takes 392 transients a corner (421 s at tt and 458 s at ss in the .ci/run of commit bf38009 on two cores, `taskset -c 0,1`, with two sessions running).
+A domino gate has four CLK arcs, each with one input moving together with CLK, rising at its rising edge and falling at its falling edge, because an input may be high only while CLK is, and the Liberty takes the slowest of the four entry by entry. Each input's own arc starts in precharge, raises CLK at the comparison transition, raises the input 2 ns later, once FOOT has followed CLK, and lowers both together, and only its rising edge goes into the Liberty. The CLK arcs also measure the footer window, from CLK falling to FOOT falling at 50%, and the Liberty gives the least over the inputs at the comparison point. CLK's capacitance comes from a transient of its own with every input low, and leakage is measured in the 17 legal input states (CLK high, or every input low). The session takes 392 transients a corner (421 s at tt and 458 s at ss in the .ci/run of commit bf38009 on two cores, `taskset -c 0,1`, with two sessions running; that commit of the review repairs did not land, and its work is in commit a9c4a6e).
 
 A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time, and the domino and programmable cells start first because their sessions are the longest (in the same run upd_pdly4_1 took 290 s at tt and 335 s at ss, and upd_hold1_1 17 s).
 
@@ -158,7 +158,7 @@ The resizer removes or resizes a delay cell as if it were a buffer, even at posi
 | hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells. Its configuration, `block/hold_chain.mk`, is written from the settings table alone, with its own design files, die and clock, so that CI runs the recipe as a user does. Hold repair inserted 14 upd_hold1_1 (203.2 um2) | 10 ns |
 | hold_chain_kit (`block/hold_chain_kit.mk`) | the same chain with upd_hold1_1 dont_use as well, so that hold repair has only the kit's dlygates. It inserted 14 sg13g2_dlygate4sd3_1 (228.6 um2) | 10 ns |
 
-The counts and areas in this table are from reports/block.md, which `make block-report` wrote at commit bf38009.
+The counts and areas in this table are from reports/block.md, which `make block` wrote in the .ci/run of commit a9c4a6e.
 
 After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1 and the hold buffer is upd_hold1_1, and prints the measure of each hold buffer. `python3 -m upd.buffers fixture` writes copies of the project's Liberty files in which upd_hold1_1's cell_rise and cell_fall entries are scaled by 0.915, so that its measure falls 1% below 0.95 of sg13g2_dlygate4sd3_1's, and `make block` runs report_buffers again under them and fails unless upd.buffers then fails for the hold buffer alone, naming sg13g2_dlygate4sd3_1. tests/test_buffers.py holds the printed measures to a hand calculation from the two cells' table entries. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, on a project cell or kit dlygate inserted as anything but a hold-fix cell, and unless hold repair in hold_chain inserted upd_hold1_1 and nothing else (`--hold-only hold_chain=upd_hold1_1`). The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
 
@@ -168,7 +168,7 @@ After each flow, `block/report.tcl` lists the instances of every stage's databas
 
 `signoff/upd.limits.toml` is the locked specification (kind, kit, corners and rows). It is copied unchanged from the lock and is never edited here.
 
-signoff's abutment check places every pair of the project's cells in every flip beside each other and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8 (`abuts` in signoff/upd.toml, which replaces signoff's own three neighbours, so those are named again). `signoff run signoff/upd.toml --only abutment -v` at commit bf38009 found no violation on 132 side-by-side junctions in 15 rows. Its routed check on delay_line, which the flow filled with 671 sg13g2_decap_8, 10 sg13g2_decap_4, 20 sg13g2_fill_1 and 11 sg13g2_fill_2 (the final stage of build/block/delay_line/upd/instances.txt), matched 2036 devices in LVS and found no violation in the kit's DRC (`signoff run signoff/upd.toml --only routed -v`).
+signoff's abutment check places every pair of the project's cells in every flip beside each other and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8 (`abuts` in signoff/upd.toml, which replaces signoff's own three neighbours, so those are named again). `signoff run signoff/upd.toml --only abutment -v` at commit a9c4a6e found no violation on 132 side-by-side junctions in 15 rows. Its routed check on delay_line, which the flow filled with 671 sg13g2_decap_8, 10 sg13g2_decap_4, 20 sg13g2_fill_1 and 11 sg13g2_fill_2 (the final stage of build/block/delay_line/upd/instances.txt), matched 2036 devices in LVS and found no violation in the kit's DRC (`signoff run signoff/upd.toml --only routed -v`).
 
 The rows are measured by the project's benches in `benches/`, which signoff runs at tt and ss on the extracted cells. `python3 -m upd.steps` runs after each as signoff's `post`, reads the delays that the deck measured, and prints the least step (it exits non-zero and prints no figure where a measure failed or is missing).
 
