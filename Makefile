@@ -7,7 +7,7 @@ SPECS := $(filter-out $(TEMPLATE),$(wildcard specs/*.yaml))
 LIBRARY_CELLS := $(notdir $(basename $(SPECS)))
 # CELL=NAME limits the views to one cell
 CELLS := $(if $(CELL),$(CELL),$(LIBRARY_CELLS))
-GENERATOR := $(wildcard upd/*.py)
+GENERATOR := $(wildcard upd/*.py upd/*/*.py)
 
 # views are built into a tree that mirrors the repository, so that the rebuilt check can compare them
 VIEWS := build/views
@@ -23,7 +23,7 @@ LIBERTY_tt := upd_tt_1p20V_27C.lib
 LIBERTY_ss := upd_ss_1p08V_125C.lib
 COMMITTED_TT := liberty/$(LIBERTY_tt)
 COMMITTED_SS := liberty/$(LIBERTY_ss)
-CHARACTERISER := upd/characterise.py upd/corner.py upd/spec.py signoff/upd.limits.toml .spiceinit
+CHARACTERISER := upd/model/characterise.py upd/model/corner.py upd/spec.py upd/stimulus.py signoff/upd.limits.toml .spiceinit
 
 .PHONY: all build views cell-views case-views cases case-misses access update test unit signoff sizing clean characterise liberty models block block-report mn2
 .DELETE_ON_ERROR:
@@ -37,21 +37,21 @@ build: views liberty models
 define cell_rules
 $(3)/cells/$(1)/$(1).sch: $(2)/$(1).yaml $(GENERATOR)
 	@mkdir -p $$(@D)
-	$(PYTHON) -m upd.schematic $$< --out $$@
+	$(PYTHON) -m upd.draw.schematic $$< --out $$@
 
-$(3)/cells/$(1)/$(1).spice: $(3)/cells/$(1)/$(1).sch upd/netlist.py
-	$(PYTHON) -m upd.netlist $$< --out $$@ --root $(3)
+$(3)/cells/$(1)/$(1).spice: $(3)/cells/$(1)/$(1).sch upd/draw/netlist.py
+	$(PYTHON) -m upd.draw.netlist $$< --out $$@ --root $(3)
 
 $(3)/cells/$(1)/$(1).py: $(2)/$(1).yaml $(TEMPLATE) $(GENERATOR)
 	@mkdir -p $$(@D)
-	$(PYTHON) -m upd.layout $$< --template $(TEMPLATE) --out $$@
+	$(PYTHON) -m upd.draw.layout $$< --template $(TEMPLATE) --out $$@
 
 $(4)/$(1).gds: $(3)/cells/$(1)/$(1).py
 	@mkdir -p $$(@D)
 	$(PYTHON) $$< $$@
 
-$(3)/cells/$(1)/$(1).lef: $(4)/$(1).gds $(3)/cells/$(1)/$(1).spice $(TEMPLATE) upd/lef.py
-	$(PYTHON) -m upd.lef --gds $$< --netlist $(3)/cells/$(1)/$(1).spice --template $(TEMPLATE) --out $$@
+$(3)/cells/$(1)/$(1).lef: $(4)/$(1).gds $(3)/cells/$(1)/$(1).spice $(TEMPLATE) upd/draw/lef.py
+	$(PYTHON) -m upd.draw.lef --gds $$< --netlist $(3)/cells/$(1)/$(1).spice --template $(TEMPLATE) --out $$@
 
 $(5): $(foreach kind,$(VIEW_KINDS),$(3)/cells/$(1)/$(1).$(kind)) $(4)/$(1).gds
 endef
@@ -60,11 +60,11 @@ $(foreach cell,$(CELLS),$(eval $(call cell_rules,$(cell),specs,$(VIEWS),build/gd
 
 # the stage-order bench is written from every spec, so that a delay cell added later joins it
 $(VIEWS)/benches/order.sp: $(SPECS) $(GENERATOR)
-	$(PYTHON) -m upd.bench $(SPECS) --out $@
+	$(PYTHON) -m upd.draw.bench $(SPECS) --out $@
 
 # the block's MAKE_TRACKS hook holds the template's pitches as numbers, so that it reads no variable of the project
-$(VIEWS)/block/make_tracks.tcl: $(TEMPLATE) upd/tracks.py upd/template.py
-	$(PYTHON) -m upd.tracks $< --out $@
+$(VIEWS)/block/make_tracks.tcl: $(TEMPLATE) upd/draw/tracks.py upd/template.py
+	$(PYTHON) -m upd.draw.tracks $< --out $@
 
 views: $(VIEWS)/benches/order.sp $(VIEWS)/block/make_tracks.tcl
 
@@ -75,16 +75,16 @@ build/extracted/$(1).spice: build/gds/$(1).gds cells/$(1)/$(1).spice
 
 $(foreach corner,$(CORNERS),
 build/char/$(corner)/$(1).json: build/extracted/$(1).spice specs/$(1).yaml $(CHARACTERISER)
-	$(PYTHON) -m upd.characterise specs/$(1).yaml --netlist $$< --corner $(corner) --out $$@
+	$(PYTHON) -m upd.model.characterise specs/$(1).yaml --netlist $$< --corner $(corner) --out $$@
 )
 
-$(VIEWS)/cells/$(1)/$(1).v: specs/$(1).yaml $(COMMITTED_TT) upd/verilog.py upd/liberty.py
+$(VIEWS)/cells/$(1)/$(1).v: specs/$(1).yaml $(COMMITTED_TT) upd/model/verilog.py upd/model/liberty.py upd/stimulus.py
 	@mkdir -p $$(@D)
-	$(PYTHON) -m upd.verilog $$< --liberty $(COMMITTED_TT) --out $$@
+	$(PYTHON) -m upd.model.verilog $$< --liberty $(COMMITTED_TT) --out $$@
 
-$(VIEWS)/cells/$(1)/$(1).md $(VIEWS)/cells/$(1)/$(1).svg &: specs/$(1).yaml $(COMMITTED_TT) $(COMMITTED_SS) cells/$(1)/$(1).lef upd/datasheet.py upd/liberty.py upd/buffers.py upd/mn2.py $(EARLY_PATH_REPORT_$(1))
+$(VIEWS)/cells/$(1)/$(1).md $(VIEWS)/cells/$(1)/$(1).svg &: specs/$(1).yaml $(COMMITTED_TT) $(COMMITTED_SS) cells/$(1)/$(1).lef upd/model/datasheet.py upd/model/plot.py upd/model/liberty.py upd/model/mn2_report.py upd/stimulus.py $(EARLY_PATH_REPORT_$(1))
 	@mkdir -p $$(@D)
-	$(PYTHON) -m upd.datasheet $$< --tt $(COMMITTED_TT) --ss $(COMMITTED_SS) --lef cells/$(1)/$(1).lef --out $(VIEWS)/cells/$(1)/$(1).md
+	$(PYTHON) -m upd.model.datasheet $$< --tt $(COMMITTED_TT) --ss $(COMMITTED_SS) --lef cells/$(1)/$(1).lef --out $(VIEWS)/cells/$(1)/$(1).md
 
 models: $(foreach kind,$(MODEL_KINDS),$(VIEWS)/cells/$(1)/$(1).$(kind))
 endef
@@ -96,7 +96,7 @@ $(foreach cell,$(LIBRARY_CELLS),$(eval $(call model_rules,$(cell))))
 
 # CLK to X of upd_domor4_1 with and without MN2 at tt and ss, written over the committed report that its datasheet reads
 mn2: build/extracted/upd_domor4_1.spice
-	$(PYTHON) -m upd.mn2 specs/upd_domor4_1.yaml --netlist $< --folder build/mn2 --out reports/domor4_mn2.md
+	$(PYTHON) -m upd.check.mn2 specs/upd_domor4_1.yaml --netlist $< --folder build/mn2 --out reports/domor4_mn2.md
 
 # CORNER=NAME limits the characterisation to one corner
 # the domino gates (an arc from CLK with each input and one from each input) and the programmable cells (an arc
@@ -106,8 +106,8 @@ CHARACTERISE_ORDER := $(filter upd_dom%,$(LIBRARY_CELLS)) $(filter upd_pdly%,$(L
 characterise: $(foreach cell,$(CHARACTERISE_ORDER),$(foreach corner,$(if $(CORNER),$(CORNER),$(CORNERS)),build/char/$(corner)/$(cell).json))
 
 $(foreach corner,$(CORNERS),$(eval \
-build/liberty/$(LIBERTY_$(corner)): $(foreach cell,$(LIBRARY_CELLS),build/char/$(corner)/$(cell).json $(VIEWS)/cells/$(cell)/$(cell).lef) upd/liberty.py ; \
-	$(PYTHON) -m upd.liberty $$(filter %.json,$$^) --corner $(corner) --views $(VIEWS) --out $$@))
+build/liberty/$(LIBERTY_$(corner)): $(foreach cell,$(LIBRARY_CELLS),build/char/$(corner)/$(cell).json $(VIEWS)/cells/$(cell)/$(cell).lef) upd/model/liberty.py ; \
+	$(PYTHON) -m upd.model.liberty $$(filter %.json,$$^) --corner $(corner) --views $(VIEWS) --out $$@))
 
 liberty: $(foreach corner,$(CORNERS),build/liberty/$(LIBERTY_$(corner)))
 
@@ -129,7 +129,7 @@ cases: case-views
 ACCESS_LEFS := $(foreach cell,$(LIBRARY_CELLS),$(VIEWS)/cells/$(cell)/$(cell).lef) \
 	$(foreach cell,$(CASES),build/cases/cells/$(cell)/$(cell).lef)
 access: $(ACCESS_LEFS)
-	$(PYTHON) -m upd.access $(ACCESS_LEFS) --tracks template --tracks stock --folder build/access
+	$(PYTHON) -m upd.check.access $(ACCESS_LEFS) --tracks template --tracks stock --folder build/access
 
 # the block delay_line and the hold-repair chain hold_chain, each placed and routed by OpenROAD-flow-scripts in its
 # own run folder from the committed LEF and Liberty and the GDS just built; every run starts afresh, and the flow
@@ -175,21 +175,21 @@ build/block/buffers/upd/buffers.txt: $(BLOCK_INPUTS)
 # 0.95 of sg13g2_dlygate4sd3_1's, under which hold repair must take the kit cell
 build/block/buffers_fixture/upd/buffers.txt: $(BLOCK_INPUTS)
 	rm -rf build/block/buffers_fixture && mkdir -p build/block/buffers_fixture/upd
-	$(PYTHON) -m upd.buffers fixture --cell $(BLOCK_HOLD_CELL) --against sg13g2_dlygate4sd3_1 --share 0.95 \
+	$(PYTHON) -m upd.check.buffers fixture --cell $(BLOCK_HOLD_CELL) --against sg13g2_dlygate4sd3_1 --share 0.95 \
 	  --libraries $(BLOCK_LIBS) --out build/block/buffers_fixture/lib
 	$(call block_report,delay_line,build/block/buffers_fixture) run RUN_SCRIPT=$(CURDIR)/block/buffers.tcl \
 	  ADDITIONAL_TYP_LIBS=$(CURDIR)/build/block/buffers_fixture/lib/$(LIBERTY_tt) \
 	  ADDITIONAL_SLOW_LIBS=$(CURDIR)/build/block/buffers_fixture/lib/$(LIBERTY_ss) \
 	  > build/block/buffers_fixture/run.log 2>&1 || { tail -30 build/block/buffers_fixture/run.log; exit 1; }
 
-# upd.buffers fails on a filtered buffer whose footprint is not sg13g2_buf_1's and on a hold buffer other than
+# upd.check.buffers fails on a filtered buffer whose footprint is not sg13g2_buf_1's and on a hold buffer other than
 # upd_hold1_1, and must fail on the fixture's report for the hold buffer alone; the report fails on a delay cell
 # inserted as anything but a hold-fix cell, and on a negative setup or hold slack at either corner under any code
 block: build/block/buffers/upd/buffers.txt build/block/buffers_fixture/upd/buffers.txt \
 	$(foreach design,$(BLOCKS),build/block/$(design)/upd/timing.txt)
-	$(PYTHON) -m upd.buffers build/block/buffers/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) --buffer sg13g2_buf_1 \
+	$(PYTHON) -m upd.check.buffers build/block/buffers/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) --buffer sg13g2_buf_1 \
 	  --hold $(BLOCK_HOLD_CELL) --measure $(BLOCK_LIBS)
-	@if $(PYTHON) -m upd.buffers build/block/buffers_fixture/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) \
+	@if $(PYTHON) -m upd.check.buffers build/block/buffers_fixture/upd/buffers.txt --liberty $(BLOCK_KIT_LIB) \
 	    --buffer sg13g2_buf_1 --hold $(BLOCK_HOLD_CELL) --measure $(BLOCK_FIXTURE_LIBS) \
 	    > build/block/buffers_fixture/check.txt 2>&1; then \
 	  cat build/block/buffers_fixture/check.txt; \
@@ -202,7 +202,7 @@ block: build/block/buffers/upd/buffers.txt build/block/buffers_fixture/upd/buffe
 	else \
 	  echo "build/block/buffers_fixture: with $(BLOCK_HOLD_CELL) scaled below 0.95 of sg13g2_dlygate4sd3_1, hold repair takes the kit cell, as it must"; \
 	fi
-	$(PYTHON) -m upd.block $(foreach design,$(BLOCKS),build/block/$(design)) \
+	$(PYTHON) -m upd.check.block $(foreach design,$(BLOCKS),build/block/$(design)) \
 	  --buffers build/block/buffers/upd/buffers.txt --hold-only hold_chain=$(BLOCK_HOLD_CELL) --out build/block/block.md
 
 # copies the report of the last `make block` over the committed one
@@ -213,7 +213,7 @@ block-report: block
 case-misses:
 	@mkdir -p build/misses
 	@printf '%s\n' $(CASE_MISSES) | xargs -P $(JOBS) -I CELL sh -c \
-	  'if $(PYTHON) -m upd.layout tests/cases/layout/CELL.yaml --out build/misses/CELL.py > build/misses/CELL.log 2>&1; then \
+	  'if $(PYTHON) -m upd.draw.layout tests/cases/layout/CELL.yaml --out build/misses/CELL.py > build/misses/CELL.log 2>&1; then \
 	     echo "CELL: now drawn; take it off CASE_MISSES and signoff/pending"; \
 	   else \
 	     echo "CELL: still a listed miss: $$(tail -1 build/misses/CELL.log)"; \
@@ -254,10 +254,10 @@ unit: build/extracted/upd_dly4_1.spice build/extracted/upd_domor4_1.spice build/
 	build/cases/cells/upd_dom2_1/upd_dom2_1.lef
 	$(PYTHON) -m unittest discover -s tests -t .
 	$(PYTHON) -m upd.template --check $(TEMPLATE)
-	$(PYTHON) -m upd.recipe $(SPECS) --design block/hold_chain.mk
+	$(PYTHON) -m upd.check.recipe $(SPECS) --design block/hold_chain.mk
 	$(PYTHON) -m upd.spec $(SPECS)
-	$(PYTHON) -m upd.holdfix --early $(COMMITTED_TT) --late $(COMMITTED_SS)
-	$(PYTHON) -m upd.codes $(COMMITTED_TT) $(COMMITTED_SS)
+	$(PYTHON) -m upd.check.holdfix --early $(COMMITTED_TT) --late $(COMMITTED_SS)
+	$(PYTHON) -m upd.check.codes $(COMMITTED_TT) $(COMMITTED_SS)
 
 signoff: views liberty models block
 	signoff run signoff/upd.toml

@@ -1,4 +1,4 @@
-* upd_domor4_1 with A held high through a precharge, read by python3 -m upd.evaluation --hold
+* upd_domor4_1 with A held high through a precharge, read by python3 -m upd.check.evaluation --hold
 .param tedge=20p phase=2n hold=10n tfall={1n + 3*phase} tend={tfall + hold}
 .csparam half={vdd*0.5} tfall={tfall} tend={tend} tstop={tend + 50p}
 vdd vdd 0 {vdd}

@@ -34,7 +34,7 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
      - The select arcs of upd_pdly4_1 and upd_pdly8_1 move no output edge, so they cannot be characterised.
      - high
      - Select pins carry capacitance and no arc. The A to X arcs carry the code under ``when``, and the block holds the code with set_case_analysis.
-     - signoff liberty and arcs on upd_pdly4_1. tests/test_codes.py and tests/test_liberty.py. ``python3 -m upd.block`` times delay_line under each code in ``make block``.
+     - signoff liberty and arcs on upd_pdly4_1. tests/test_codes.py and tests/test_liberty.py. ``python3 -m upd.check.block`` times delay_line under each code in ``make block``.
    * - R3
      - The probe labels DYN, NFOOT, GMN2 and FOOT become LEF pins that the other views lack, and the port order no longer matches.
      - high
@@ -78,7 +78,7 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
    * - R11
      - The stage_order bench lists its cells by hand, so delay cells added later are never ordered.
      - medium
-     - ``python3 -m upd.bench`` writes the bench from the specs and groups the fixed delay cells by stage count.
+     - ``python3 -m upd.draw.bench`` writes the bench from the specs and groups the fixed delay cells by stage count.
      - tests/test_bench.py (GeneratorTest). signoff rebuilt on benches/order.sp. No margin between two groups is measured yet (plan:row:stage_order).
    * - R12
      - make corners ran ff only at -40 C, while the worst GMN2 margin is probably at ff and high temperature.
@@ -149,12 +149,12 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
      - Port buffering took upd_dly4_1 and repair_design inserted sg13g2_dlygate4sd3_1, because the resizer treats any delay cell as a buffer.
      - high
      - Every project cell other than the hold cells is in DONT_USE_CELLS, in the block and in the README's recipe (patterns since N5).
-     - ``python3 -m upd.buffers`` on ``report_buffers -filtered`` in ``make block``. tests/test_buffers.py and tests/test_block.py (InsertionTest).
+     - ``python3 -m upd.check.buffers`` on ``report_buffers -filtered`` in ``make block``. tests/test_buffers.py and tests/test_block.py (InsertionTest).
    * - M3
      - Hold repair took upd_dly4_1, then sg13g2_dlygate4sd3_1, and upd_hold1_1 only when both were dont_use.
      - high
      - Under the dont_use list of M2, upd_hold1_1 is sized to at least 0.95 of sg13g2_dlygate4sd3_1's measure in a smaller area.
-     - ``python3 -m upd.buffers --hold upd_hold1_1`` in ``make block``, with a scaled fixture Liberty that must fail. tests/test_buffers.py. hold_chain and hold_chain_kit in reports/block.md.
+     - ``python3 -m upd.check.buffers --hold upd_hold1_1`` in ``make block``, with a scaled fixture Liberty that must fail. tests/test_buffers.py. hold_chain and hold_chain_kit in reports/block.md.
    * - M4
      - A generator change that drops the drive pair of upd_pdly4_1 passes LVS and pdly4_code while the output transition grows from 107 ps to about 1 ns.
      - medium
@@ -189,7 +189,7 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
      - A block configured from the README's settings table stops in the floorplan with ``can't read "::env(UPD_TEMPLATE)"``.
      - high
      - The tracks hook holds its pitches as generated numbers, the table equals what block/common.mk exports and the hooks read, and hold_chain is configured from the table alone.
-     - ``python3 -m upd.tracks`` writes block/make_tracks.tcl, which signoff rebuilt compares. ``python3 -m upd.recipe`` in ``make unit`` and tests/test_recipe.py. block/hold_chain.mk in ``make block`` in CI.
+     - ``python3 -m upd.draw.tracks`` writes block/make_tracks.tcl, which signoff rebuilt compares. ``python3 -m upd.check.recipe`` in ``make unit`` and tests/test_recipe.py. block/hold_chain.mk in ``make block`` in CI.
    * - N4
      - The README excludes the kit's decap cells as breaking M1.b, although they abut cleanly in the kit's DRC.
      - low
@@ -199,7 +199,7 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
      - A dont_use list copied before the fixed delay cells existed lets hold repair take upd_dly8_1, so every hold fix costs over 1 ns.
      - high
      - The recipe's list is patterns (``upd_dly* upd_pdly* upd_dom*``) that a test expands against the specs, and the block report fails unless hold_chain's hold repair inserted upd_hold1_1 alone.
-     - tests/test_recipe.py (CoverTest). ``python3 -m upd.block --hold-only hold_chain=upd_hold1_1`` in ``make block``, and tests/test_block.py (HoldOnlyTest).
+     - tests/test_recipe.py (CoverTest). ``python3 -m upd.check.block --hold-only hold_chain=upd_hold1_1`` in ``make block``, and tests/test_block.py (HoldOnlyTest).
    * - N6
      - CI with four cells already takes over half of the 60-minute budget, and the six cells to come add about 1,250 transient-seconds a corner.
      - low
@@ -209,4 +209,4 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
      - The project's LEFs carry no antenna areas, so OpenROAD's antenna check and repair see no gate at the end of a route to a project cell.
      - high
      - The LEF writer writes ANTENNAGATEAREA and ANTENNADIFFAREA from the layout under the kit's ANTENNAMODEL line.
-     - upd.lef writes both under ANTENNAMODEL OXIDE1. tests/test_lef.py holds one cell against a hand calculation and fails a pin without its area.
+     - upd.draw.lef writes both under ANTENNAMODEL OXIDE1. tests/test_lef.py holds one cell against a hand calculation and fails a pin without its area.

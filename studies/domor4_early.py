@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.dont_write_bytecode = True
 
-from upd.threshold import sweep_lines  # noqa: E402
+from upd.check.threshold import sweep_lines  # noqa: E402
 
 CELL = "upd_domor4_1"
 SPEC = Path("specs") / f"{CELL}.yaml"
@@ -108,8 +108,8 @@ def build(folder, base, changes):
             return f"{deck}: no sweep lines for MN2 of {mn2_of(base)}"
         (folder / deck).write_text(text.replace(old, new), encoding="utf-8")
 
-    for command in ([sys.executable, "-m", "upd.schematic", str(SPEC), "--out", str(SCHEMATIC)],
-                    [sys.executable, "-m", "upd.netlist", str(SCHEMATIC), "--out", str(NETLIST), "--root", "."]):
+    for command in ([sys.executable, "-m", "upd.draw.schematic", str(SPEC), "--out", str(SCHEMATIC)],
+                    [sys.executable, "-m", "upd.draw.netlist", str(SCHEMATIC), "--out", str(NETLIST), "--root", "."]):
         done = run(command, folder)
         if done.returncode != 0:
             lines = (done.stderr or done.stdout).strip().splitlines() or ["no output"]

@@ -3,7 +3,7 @@ import re
 import tempfile
 import unittest
 
-from upd import access
+from upd.check import access
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "specs", "template.yaml")

@@ -5,7 +5,9 @@ import shutil
 import tempfile
 import unittest
 
-from upd import block, characterise, liberty
+from upd import stimulus
+from upd.model import liberty
+from upd.check import block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "block")
@@ -293,8 +295,8 @@ class FigureTest(unittest.TestCase):
         group = liberty.cell(liberty.read(SLOW_LIBERTY), "upd_pdly4_1", SLOW_LIBERTY)
         timing = liberty.arc(group, "X", "A", SLOW_LIBERTY, "!S1&S0")
         index_1, index_2, rows = liberty.table(timing.one("cell_fall", where=SLOW_LIBERTY), SLOW_LIBERTY)
-        point = (index_1.index(characterise.TRANSITIONS_NS[characterise.COMPARISON[0]]),
-                 index_2.index(characterise.LOADS_PF[characterise.COMPARISON[1]]))
+        point = (index_1.index(stimulus.TRANSITIONS_NS[stimulus.COMPARISON[0]]),
+                 index_2.index(stimulus.LOADS_PF[stimulus.COMPARISON[1]]))
         self.assertEqual(delays["1"][1], rows[point[0]][point[1]])
         self.assertLess(delays["0"][0], delays["3"][0])
 

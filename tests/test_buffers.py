@@ -4,7 +4,8 @@ import os
 import tempfile
 import unittest
 
-from upd import buffers
+from upd.model import liberty
+from upd.check import buffers
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "buffers")
@@ -112,7 +113,6 @@ class FootprintTest(unittest.TestCase):
 
 
 def libraries(paths=LIBRARIES):
-    from upd import liberty
     return [(path, liberty.read(path)) for path in paths]
 
 
@@ -124,8 +124,8 @@ class MeasureTest(unittest.TestCase):
         # 16.3296 um2 is 23.725 ps/um2; upd_hold1_1 fall 0.352398 + (1.40876 - 1) / 22.4 * (0.434369 - 0.352398)
         # = 0.353894 ns over 14.5152 um2 is 24.381 ps/um2
         found = libraries()
-        self.assertAlmostEqual(buffers.measure(found, "sg13g2_dlygate4sd3_1"), 23.725, delta=0.002)
-        self.assertAlmostEqual(buffers.measure(found, "upd_hold1_1"), 24.381, delta=0.002)
+        self.assertAlmostEqual(liberty.hold_measure(found, "sg13g2_dlygate4sd3_1"), 23.725, delta=0.002)
+        self.assertAlmostEqual(liberty.hold_measure(found, "upd_hold1_1"), 24.381, delta=0.002)
 
     def test_least_corner_in_both_orders(self):
         with open(PROJECT_SS, encoding="utf-8") as handle:
@@ -135,12 +135,12 @@ class MeasureTest(unittest.TestCase):
             fast = os.path.join(folder, "upd_ss_fast.lib")
             with open(fast, "w", encoding="utf-8") as handle:
                 handle.write(buffers.scaled(text, "upd_hold1_1", 0.5))
-            tt_only = buffers.measure(libraries([PROJECT_TT]), "upd_hold1_1")
-            ss_only = buffers.measure(libraries([fast]), "upd_hold1_1")
+            tt_only = liberty.hold_measure(libraries([PROJECT_TT]), "upd_hold1_1")
+            ss_only = liberty.hold_measure(libraries([fast]), "upd_hold1_1")
             self.assertLess(ss_only, tt_only)
             for order in ([PROJECT_TT, fast], [fast, PROJECT_TT]):
                 with self.subTest(first=os.path.basename(order[0])):
-                    self.assertAlmostEqual(buffers.measure(libraries(order), "upd_hold1_1"), ss_only)
+                    self.assertAlmostEqual(liberty.hold_measure(libraries(order), "upd_hold1_1"), ss_only)
 
     def test_scaled_touches_only_the_cell(self):
         with open(PROJECT_TT, encoding="utf-8") as handle:
@@ -155,8 +155,8 @@ class MeasureTest(unittest.TestCase):
         self.assertTrue(all(start < number < end for number in differing))
 
     def test_missing_cell_and_table(self):
-        with self.assertRaisesRegex(buffers.BufferError, "no library holds upd_none_1"):
-            buffers.measure(libraries([PROJECT_TT]), "upd_none_1")
+        with self.assertRaisesRegex(liberty.LibertyError, "no library holds upd_none_1"):
+            liberty.hold_measure(libraries([PROJECT_TT]), "upd_none_1")
         with self.assertRaisesRegex(buffers.BufferError, "no cell upd_none_1 to scale"):
             buffers.scaled("library (x) {\n}\n", "upd_none_1", 0.9)
         with self.assertRaisesRegex(buffers.BufferError, "has no cell_rise or cell_fall table"):
@@ -201,8 +201,8 @@ class HoldTest(unittest.TestCase):
             self.assertEqual(sorted(os.listdir(folder)), sorted(os.path.basename(path) for path in LIBRARIES[1::2]))
             scaled = libraries([KIT, os.path.join(folder, os.path.basename(PROJECT_TT)), KIT_SLOW,
                                 os.path.join(folder, os.path.basename(PROJECT_SS))])
-            theirs = buffers.measure(scaled, "sg13g2_dlygate4sd3_1")
-            mine = buffers.measure(scaled, "upd_hold1_1")
+            theirs = liberty.hold_measure(scaled, "sg13g2_dlygate4sd3_1")
+            mine = liberty.hold_measure(scaled, "upd_hold1_1")
             self.assertLess(mine, 0.95 * theirs)
             self.assertGreater(mine, 0.93 * theirs)
 

@@ -3,7 +3,8 @@ import os
 import tempfile
 import unittest
 
-from upd import characterise, corner, liberty, spec
+from upd import spec, stimulus
+from upd.model import characterise, corner, liberty
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_dly4_1.yaml")
@@ -16,7 +17,7 @@ EIGHT_TAPS = os.path.join(ROOT, "tests", "cases", "layout", "upd_ptap8_1.yaml")
 NETLIST = os.path.join(ROOT, "build", "extracted", "upd_dly4_1.spice")
 LIMITS = os.path.join(ROOT, "signoff", "upd.limits.toml")
 KIT_TT = os.path.join("libs.ref", "sg13g2_stdcell", "lib", "sg13g2_stdcell_typ_1p20V_25C.lib")
-COMPARISON = characterise.COMPARISON
+COMPARISON = stimulus.COMPARISON
 # the point where a 20 ps step strayed furthest from the 5 ps reference in cell_rise
 STEEPEST = (0, 6)
 
@@ -43,7 +44,7 @@ class StepTest(unittest.TestCase):
     def test_step_against_reference(self):
         points = [COMPARISON, STEEPEST]
         chosen = characterised(self, points, characterise.STEP_PS)
-        reference = characterised(self, points, characterise.REFERENCE_STEP_PS)
+        reference = characterised(self, points, stimulus.REFERENCE_STEP_PS)
         for key in liberty.TABLES:
             for point in points:
                 with self.subTest(table=key, point=point):
@@ -328,14 +329,14 @@ class KitTest(unittest.TestCase):
         template = self.library.one("lu_table_template", "TIMING_DELAY_7x7ds1", "kit")
         index_1 = liberty.numbers(",".join(template.complex["index_1"][0]), "kit")
         index_2 = liberty.numbers(",".join(template.complex["index_2"][0]), "kit")
-        self.assertEqual(tuple(index_1), characterise.TRANSITIONS_NS)
-        self.assertEqual(tuple(index_2), characterise.LOADS_PF)
+        self.assertEqual(tuple(index_1), stimulus.TRANSITIONS_NS)
+        self.assertEqual(tuple(index_2), stimulus.LOADS_PF)
 
     def test_dlygate4sd3_rise_at_comparison_point(self):
         cell = liberty.cell(self.library, "sg13g2_dlygate4sd3_1", "kit")
         timing = liberty.arc(cell, "X", "A", "kit")
-        transition = characterise.TRANSITIONS_NS[COMPARISON[0]]
-        load = characterise.LOADS_PF[COMPARISON[1]]
+        transition = stimulus.TRANSITIONS_NS[COMPARISON[0]]
+        load = stimulus.LOADS_PF[COMPARISON[1]]
         self.assertEqual(liberty.lookup(timing.one("cell_rise"), transition, load, "kit"), 0.463611)
 
 

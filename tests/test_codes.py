@@ -3,7 +3,8 @@ import io
 import os
 import unittest
 
-from upd import codes, liberty
+from upd.model import liberty
+from upd.check import codes
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "codes")

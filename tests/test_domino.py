@@ -2,7 +2,8 @@ import os
 import re
 import unittest
 
-from upd import circuit, placement, spec as specs
+from upd import circuit, spec as specs
+from upd.draw import placement
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASE = "upd_dom2_1"

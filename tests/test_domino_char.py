@@ -4,7 +4,8 @@ import subprocess
 import tempfile
 import unittest
 
-from upd import characterise, corner, liberty, spec as specs
+from upd import spec as specs, stimulus
+from upd.model import characterise, corner, liberty
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_domor4_1.yaml")
@@ -12,7 +13,7 @@ LIMITS = os.path.join(ROOT, "signoff", "upd.limits.toml")
 TT = os.path.join(ROOT, "liberty", "upd_tt_1p20V_27C.lib")
 # made by `make unit`, which extracts the cell with signoff extract first
 NETLIST = os.path.join(ROOT, "build", "extracted", "upd_domor4_1.spice")
-COMPARISON = characterise.COMPARISON
+COMPARISON = stimulus.COMPARISON
 DATA = ["A", "B", "C", "D"]
 
 
@@ -198,8 +199,8 @@ class SecondSimulationTest(unittest.TestCase):
     def test_clock_arc_and_window_at_comparison_point(self):
         if not os.path.isfile(NETLIST):
             self.fail(f"{NETLIST} is missing: run `make unit`, which extracts it first")
-        transition = characterise.TRANSITIONS_NS[COMPARISON[0]]
-        load = characterise.LOADS_PF[COMPARISON[1]]
+        transition = stimulus.TRANSITIONS_NS[COMPARISON[0]]
+        load = stimulus.LOADS_PF[COMPARISON[1]]
         full = transition / 0.6
         tt = corner.load("tt", LIMITS)
         edges = f"pwl(0 0 1n 0 {1 + full:.6g}n 1.2 6n 1.2 {6 + full:.6g}n 0)"
@@ -254,7 +255,7 @@ class ModelsTest(unittest.TestCase):
     """The Verilog model and the datasheet of the domino gate, from the committed Liberty."""
 
     def test_verilog_gates_and_delays(self):
-        from upd import verilog
+        from upd.model import verilog
         cell = specs.load(SPEC)
         delays = verilog.comparison_delays(liberty.read(TT), cell, TT)
         self.assertEqual(sorted(delays), sorted((pin, "") for pin in ["CLK", *DATA]))
@@ -267,7 +268,7 @@ class ModelsTest(unittest.TestCase):
         self.assertIn("and (X, CLK, any);", text)
 
     def test_datasheet_window_and_kit_cell(self):
-        from upd import datasheet
+        from upd.model import datasheet
         with tempfile.TemporaryDirectory() as folder:
             out = os.path.join(folder, "upd_domor4_1.md")
             text, _, _ = datasheet.build(SPEC, TT, os.path.join(ROOT, "liberty", "upd_ss_1p08V_125C.lib"),

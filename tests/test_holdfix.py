@@ -6,7 +6,7 @@ import sys
 import tempfile
 import unittest
 
-from upd import holdfix
+from upd.check import holdfix
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "holdfix")
@@ -99,7 +99,7 @@ class CheckTest(unittest.TestCase):
 
 class MainTest(unittest.TestCase):
     def run_main(self, early, late):
-        return subprocess.run([sys.executable, "-m", "upd.holdfix", "--early", early, "--late", late], cwd=ROOT,
+        return subprocess.run([sys.executable, "-m", "upd.check.holdfix", "--early", early, "--late", late], cwd=ROOT,
                               capture_output=True, text=True, timeout=60)
 
     def test_pass(self):

@@ -5,7 +5,8 @@ import subprocess
 import tempfile
 import unittest
 
-from upd import characterise, corner, liberty
+from upd import stimulus
+from upd.model import corner, liberty
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_dly4_1.yaml")
@@ -15,7 +16,7 @@ CODES = ("!S1&!S0", "!S1&S0", "S1&!S0", "S1&S0")
 LIMITS = os.path.join(ROOT, "signoff", "upd.limits.toml")
 GARBLED = os.path.join(ROOT, "tests", "cases", "char", "upd_dly4_1_garbled.json")
 TT_NAME = "upd_tt_1p20V_27C.lib"
-SIZE = (len(characterise.TRANSITIONS_NS), len(characterise.LOADS_PF))
+SIZE = (len(stimulus.TRANSITIONS_NS), len(stimulus.LOADS_PF))
 
 
 def flat(value):
@@ -36,8 +37,8 @@ def characterisation(arcs=None, rise=0.0015, fall=0.0015):
         "cell": "upd_dly4_1",
         "spec": SPEC,
         "corner": corner.load("tt", LIMITS),
-        "index_1": list(characterise.TRANSITIONS_NS),
-        "index_2": list(characterise.LOADS_PF),
+        "index_1": list(stimulus.TRANSITIONS_NS),
+        "index_2": list(stimulus.LOADS_PF),
         "arcs": arcs if arcs is not None else [arc()],
         "pins": {"A": {"rise_capacitance": [rise], "fall_capacitance": [fall]}},
         "leakage": [{"when": "!A", "value": 210.0}, {"when": "A", "value": 190.0}],

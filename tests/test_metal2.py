@@ -3,9 +3,10 @@ import os
 import re
 import unittest
 
-from upd import routing, template as templates
-from upd.placement import Frame
-from upd.rules import Board, Shape
+from upd import template as templates
+from upd.draw import routing
+from upd.draw.placement import Frame
+from upd.draw.rules import Board, Shape
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 

@@ -3,7 +3,9 @@ import os
 import tempfile
 import unittest
 
-from upd import characterise, datasheet, liberty, mn2, spec as specs
+from upd import spec as specs, stimulus
+from upd.model import datasheet, liberty, mn2_report
+from upd.check import mn2
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "mn2")
@@ -51,24 +53,24 @@ class NetlistTest(unittest.TestCase):
 
     def test_no_line_fails(self):
         source = os.path.join(CASES, "none.spice")
-        with self.assertRaisesRegex(mn2.StudyError, f"{source}: no line of MN2"):
+        with self.assertRaisesRegex(mn2_report.StudyError, f"{source}: no line of MN2"):
             mn2.write_without(self.spec, source, self.out)
         self.assertFalse(os.path.exists(self.out))
 
     def test_two_lines_fail(self):
         source = os.path.join(CASES, "two.spice")
-        with self.assertRaisesRegex(mn2.StudyError, f"{source}: 2 statements of MN2 .* at lines 7 and 10 "):
+        with self.assertRaisesRegex(mn2_report.StudyError, f"{source}: 2 statements of MN2 .* at lines 7 and 10 "):
             mn2.write_without(self.spec, source, self.out)
         self.assertFalse(os.path.exists(self.out))
 
     def test_missing_netlist_fails(self):
-        with self.assertRaisesRegex(mn2.StudyError, "nothing.spice: no such extracted netlist"):
+        with self.assertRaisesRegex(mn2_report.StudyError, "nothing.spice: no such extracted netlist"):
             mn2.write_without(self.spec, os.path.join(CASES, "nothing.spice"), self.out)
 
 
 class ReportTest(unittest.TestCase):
     def test_rows(self):
-        figures = mn2.read_report(os.path.join(CASES, "report.md"))
+        figures = mn2_report.read_report(os.path.join(CASES, "report.md"))
         self.assertEqual(figures["tt"]["with"], {"rise": 610.8, "fall": 221.8})
         self.assertEqual(figures["ss"]["without"], {"rise": 1009.5, "fall": 337.3})
         self.assertEqual(figures["ss"]["difference"], {"rise": -2.7, "fall": -5.1})
@@ -81,25 +83,25 @@ class ReportTest(unittest.TestCase):
             path = os.path.join(folder, "report.md")
             with open(path, "w", encoding="utf-8") as handle:
                 handle.write(text)
-            found = mn2.read_report(path)
+            found = mn2_report.read_report(path)
         self.assertEqual(found["tt"]["difference"], {"rise": 1.7, "fall": -3.1})
         self.assertEqual(found["ss"]["with"], {"rise": 1012.2, "fall": 342.4})
 
     def test_missing_report(self):
-        with self.assertRaisesRegex(mn2.StudyError, "absent.md: no such report"):
-            mn2.read_report(os.path.join(CASES, "absent.md"))
+        with self.assertRaisesRegex(mn2_report.StudyError, "absent.md: no such report"):
+            mn2_report.read_report(os.path.join(CASES, "absent.md"))
 
     def test_garbled_row(self):
-        with self.assertRaisesRegex(mn2.StudyError, r"report_garbled.md: line 11: garbled row"):
-            mn2.read_report(os.path.join(CASES, "report_garbled.md"))
+        with self.assertRaisesRegex(mn2_report.StudyError, r"report_garbled.md: line 11: garbled row"):
+            mn2_report.read_report(os.path.join(CASES, "report_garbled.md"))
 
     def test_difference_that_does_not_add_up(self):
-        with self.assertRaisesRegex(mn2.StudyError, r"line 10: garbled row .*fall difference"):
-            mn2.read_report(os.path.join(CASES, "report_difference.md"))
+        with self.assertRaisesRegex(mn2_report.StudyError, r"line 10: garbled row .*fall difference"):
+            mn2_report.read_report(os.path.join(CASES, "report_difference.md"))
 
     def test_missing_corner(self):
-        with self.assertRaisesRegex(mn2.StudyError, "report_no_ss.md: no row for corner ss"):
-            mn2.read_report(os.path.join(CASES, "report_no_ss.md"))
+        with self.assertRaisesRegex(mn2_report.StudyError, "report_no_ss.md: no row for corner ss"):
+            mn2_report.read_report(os.path.join(CASES, "report_no_ss.md"))
 
     def test_datasheet_states_the_figures(self):
         with tempfile.TemporaryDirectory() as folder:
@@ -141,11 +143,11 @@ class SecondSimulationTest(unittest.TestCase):
     the slowest of the four CLK arcs, one for each input moving with CLK."""
 
     def clock_arc(self, corner):
-        transition = characterise.TRANSITIONS_NS[characterise.COMPARISON[0]]
-        load = characterise.LOADS_PF[characterise.COMPARISON[1]]
+        transition = stimulus.TRANSITIONS_NS[stimulus.COMPARISON[0]]
+        load = stimulus.LOADS_PF[stimulus.COMPARISON[1]]
         path = LIBERTY[corner]
         timing = liberty.arc(liberty.cell(liberty.read(path), "upd_domor4_1", path), "X", "CLK", path)
-        return {edge: liberty.lookup(timing.one(f"cell_{edge}"), transition, load, path) for edge in mn2.EDGES}
+        return {edge: liberty.lookup(timing.one(f"cell_{edge}"), transition, load, path) for edge in mn2_report.EDGES}
 
     def test_study_at_tt(self):
         if not os.path.isfile(NETLIST):
@@ -155,14 +157,14 @@ class SecondSimulationTest(unittest.TestCase):
                                      progress=io.StringIO())
         committed = self.clock_arc("tt")
         # 2% holds a swapped edge (rise is over twice fall) and a factor of 2 out
-        for edge in mn2.EDGES:
+        for edge in mn2_report.EDGES:
             self.assertAlmostEqual(found[edge], committed[edge], delta=0.02 * committed[edge], msg=edge)
 
     def test_committed_report(self):
-        figures = mn2.read_report(os.path.join(ROOT, mn2.REPORT))
-        for corner in mn2.CORNERS:
+        figures = mn2_report.read_report(os.path.join(ROOT, mn2_report.REPORT))
+        for corner in mn2_report.CORNERS:
             committed = self.clock_arc(corner)
-            for edge in mn2.EDGES:
+            for edge in mn2_report.EDGES:
                 self.assertAlmostEqual(figures[corner]["with"][edge], committed[edge] * 1000,
                                        delta=0.02 * committed[edge] * 1000, msg=f"{corner} {edge}")
 

@@ -3,7 +3,7 @@ import tempfile
 import unittest
 from unittest import mock
 
-from upd import netlist, schematic
+from upd.draw import netlist, schematic
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_dly4_1.yaml")

@@ -4,8 +4,9 @@ import re
 import unittest
 from collections import Counter
 
-from upd import landing, layout, pins, placement, spec, template
-from upd.rules import Board, PinError, Shape
+from upd import spec, template
+from upd.draw import landing, layout, pins, placement
+from upd.draw.rules import Board, PinError, Shape
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "specs", "template.yaml")

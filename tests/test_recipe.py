@@ -6,7 +6,7 @@ import shutil
 import tempfile
 import unittest
 
-from upd import recipe
+from upd.check import recipe
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPECS = sorted(path for path in glob.glob(os.path.join(ROOT, "specs", "*.yaml"))

@@ -1,6 +1,6 @@
 import unittest
 
-from upd.rules import Board, Shape, clash_within
+from upd.draw.rules import Board, Shape, clash_within
 
 
 def wire(net, x0, y0, x1, y1, layer="m1"):

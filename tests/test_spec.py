@@ -19,8 +19,8 @@ def case(name):
 
 def writers(path, folder):
     return {
-        "schematic": ["-m", "upd.schematic", path, "--out", os.path.join(folder, "x.sch")],
-        "layout": ["-m", "upd.layout", path, "--template", TEMPLATE, "--out", os.path.join(folder, "x.py")],
+        "schematic": ["-m", "upd.draw.schematic", path, "--out", os.path.join(folder, "x.sch")],
+        "layout": ["-m", "upd.draw.layout", path, "--template", TEMPLATE, "--out", os.path.join(folder, "x.py")],
     }
 
 

@@ -4,7 +4,7 @@ import subprocess
 import unittest
 from contextlib import redirect_stderr, redirect_stdout
 
-from upd import steps
+from upd.check import steps
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "steps")
@@ -179,7 +179,7 @@ class CommandTest(unittest.TestCase):
                 status, out, err = run(PDLY4_DECK, "--log", case(name))
                 self.assertEqual(status, 1)
                 self.assertEqual(out, "")
-                self.assertIn("upd.steps:", err)
+                self.assertIn("upd.check.steps:", err)
 
     def test_bad_deck_fails(self):
         for name in ("one_edge.sp", "bad_name.sp", "no_such.sp"):
@@ -204,12 +204,12 @@ class CommandTest(unittest.TestCase):
 
     def test_plain_python3_without_site_packages(self):
         # signoff runs the post with the python3 on PATH; -S leaves out every installed package
-        done = subprocess.run(["python3", "-S", "-m", "upd.steps", PDLY4_DECK, "--log", PDLY4_LOG],
+        done = subprocess.run(["python3", "-S", "-m", "upd.check.steps", PDLY4_DECK, "--log", PDLY4_LOG],
                               cwd=ROOT, capture_output=True, text=True, timeout=60)
         self.assertEqual(done.returncode, 0, done.stderr)
         self.assertAlmostEqual(printed(done.stdout)["step_ps"], 222.712, places=3)
-        done = subprocess.run(["python3", "-S", "-m", "upd.steps", PDLY4_DECK, "--log", case("pdly4_ss_failed.log")],
-                              cwd=ROOT, capture_output=True, text=True, timeout=60)
+        done = subprocess.run(["python3", "-S", "-m", "upd.check.steps", PDLY4_DECK, "--log",
+                               case("pdly4_ss_failed.log")], cwd=ROOT, capture_output=True, text=True, timeout=60)
         self.assertNotEqual(done.returncode, 0)
         self.assertEqual(done.stdout, "")
 

@@ -5,7 +5,8 @@ import subprocess
 import tempfile
 import unittest
 
-from upd import corner, threshold
+from upd.model import corner
+from upd.check import threshold
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_domor4_1.yaml")

@@ -4,7 +4,8 @@ import sys
 import tempfile
 import unittest
 
-from upd import template, tracks
+from upd import template
+from upd.draw import tracks
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join("specs", "template.yaml")
@@ -12,7 +13,7 @@ HOOK = os.path.join(ROOT, "block", "make_tracks.tcl")
 
 
 def run(*args):
-    result = subprocess.run([sys.executable, "-m", "upd.tracks", *args], cwd=ROOT, capture_output=True, text=True,
+    result = subprocess.run([sys.executable, "-m", "upd.draw.tracks", *args], cwd=ROOT, capture_output=True, text=True,
                             timeout=120)
     return result.returncode, result.stdout + result.stderr
 

@@ -6,7 +6,8 @@ import tempfile
 import unittest
 
 from tests import test_liberty
-from upd import characterise, liberty, verilog
+from upd import stimulus
+from upd.model import liberty, verilog
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = os.path.join(ROOT, "specs", "upd_dly4_1.yaml")
@@ -19,8 +20,8 @@ PATH = re.compile(r"^\s*(?:if \((.*)\)|(ifnone))?\s*\(A => X\) = \(([\d.]+), ([\
 
 def comparison(path, name, when=None):
     timing = liberty.arc(liberty.cell(liberty.read(path), name, path), "X", "A", path, when)
-    transition = characterise.TRANSITIONS_NS[characterise.COMPARISON[0]]
-    load = characterise.LOADS_PF[characterise.COMPARISON[1]]
+    transition = stimulus.TRANSITIONS_NS[stimulus.COMPARISON[0]]
+    load = stimulus.LOADS_PF[stimulus.COMPARISON[1]]
     return tuple(liberty.lookup(timing.one(key), transition, load, path) for key in ("cell_rise", "cell_fall"))
 
 
@@ -44,8 +45,8 @@ class VerilogTest(unittest.TestCase):
         with open(self.out, encoding="utf-8") as handle:
             text = handle.read()
         timing = liberty.arc(liberty.cell(liberty.read(COMMITTED_TT), "upd_dly4_1", "tt"), "X", "A", "tt")
-        transition = characterise.TRANSITIONS_NS[characterise.COMPARISON[0]]
-        load = characterise.LOADS_PF[characterise.COMPARISON[1]]
+        transition = stimulus.TRANSITIONS_NS[stimulus.COMPARISON[0]]
+        load = stimulus.LOADS_PF[stimulus.COMPARISON[1]]
         rise = liberty.lookup(timing.one("cell_rise"), transition, load, "tt")
         fall = liberty.lookup(timing.one("cell_fall"), transition, load, "tt")
         self.assertIn(f"(A => X) = ({rise:.3f}, {fall:.3f});", text)

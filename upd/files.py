@@ -3,6 +3,8 @@ import tempfile
 
 import yaml
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
 
 def read_yaml(path, error, what):
     """Reads one YAML mapping, raising error("PATH: WHERE: TEXT") for a missing, garbled or empty file."""

@@ -1,4 +1,4 @@
-* select code steps of upd_pdly4_1 at the comparison point, read by python3 -m upd.steps
+* select code steps of upd_pdly4_1 at the comparison point, read by python3 -m upd.check.steps
 vdd vdd 0 {vdd}
 vss vss 0 0
 * one rising and one falling edge of 0.0966 ns from 20% to 80%, a straight ramp of 0.161 ns

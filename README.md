@@ -20,9 +20,9 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 | upd_pdly4_1 | 40 | 72.58 | 531.1/493.6 (code 0) to 1078.2/1056.2 (code 3) | 884.1/798.9 to 1835.4/1725.2 | 3.28 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
 | upd_domor4_1 | 42 | 76.20 | CLK to X 610.8/221.8, slowest input to X 187.3 rising | CLK to X 1012.2/342.4, input to X 279.5 rising | CLK 4.49, A to D 1.15 to 1.29 | DOMOR4 | sg13g2_or4_1, 14.52 um2, 180.1/299.5 ps tt from an input |
 
-upd_hold1_1 is the library's hold-fix cell, and OpenROAD's hold repair takes it over the kit's dlygates. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target slew and least over the corners, is highest over its area, and a smaller cell within 5% of that best one takes its place (RepairHold::findHoldBuffer in OpenROAD's public source). On this machine's OpenROAD a sizing whose measure at 96.6 ps was 0.97 of sg13g2_dlygate4sd3_1's was not taken, so the 5% margin may not apply to the installed version, or its target slew sets the two cells apart more than 96.6 ps does, and `make block` therefore relies on what report_buffers names. The footprint DLYHOLD4 contains DLY. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.40, 0.15/0.30/0.35 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two long-L stages and the kit's drive-1 output stage, in 8 sites (14.52 um2, below the 16.33 um2 of sg13g2_dlygate4sd3_1). At the comparison point's input transition of 96.6 ps, where `python3 -m upd.buffers` computes the measure (report_buffers does not print the resizer's own target slew), it is 24.38 ps/um2 at tt and 39.57 ps/um2 at ss, against 23.72 and 35.91 for sg13g2_dlygate4sd3_1, 14.12 and 20.86 for sg13g2_dlygate4sd2_1 and 10.39 and 15.45 for sg13g2_dlygate4sd1_1. Its output transition at the comparison point is 118.2/109.9 ps (rise/fall) at tt and 188.5/177.7 ps at ss, 1.14 and 1.17 times sg13g2_buf_1's rise but 1.37 and 1.35 times its fall (80.3 ps and 131.2 ps), so the falling edge misses the bound of 1.2 (aim:hold1_fall_slew in signoff/pending): within 8 sites, a third stage strong enough for that edge left the measure below sg13g2_dlygate4sd3_1's in every sizing tried on scratch copies (about 40, at schematic level and extracted, not kept). `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.513 ns in that order and 0.740 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (227 ps) to within 10 ps of the 218 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
+upd_hold1_1 is the library's hold-fix cell, and OpenROAD's hold repair takes it over the kit's dlygates. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target slew and least over the corners, is highest over its area, and a smaller cell within 5% of that best one takes its place (RepairHold::findHoldBuffer in OpenROAD's public source). On this machine's OpenROAD a sizing whose measure at 96.6 ps was 0.97 of sg13g2_dlygate4sd3_1's was not taken, so the 5% margin may not apply to the installed version, or its target slew sets the two cells apart more than 96.6 ps does, and `make block` therefore relies on what report_buffers names. The footprint DLYHOLD4 contains DLY. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.40, 0.15/0.30/0.35 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two long-L stages and the kit's drive-1 output stage, in 8 sites (14.52 um2, below the 16.33 um2 of sg13g2_dlygate4sd3_1). At the comparison point's input transition of 96.6 ps, where `python3 -m upd.check.buffers` prints the measure that upd.model.liberty.hold_measure computes (report_buffers does not print the resizer's own target slew), it is 24.38 ps/um2 at tt and 39.57 ps/um2 at ss, against 23.72 and 35.91 for sg13g2_dlygate4sd3_1, 14.12 and 20.86 for sg13g2_dlygate4sd2_1 and 10.39 and 15.45 for sg13g2_dlygate4sd1_1. Its output transition at the comparison point is 118.2/109.9 ps (rise/fall) at tt and 188.5/177.7 ps at ss, 1.14 and 1.17 times sg13g2_buf_1's rise but 1.37 and 1.35 times its fall (80.3 ps and 131.2 ps), so the falling edge misses the bound of 1.2 (aim:hold1_fall_slew in signoff/pending): within 8 sites, a third stage strong enough for that edge left the measure below sg13g2_dlygate4sd3_1's in every sizing tried on scratch copies (about 40, at schematic level and extracted, not kept). `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.check.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.513 ns in that order and 0.740 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (227 ps) to within 10 ps of the 218 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
-upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 123.5 ps at tt (code 2 to 3, rising X, from benches/pdly4.sp), well below the other two steps of about 190 ps and 230 ps (the Liberty at the comparison point), because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
+upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 123.5 ps at tt (code 2 to 3, rising X, from benches/pdly4.sp), well below the other two steps of about 190 ps and 230 ps (the Liberty at the comparison point), because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.check.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
 upd_domor4_1 is the domino OR4 of proposed circuit-1 of the delayed-footer domino paper (section II). MP1 precharges DYN while CLK is low, the footer MN1 is driven by FOOT (CLK through four inverter stages, the last three at L = 0.4 um), and while FOOT is still low an input that rises with CLK can pull DYN down only through the early path of MP3 and MN2. MN3 resets GMN2 once X is high, and the keeper MP2 (ratio 0.3, 0.15/0.13) holds DYN high. The sizes are sizing C4 of the architecture's study, with the output inverter's PMOS at 2.24 um in two fingers. Its datasheet gives the device table, the sizing and the input rule: the inputs are low while CLK is low, except in the footer window after CLK falls (542.3 ps at tt and 870.6 ps at ss at the comparison transition, the Liberty attribute upd_footer_window), they rise at most once while CLK is high, and an input that has risen stays high until CLK falls. signoff/upd.toml states the rule to signoff as `precharge = "!CLK"` and `legal = "CLK | !(A | B | C | D)"`. The Liberty has X = CLK&(A|B|C|D), one CLK to X arc for both edges, characterised with one input rising and falling together with CLK and taken as the slowest over the four inputs, and a rising arc from each input with CLK already high. Both Liberty files mark the cell dont_use, and its footprint DOMOR4 keeps it out of hold repair. signoff's arcs check notes the CLK arc and the internal power of X as not simulated, because no legal input sequence it builds shows them, so tests/test_domino_char.py simulates CLK and A rising and falling together at the comparison point on the extracted netlist with a deck of its own, and holds the CLK to X delays within 2%, the slews within 3%, the footer window within 2% and the internal energy within 5% of the committed tt Liberty (610.4/221.7 ps against 610.8/221.8 ps, 65.5 fJ against 65.5 fJ). The constraint arcs, the falling input arcs under `!CLK`, the pulse widths and the Verilog model's timing checks are not written yet (rows plan:review:S2 to S4 and R14 to R18).
 
@@ -44,7 +44,7 @@ Both run `JOBS` sessions at a time (characterisation, views, flows and generator
 
 `make views` writes the schematic, netlist, layout script and LEF of each cell into `build/views/cells/CELL/`, which mirrors the repository, the GDS into `build/gds/CELL.gds`, and the stage-order bench into `build/views/benches/order.sp`. `make views CELL=NAME` builds one cell only, and `make cell-views CELL=NAME` also copies that cell's schematic, netlist, layout script and LEF over the committed ones (a planted fault's build uses it).
 
-`make characterise` extracts each cell with `signoff extract` into `build/extracted/CELL.spice` and runs `python3 -m upd.characterise` on that netlist, one ngspice session for each cell and corner, into `build/char/CORNER/CELL.json` (`CORNER=tt` limits it to one corner). A session prints its progress every seven points. `make liberty` writes `build/liberty/upd_tt_1p20V_27C.lib` and `build/liberty/upd_ss_1p08V_125C.lib` from those files. `make models` writes each cell's Verilog model (`CELL.v`), datasheet (`CELL.md`) and delay plot (`CELL.svg`) from the committed Liberty in `liberty/`, so that they rebuild exactly.
+`make characterise` extracts each cell with `signoff extract` into `build/extracted/CELL.spice` and runs `python3 -m upd.model.characterise` on that netlist, one ngspice session for each cell and corner, into `build/char/CORNER/CELL.json` (`CORNER=tt` limits it to one corner). A session prints its progress every seven points. `make liberty` writes `build/liberty/upd_tt_1p20V_27C.lib` and `build/liberty/upd_ss_1p08V_125C.lib` from those files. `make models` writes each cell's Verilog model (`CELL.v`), datasheet (`CELL.md`) and delay plot (`CELL.svg`) from the committed Liberty in `liberty/`, so that they rebuild exactly.
 
 `make update` copies the views and Liberty just built over the committed ones, then builds the Verilog, datasheets and plots from the committed Liberty and copies them too. The sign-off's rebuilt check fails while a committed view differs from a rebuilt one (Liberty figures may differ by 1%).
 
@@ -52,7 +52,7 @@ Both run `JOBS` sessions at a time (characterisation, views, flows and generator
 
 `make test` also builds the generator cases in `tests/cases/layout/` into `build/cases/` and runs signoff's cell checks on them with `signoff run signoff/cases.toml --only drc,abutment,lvs,pex,lef,original`, so that a change to the layout writer that breaks another structure fails CI. The cases are one, three and five stages, stacks of two and three, two and four fingers, two programmable cells, upd_ptap2_1 (two taps, select S0) and upd_ptap8_1 (eight taps, select S2 to S0), and two domino gates, upd_dom2_1 (OR2) and upd_dom8_1 (OR8), so that the OR4 central cell lies between tested structures. They are not library cells. upd_ptap8_1 is a listed miss, because the writer cannot draw it yet (see Layout writer): the Makefile leaves it out of the build (`CASE_MISSES`), its items stand open in `signoff/pending`, and `make case-misses`, which `make test` runs beside the characterisation sessions because it is one long layout run, prints whether it still fails.
 
-`make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
+`make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.check.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
 
 `.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage and ends by printing `signoff/pending`. Two runs of commit 777b7b3 on fresh clones, made at the same time on separate cores of one eight-core machine, took these times:
 
@@ -72,14 +72,14 @@ The two-core run is over the planned total, and views, characterisation with the
 
 ## Layout writer
 
-`python3 -m upd.layout` reads the device list that `upd.circuit` writes from the spec, the same list from which `upd.schematic` draws the schematic. It works in four steps, each in its own module.
+`python3 -m upd.draw.layout` reads the device list that `upd.circuit` writes from the spec, the same list from which `upd.draw.schematic` draws the schematic. It works in four steps, each in its own module.
 
 | step | module | what it does |
 |---|---|---|
-| placement | upd.placement | pairs each PMOS with an NMOS into a column, orders the columns and turns each so that neighbours share a diffusion wherever their nets meet, and places each run of sharing columns (an island) in the template's two rows |
-| routing | upd.routing | connects each net on Metal1, on GatPoly bridges and, where Metal1 cannot complete a net, on Metal2 |
-| pins | upd.pins, upd.landing | gives every port the points where a router's Via1 can land on it, adding Metal1 where its own metal has too few |
-| script | upd.script | writes the klayout.db script with the kit's PCells and the drawn shapes |
+| placement | upd.draw.placement | pairs each PMOS with an NMOS into a column, orders the columns and turns each so that neighbours share a diffusion wherever their nets meet, and places each run of sharing columns (an island) in the template's two rows |
+| routing | upd.draw.routing | connects each net on Metal1, on GatPoly bridges and, where Metal1 cannot complete a net, on Metal2 |
+| pins | upd.draw.pins, upd.draw.landing | gives every port the points where a router's Via1 can land on it, adding Metal1 where its own metal has too few |
+| script | upd.draw.script | writes the klayout.db script with the kit's PCells and the drawn shapes |
 
 A column whose PMOS and NMOS share a gate net has one GatPoly strip across both rows. A column of a transmission gate has a strip for each row with its own contact, placed between the row and the rail, and its island (an inner island) keeps its rows near the band with room for two Metal1 tracks between each row and its rail, which is where the select lines run. A stack is placed from its rail end, so that its output meets the next stage's gate. Columns follow the circuit order. The circuit lists each multiplexer level from its last mux to its first and puts each select inverter after its level.
 
@@ -93,7 +93,7 @@ A port's pin is all of its net's Metal1. A router reaches it with a Via1 at a cr
 
 The pins are placed after the Metal1 routes and before the Metal2 routes, which keep clear of two landing points of each port. Where the Metal2 routes then fail, they go first and the pins keep clear of them instead, and only where that fails too are the gaps widened. Where no shift gives a port two landing points, the writer widens the gaps beside the first and the last column that the port reaches by 0.05 um and places the cell again, up to 24 times. It then places the cell once more, again with up to 24 widenings, with those columns kept from being turned to share a diffusion with the column after them, because a column turned to share its supply end has its output strap on the far side of its gate. After that it stops with the cell and the port named, so no abstract is written for a pin that a router cannot reach. The port's label sits on its first landing point, and a pin shape (Metal1 pin, 8/2) covers all of the port's Metal1, the rails' straps included.
 
-`python3 -m upd.lef` writes the abstract from the GDS. As in the kit's LEF, each input pin carries `ANTENNAMODEL OXIDE1` and its ANTENNAGATEAREA, the GatPoly over Activ that its net reaches, and each output pin its ANTENNADIFFAREA, the source and drain Activ that its net contacts, both on Metal1 and in um2 to four places, so that OpenROAD's antenna check and repair see the cells. The writer stops with the cell and pin named where an input reaches no gate or an output no diffusion. tests/test_lef.py holds upd_dly4_1's figures to a hand calculation from its device list (A 0.0585 um2, the W x L of its first stage, and X 0.6324 um2, the output stage's widths times the 0.34 um that a drain runs past its gate), and every input and output pin of the committed LEFs to one area each.
+`python3 -m upd.draw.lef` writes the abstract from the GDS. As in the kit's LEF, each input pin carries `ANTENNAMODEL OXIDE1` and its ANTENNAGATEAREA, the GatPoly over Activ that its net reaches, and each output pin its ANTENNADIFFAREA, the source and drain Activ that its net contacts, both on Metal1 and in um2 to four places, so that OpenROAD's antenna check and repair see the cells. The writer stops with the cell and pin named where an input reaches no gate or an output no diffusion. tests/test_lef.py holds upd_dly4_1's figures to a hand calculation from its device list (A 0.0585 um2, the W x L of its first stage, and X 0.6324 um2, the output stage's widths times the 0.34 um that a drain runs past its gate), and every input and output pin of the committed LEFs to one area each.
 
 | case | sites | devices | nets on Metal2 |
 |---|---|---|---|
@@ -107,7 +107,7 @@ The pins are placed after the Metal1 routes and before the Metal2 routes, which 
 | upd_domor4_1 | 42 | 20 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps before the columns from MP1 to the output inverter are widened by 0.25 um to 0.7 um) |
 | upd_ptap8_1 | not drawn | 70 | 14 nets need Metal2 (the taps t0 to t6 and the level outputs m0_0 to m2_0), because with the tree after the chain all eight taps cross into it. S0, S1 and S2 find pins once the gaps after their select inverters are 0.2 um wide, but the 14 Metal2 nets then find no set of heights, whether the pins or the Metal2 routes go first (t0 reaches no height). The architecture's in-order placement (each first-level mux after its two elements) was tried in upd.circuit and not kept: it puts the select lines over chain elements, whose output straps cross the band, so that nine nets of upd_pdly4_1 go to Metal2 and its S0 finds no pin. `make case-misses` took 1227 s on it in the two-core .ci/run of commit bf38009, a commit of the review repairs that did not land (its work is in commit a9c4a6e) |
 
-These figures are from `python3 -m upd.layout` as `make views` and `make case-views` run it.
+These figures are from `python3 -m upd.draw.layout` as `make views` and `make case-views` run it.
 
 ## Characterisation
 
@@ -122,7 +122,7 @@ A domino gate has four CLK arcs, each with one input moving together with CLK, r
 
 A programmable cell has one A to X arc for each select code, with the select pins held at that code's levels, so upd_pdly4_1 takes four times the transients of a chain cell. Each select pin's capacitance comes from a transient that toggles it once in every state of the other inputs while A is settled, and leakage is measured in all eight input states. Sessions of different cells run in parallel, `JOBS` at a time, and the domino and programmable cells start first because their sessions are the longest (in the same run upd_pdly4_1 took 290 s at tt and 335 s at ss, and upd_hold1_1 17 s).
 
-The time step is 10 ps. tests/test_characterise.py holds the delay and slew of two table points to within 1 ps of a run at a 5 ps step. Whole tables of upd_dly4_1 at tt from `upd.characterise.run` at steps of 20, 10 and 5 ps (runs made once while choosing the step, and not committed) differed from the 5 ps table by up to 1.4 ps in delay and 2.7 ps in slew at 20 ps, and by up to 0.4 ps and 0.6 ps at 10 ps, which took 8.6 s a corner.
+The time step is 10 ps. tests/test_characterise.py holds the delay and slew of two table points to within 1 ps of a run at a 5 ps step. Whole tables of upd_dly4_1 at tt from `upd.model.characterise.run` at steps of 20, 10 and 5 ps (runs made once while choosing the step, and not committed) differed from the 5 ps table by up to 1.4 ps in delay and 2.7 ps in slew at 20 ps, and by up to 0.4 ps and 0.6 ps at 10 ps, which took 8.6 s a corner.
 
 ## Using the cells in a block
 
@@ -144,7 +144,7 @@ A block's configuration sets UPD to the path of a clone of this repository (`UPD
 | PRE_PDN_TCL | `$(UPD)/block/pre_pdn.tcl` | lifts dont_touch before the power grid connects the supplies |
 | POST_PDN_TCL | `$(UPD)/block/post_pdn.tcl` | sets dont_touch again after the power grid |
 
-`block/common.mk` holds exactly these lines. `python3 -m upd.recipe`, which `make unit` runs, fails where the table and common.mk differ in a name or a value, where common.mk exports or a hook reads a variable that the table lacks, where `block/hold_chain.mk` sets anything but the table's settings, with their values, and the design's own, and where a spec's cell is neither a hold cell nor under a DONT_USE_CELLS pattern, or a hold cell is under one. block/make_tracks.tcl is written by `python3 -m upd.tracks` from `specs/template.yaml`, with the pitches as numbers, and signoff's rebuilt check compares it with the one that `make views` writes.
+`block/common.mk` holds exactly these lines. `python3 -m upd.check.recipe`, which `make unit` runs, fails where the table and common.mk differ in a name or a value, where common.mk exports or a hook reads a variable that the table lacks, where `block/hold_chain.mk` sets anything but the table's settings, with their values, and the design's own, and where a spec's cell is neither a hold cell nor under a DONT_USE_CELLS pattern, or a hold cell is under one. block/make_tracks.tcl is written by `python3 -m upd.draw.tracks` from `specs/template.yaml`, with the pitches as numbers, and signoff's rebuilt check compares it with the one that `make views` writes.
 
 Fill cells are the platform's own list, which holds the decap cells sg13g2_decap_4 and sg13g2_decap_8 beside sg13g2_fill_1 and sg13g2_fill_2, so FILL_CELLS is not set. An earlier recipe left the decap cells out on the claim that they break rule M1.b beside the project's cells, which no run here reproduced. signoff's abutment check places the cells beside sg13g2_decap_4 and sg13g2_decap_8 as well as its own neighbours (`abuts` in signoff/upd.toml), and the routed delay_line holds 681 decap cells beside the project's cells, and both pass (see Sign-off for the figures).
 
@@ -160,7 +160,7 @@ The resizer removes or resizes a delay cell as if it were a buffer, even at posi
 
 The counts and areas in this table are from reports/block.md, which `make block` wrote in the .ci/run of commit a9c4a6e.
 
-After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1 and the hold buffer is upd_hold1_1, and prints the measure of each hold buffer. `python3 -m upd.buffers fixture` writes copies of the project's Liberty files in which upd_hold1_1's cell_rise and cell_fall entries are scaled by 0.915, so that its measure falls 1% below 0.95 of sg13g2_dlygate4sd3_1's, and `make block` runs report_buffers again under them and fails unless upd.buffers then fails for the hold buffer alone, naming sg13g2_dlygate4sd3_1. tests/test_buffers.py holds the printed measures to a hand calculation from the two cells' table entries. `python3 -m upd.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, on a project cell or kit dlygate inserted as anything but a hold-fix cell, and unless hold repair in hold_chain inserted upd_hold1_1 and nothing else (`--hold-only hold_chain=upd_hold1_1`). The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
+After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.check.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1 and the hold buffer is upd_hold1_1, and prints the measure of each hold buffer. `python3 -m upd.check.buffers fixture` writes copies of the project's Liberty files in which upd_hold1_1's cell_rise and cell_fall entries are scaled by 0.915, so that its measure falls 1% below 0.95 of sg13g2_dlygate4sd3_1's, and `make block` runs report_buffers again under them and fails unless upd.check.buffers then fails for the hold buffer alone, naming sg13g2_dlygate4sd3_1. tests/test_buffers.py holds the printed measures to a hand calculation from the two cells' table entries. `python3 -m upd.check.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, on a project cell or kit dlygate inserted as anything but a hold-fix cell, and unless hold repair in hold_chain inserted upd_hold1_1 and nothing else (`--hold-only hold_chain=upd_hold1_1`). The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
 
 ## Sign-off
 
@@ -170,7 +170,7 @@ After each flow, `block/report.tcl` lists the instances of every stage's databas
 
 signoff's abutment check places every pair of the project's cells in every flip beside each other and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8 (`abuts` in signoff/upd.toml, which replaces signoff's own three neighbours, so those are named again). `signoff run signoff/upd.toml --only abutment -v` at commit a9c4a6e found no violation on 132 side-by-side junctions in 15 rows. Its routed check on delay_line, which the flow filled with 671 sg13g2_decap_8, 10 sg13g2_decap_4, 20 sg13g2_fill_1 and 11 sg13g2_fill_2 (the final stage of build/block/delay_line/upd/instances.txt), matched 2036 devices in LVS and found no violation in the kit's DRC (`signoff run signoff/upd.toml --only routed -v`).
 
-The rows are measured by the project's benches in `benches/`, which signoff runs at tt and ss on the extracted cells. `python3 -m upd.steps` runs after each as signoff's `post`, reads the delays that the deck measured, and prints the least step (it exits non-zero and prints no figure where a measure failed or is missing).
+The rows are measured by the project's benches in `benches/`, which signoff runs at tt and ss on the extracted cells. `python3 -m upd.check.steps` runs after each as signoff's `post`, reads the delays that the deck measured, and prints the least step (it exits non-zero and prints no figure where a measure failed or is missing).
 
 | row | bench | what it measures | tt | ss |
 |---|---|---|---|---|
@@ -182,11 +182,11 @@ The rows are measured by the project's benches in `benches/`, which signoff runs
 | domor4_early (stretch) | benches/domor4_eval.sp | the peak of V(GMN2) before FOOT reaches 50% less the threshold of MN2 | 134.1 mV | -31.7 mV (missed) |
 | domor4_precharge_input (stretch, the project's own row) | benches/domor4_hold.sp | the highest V(X) with CLK low and A held high through a 10 ns precharge, from 1 ns after X falls, as a share of VDD | 0.03% | 0.15% |
 
-The domino benches hold a device of MN2's W and L beside the cell, sweep its gate at Vds = VDD and Vbs = 0 and write the drain current to mn2_sweep.txt, and the functions of upd.threshold take the threshold of MN2 by the constant-current method at 100 nA times W/L at the bench's corner and temperature (359.4 mV at tt 27 C and 345.2 mV at ss 125 C). The post scripts `python3 -m upd.precharge` and `python3 -m upd.evaluation` read the run's log and that file, check that the deck's sweep device has the spec's MN2 size, and print the figures. The PSP model's own operating-point threshold of the same device at tt 27 C is 431.0 mV, 71.7 mV above the constant-current figure by the two definitions, and tests/test_threshold.py holds that difference to 72 mV within 12 mV, which a factor of 2 in the current (43.0 mV and 98.1 mV) or a PMOS in place of the NMOS falls outside. The evaluation bench uses 20 ps edges, so that CLK has reached VDD when V(FOOT) is read 20 ps after its 50% crossing. The early path fires where GMN2 rises past the threshold of MN2 before FOOT reaches 50%, which at ss 125 C it misses by 31.7 mV (listed in signoff/pending as aim:domor4_early).
+The domino benches hold a device of MN2's W and L beside the cell, sweep its gate at Vds = VDD and Vbs = 0 and write the drain current to mn2_sweep.txt, and the functions of upd.check.threshold take the threshold of MN2 by the constant-current method at 100 nA times W/L at the bench's corner and temperature (359.4 mV at tt 27 C and 345.2 mV at ss 125 C). The post scripts `python3 -m upd.check.precharge` and `python3 -m upd.check.evaluation` read the run's log and that file, check that the deck's sweep device has the spec's MN2 size, and print the figures. The PSP model's own operating-point threshold of the same device at tt 27 C is 431.0 mV, 71.7 mV above the constant-current figure by the two definitions, and tests/test_threshold.py holds that difference to 72 mV within 12 mV, which a factor of 2 in the current (43.0 mV and 98.1 mV) or a PMOS in place of the NMOS falls outside. The evaluation bench uses 20 ps edges, so that CLK has reached VDD when V(FOOT) is read 20 ps after its 50% crossing. The early path fires where GMN2 rises past the threshold of MN2 before FOOT reaches 50%, which at ss 125 C it misses by 31.7 mV (listed in signoff/pending as aim:domor4_early).
 
 `$PYTHON_EXE studies/domor4_early.py` is a schematic-level study of the early path. It writes ten sizings of upd_domor4_1 into temporary copies, runs the evaluation and precharge benches on their schematics with `signoff sim --schematic` at tt and ss at -40, 27 and 125 C, and prints one table (about a minute). At the end of precharge GMN2 sits about 0.2 V below VSS, because the rest of X's fall couples the floating GMN2 down through the gate overlap of MP3 and MN3 once MN3 is off. MP3 then charges GMN2 slowly, since its source (NFOOT, about 0.54 V) is low against its bulk at VDD, so the early path fires only where that rate times the CLK to FOOT delay makes up the start below VSS and reaches the threshold of MN2. At ss 125 C the schematic of C4 misses by 119.5 mV, where the extracted cell misses by 31.7 mV, because the extracted delay element is slower (711 ps against 502 ps from CLK to FOOT). The delay element's first three stages at L = 0.5 um make the schematic fire at ss 125 C (40.7 mV) for 101 ps more CLK to X at tt and 172 ps at ss, and MN2 at 0.15/0.15 gains 84.9 mV there at no delay cost, because it loads GMN2 less. No sizing fires at -40 C. The cell keeps sizing C4: the layout writer could not draw the 0.15/0.15 MN2 (DYN reached no Metal2 height in `make views CELL=upd_domor4_1` on a copy), and the longer delay element costs more CLK to X than an aim is worth.
 
-`python3 -m upd.bench` writes benches/order.sp from every delay and hold spec, so that a delay cell added later joins the row, and signoff's rebuilt check compares the committed deck with the one `make views` writes. upd_dly4_1 and upd_hold1_1 both have four stages, so today the row holds only that each cell delays both edges, and no margin between two stage-count groups is measured yet. The figures are from `signoff run signoff/upd.toml`.
+`python3 -m upd.draw.bench` writes benches/order.sp from every delay and hold spec, so that a delay cell added later joins the row, and signoff's rebuilt check compares the committed deck with the one `make views` writes. upd_dly4_1 and upd_hold1_1 both have four stages, so today the row holds only that each cell delays both edges, and no margin between two stage-count groups is measured yet. The figures are from `signoff run signoff/upd.toml`.
 
 Planted faults are patches in `tests/faults/` whose first lines say that they are deliberate test bugs. signoff applies each to a copy of the project, runs its build and expects the named item to fail.
 
@@ -200,7 +200,7 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 
 xschem exits with status 10 on the undriven net of a cut fault, so both cut patches also let the netlist step take that status for upd_domor4_1 alone.
 
-domor4_no_mn2 stays a listed miss, because no row can see MN2 go and the design is not weakened so that one could. `make mn2` runs `python3 -m upd.mn2`, which copies the extracted netlist of upd_domor4_1, removes the device line of MN2 (it fails where it finds no such line or more than one), and runs the characteriser's CLK arcs at the comparison point on both netlists at tt and ss. It writes reports/domor4_mn2.md, from which the datasheet's Early path section takes its table. tests/test_mn2.py holds the figure with MN2 within 2% of the committed tt Liberty's CLK to X.
+domor4_no_mn2 stays a listed miss, because no row can see MN2 go and the design is not weakened so that one could. `make mn2` runs `python3 -m upd.check.mn2`, which copies the extracted netlist of upd_domor4_1, removes the device line of MN2 (it fails where it finds no such line or more than one), and runs the characteriser's CLK arcs at the comparison point on both netlists at tt and ss. It writes reports/domor4_mn2.md, from which the datasheet's Early path section takes its table. tests/test_mn2.py holds the figure with MN2 within 2% of the committed tt Liberty's CLK to X.
 
 | corner | CLK to X with MN2, rise/fall (ps) | without MN2, rise/fall (ps) |
 |---|---|---|
@@ -220,7 +220,7 @@ The figures are from reports/domor4_mn2.md. MN2 moves CLK to X by at most 5.1 ps
 | ngspice with the kit's PSP103 OSDI files | characterisation, the benches and `make sizing` |
 | OpenSTA (`sta`) and Yosys | the unit tests that read the Liberty files, and the hold check of upd_hold1_1 |
 | Icarus Verilog | the unit tests of the Verilog models |
-| `python3` on PATH, with PyYAML | upd.steps, upd.precharge and upd.evaluation as signoff's `post`; the domino posts read the spec with PyYAML, which `.ci/run` installs for it where it is missing |
+| `python3` on PATH, with PyYAML | upd.check.steps, upd.check.precharge and upd.check.evaluation as signoff's `post`; the domino posts read the spec with PyYAML, which `.ci/run` installs for it where it is missing |
 | OpenROAD (`openroad -python`) with OpenROAD-flow-scripts' ihp-sg13g2 platform in `$FLOW_HOME` | the pin-access test (`make access`), and the block (`make block`) with the flow's Yosys and KLayout |
 | GNU make 4.3 or later | the build (the datasheet rule is a grouped target) |
 
@@ -231,13 +231,18 @@ The Makefile runs Python as `$(PYTHON)`, which defaults to `$PYTHON_EXE`, and se
 | path | contents |
 |---|---|
 | specs/ | template.yaml (the row template, measured from the kit's sg13g2_inv_1) and one YAML spec per cell |
-| upd/ | the generator, the characteriser, the Liberty, Verilog, datasheet and bench writers, the tracks hook's writer (upd.tracks), and the project's own checks, measurements and studies (upd.steps, upd.threshold, upd.precharge, upd.evaluation and upd.readings for the benches, upd.holdfix, upd.codes, upd.access, upd.buffers, upd.block, upd.recipe, upd.mn2) |
-| block/ | the block's Verilog, SDC, flow configuration and Tcl hooks; make_tracks.tcl is generated by `python3 -m upd.tracks` |
-| reports/ | block.md, written by `python3 -m upd.block`, and domor4_mn2.md, written by `python3 -m upd.mn2` |
+| upd/ | what every step reads: the spec and row-template readers (spec.py, template.py), the circuits (circuit.py), the kit's paths (kit.py), the file helpers (files.py) and the input ramp and comparison point that benches and characterisation share (stimulus.py) |
+| upd/draw/ | the writers of the drawn and schematic views: schematic, netlist, the layout writer (placement, routing, pins, landing, rules, script and layout), lef, the bench writer (bench) and the tracks hook's writer (tracks) |
+| upd/model/ | characterisation and the model views: characterise, corner, liberty, verilog, datasheet, its plot (plot) and the reader of the MN2 study's report (mn2_report) |
+| upd/check/ | the project's own checks, measurements and studies: steps, threshold, precharge, evaluation and readings for the benches, holdfix, codes, access, buffers, block, recipe and mn2 |
+| block/ | the block's Verilog, SDC, flow configuration and Tcl hooks; make_tracks.tcl is generated by `python3 -m upd.draw.tracks` |
+| reports/ | block.md, written by `python3 -m upd.check.block`, and domor4_mn2.md, written by `python3 -m upd.check.mn2` |
 | cells/CELL/ | committed views: CELL.sch, CELL.spice, CELL.py, CELL.lef, CELL.v, CELL.md and CELL.svg |
 | liberty/ | the committed Liberty, one file per corner |
-| benches/ | the bench decks of the specification rows (order.sp, pdly4.sp, domor4_precharge.sp, domor4_eval.sp and domor4_hold.sp); order.sp is generated by `python3 -m upd.bench` |
+| benches/ | the bench decks of the specification rows (order.sp, pdly4.sp, domor4_precharge.sp, domor4_eval.sp and domor4_hold.sp); order.sp is generated by `python3 -m upd.draw.bench` |
 | studies/ | study decks |
 | signoff/ | upd.toml, the locked upd.limits.toml, pending, and cases.toml for the generator cases |
 | tests/ | unit tests, their inputs, the generator cases and the abstract that the pin-access test must fail in tests/cases/, and the planted faults in tests/faults/ |
 | doc/design_review.rst | the review table: each finding of the design review with its severity, its fix and the test or run that covers it |
+
+A module imports from upd/, its own group and the groups before it (draw, then model, then check), never from a later one. tests/test_imports.py reads every module's imports and fails on one that reaches a later group.
