@@ -158,7 +158,7 @@ The resizer removes or resizes a delay cell as if it were a buffer, even at posi
 | hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells. Its configuration, `block/hold_chain.mk`, is written from the settings table alone, with its own design files, die and clock, so that CI runs the recipe as a user does. Hold repair inserted 14 upd_hold1_1 (203.2 um2) | 10 ns |
 | hold_chain_kit (`block/hold_chain_kit.mk`) | the same chain with upd_hold1_1 dont_use as well, so that hold repair has only the kit's dlygates. It inserted 14 sg13g2_dlygate4sd3_1 (228.6 um2) | 10 ns |
 
-The counts and areas in this table are from reports/block.md, which `make block` wrote in the .ci/run of commit a9c4a6e.
+The counts and areas in this table are from reports/block.md, which `make block-report` wrote at commit 0564e2c.
 
 After each flow, `block/report.tcl` lists the instances of every stage's database and times the routed design with its extracted parasitics at both corners under each select code in turn. `block/buffers.tcl` runs `report_buffers -filtered` under delay_line's libraries, corners and dont_use list, and `python3 -m upd.check.buffers` fails unless every buffer left after filtering has the footprint of sg13g2_buf_1 and the hold buffer is upd_hold1_1, and prints the measure of each hold buffer. `python3 -m upd.check.buffers fixture` writes copies of the project's Liberty files in which upd_hold1_1's cell_rise and cell_fall entries are scaled by 0.915, so that its measure falls 1% below 0.95 of sg13g2_dlygate4sd3_1's, and `make block` runs report_buffers again under them and fails unless upd.check.buffers then fails for the hold buffer alone, naming sg13g2_dlygate4sd3_1. tests/test_buffers.py holds the printed measures to a hand calculation from the two cells' table entries. `python3 -m upd.check.block` then writes `build/block/block.md`, and fails on a negative setup or hold slack at either corner under any code, on a project cell or kit dlygate inserted as anything but a hold-fix cell, and unless hold repair in hold_chain inserted upd_hold1_1 and nothing else (`--hold-only hold_chain=upd_hold1_1`). The inserted cells are classed by the names that OpenROAD gives them (inputN and outputN for port buffers, holdN for hold repair, clkbuf_ for the clock tree). `make block-report` copies the report to `reports/block.md`, which is committed. signoff's routed check reads delay_line's final database and GDS.
 

@@ -1,6 +1,6 @@
 # The block delay_line
 
-Written by `python3 -m upd.block` after `make block`, at commit a9c4a6e. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
+Written by `python3 -m upd.check.block` after `make block`, at commit 0564e2c. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
 
 ## Buffers
 
@@ -18,7 +18,7 @@ It names upd_hold1_1 as the buffer that hold repair takes.
 
 ## delay_line
 
-46 cells of 1235.6 um2 (fill cells not counted; 712 fill cells). The flow took 64 s.
+46 cells of 1235.6 um2 (fill cells not counted; 712 fill cells). The flow took 49 s.
 
 | cell | count |
 |---|---|
@@ -70,7 +70,7 @@ Hold repair inserted nothing.
 
 ## hold_chain
 
-28 cells of 660.4 um2 (fill cells not counted; 750 fill cells). The flow took 59 s.
+28 cells of 660.4 um2 (fill cells not counted; 750 fill cells). The flow took 43 s.
 
 | cell | count |
 |---|---|
@@ -98,7 +98,7 @@ Hold repair inserted 14 upd_hold1_1, 203.2 um2 in all.
 
 ## hold_chain_kit
 
-28 cells of 685.8 um2 (fill cells not counted; 745 fill cells). The flow took 60 s.
+28 cells of 685.8 um2 (fill cells not counted; 745 fill cells). The flow took 42 s.
 
 | cell | count |
 |---|---|
