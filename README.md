@@ -54,21 +54,21 @@ Both run `JOBS` sessions at a time (characterisation, views, flows and generator
 
 `make access` is the pin-access test, and `make test` runs it after the cases. `python3 -m upd.check.access` writes a DEF in which every library cell and every drawn case stands in both orientations (R0 and MX) at seven consecutive site offsets, each with sg13g2_inv_1 on its left and sg13g2_buf_1 on its right and a net on every pin, and has OpenROAD read the platform's technology and cell LEFs with the project's LEFs and run the detailed router's `pin_access` on Metal1 to Metal5. It does so once with the template's tracks and once with the platform's stock make_tracks.tcl, under which a cell's access pattern repeats only every seven sites. It fails on any pin without an access point, naming the cell, orientation, site offset, track set and pin, and on a run that stops, times out or prints a line it cannot read. It prints, for each pin, the access points that the router found over the cell's distinct placements, and keeps its DEF, script and log in `build/access/`.
 
-`.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage and ends by printing `signoff/pending`. Two runs of commit 777b7b3 on fresh clones, made at the same time on separate cores of one eight-core machine, took these times:
+`.ci/run` is the CI entry. It installs what it uses, points HOME at a fresh temporary folder, runs `make test`, prints the wall time of each stage and ends by printing `signoff/pending`. Two runs of commit f3112d1 on fresh clones of one eight-core machine took these times. The six-core run went beside a two-core run of the commit before it, and the two-core run started as the six-core one ended.
 
 | stage | six cores, `taskset -c 2-7` (s) | two cores, `taskset -c 0,1` (s) | share on two cores for ten cells (s) |
 |---|---|---|---|
-| make views | 225 | 236 | 120 |
-| make unit | 224 | 226 | 240 |
-| make case-misses characterise | 1335 | 1559 | 1120 |
-| make liberty models | 3 | 6 | |
-| make block | 102 | 139 | 150 |
-| make signoff | 283 | 655 | 450 |
-| make cases | 354 | 381 | 300 with access |
-| make access | 204 | 214 | |
-| whole run | 2732 | 3418 | 2380 |
+| make views | 114 | 126 | 120 |
+| make unit | 169 | 136 | 240 |
+| make case-misses characterise | 735 | 914 | 1120 |
+| make liberty models | 1 | 2 | |
+| make block | 55 | 100 | 150 |
+| make signoff | 155 | 432 | 450 |
+| make cases | 208 | 245 | 300 with access |
+| make access | 104 | 116 | |
+| whole run | 1542 | 2072 | 2380 |
 
-The two-core run is over the planned total, and views, characterisation with the listed-miss check, signoff and the cases are over their shares (aim:ci_two_cores in signoff/pending). The layout writer took 3.5 minutes on upd_domor4_1 here at commit 82f7a3b as well as at this one, and the listed-miss check of upd_ptap8_1 alone takes about 20 minutes of one core.
+The two-core run is within the planned total, but views and the cases with access are over their shares (aim:ci_two_cores in signoff/pending).
 
 ## Layout writer
 
