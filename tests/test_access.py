@@ -3,6 +3,7 @@ import re
 import tempfile
 import unittest
 
+from upd import template as templates
 from upd.check import access
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -93,6 +94,15 @@ class InputTest(unittest.TestCase):
     def test_missing_lef_fails(self):
         with self.assertRaisesRegex(access.AccessError, "no such LEF file"):
             access.macros(os.path.join(self.folder.name, "missing.lef"))
+
+    def test_missing_or_garbled_template_fails(self):
+        with self.assertRaisesRegex(templates.TemplateError, "missing.yaml: no such template file"):
+            access.read_template(os.path.join(self.folder.name, "missing.yaml"))
+        garbled = self.write("grid: [x_pitch\n")
+        with self.assertRaisesRegex(templates.TemplateError, "case.lef: line 2: garbled YAML"):
+            access.read_template(garbled)
+        with self.assertRaisesRegex(access.AccessError, "no grid, site width or height"):
+            access.read_template(self.write("grid: {x_pitch: 0.48}\n"))
 
     def test_lef_without_a_macro_fails(self):
         with self.assertRaisesRegex(access.AccessError, "no MACRO"):

@@ -196,6 +196,16 @@ class HoldOnlyTest(unittest.TestCase):
         self.assertIn("hold_loop, which is not among the run folders", out)
 
 
+class RevisionTest(unittest.TestCase):
+    def test_commit_is_named(self):
+        self.assertRegex(block.revision(ROOT), r"^commit [0-9a-f]{7,}( with uncommitted changes)?$")
+
+    def test_outside_a_checkout_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaisesRegex(block.BlockError, r"git rev-parse failed .*names the commit it was made at"):
+                block.revision(folder)
+
+
 class GarbledTest(unittest.TestCase):
     def fails(self, design, name, old, new, message):
         with Copy(design) as copy:

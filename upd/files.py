@@ -1,4 +1,5 @@
 import os
+import subprocess
 import tempfile
 
 import yaml
@@ -41,6 +42,19 @@ def shown(path):
     """A path as a generated file names it: relative to the folder the command runs in, with forward slashes."""
     relative = os.path.relpath(path) if os.path.isabs(path) else os.path.normpath(path)
     return relative.replace(os.sep, "/")
+
+
+def git(root, error, *arguments):
+    """The output of a git command run in root. A missing git or a failed command raises error, because a
+    report names the commit it was made at."""
+    try:
+        done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise error("git is not on PATH; the report names the commit it was made at") from None
+    if done.returncode != 0:
+        raise error(f"{root}: git {arguments[0]} failed ({done.stderr.strip()}); the report names the commit it "
+                    f"was made at")
+    return done.stdout
 
 
 def write_atomic(path, content):

@@ -4,8 +4,6 @@ import re
 import subprocess
 import sys
 
-import yaml
-
 from upd import template as templates
 from upd.files import write_atomic
 
@@ -136,10 +134,7 @@ def track_commands(tracks, template, platform):
 
 
 def read_template(path):
-    if not os.path.isfile(path):
-        raise AccessError(f"{path}: no such file")
-    with open(path, encoding="utf-8") as handle:
-        data = yaml.safe_load(handle)
+    data = templates.load(path)
     try:
         return {"grid": {"x_pitch": float(data["grid"]["x_pitch"]), "y_pitch": float(data["grid"]["y_pitch"])},
                 "site": float(data["site"]["width"]), "height": float(data["height"])}

@@ -3,12 +3,11 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from collections import Counter
 
 from upd import spec as specs, stimulus
-from upd.files import ROOT, write_atomic
+from upd.files import ROOT, git, write_atomic
 from upd.model import characterise, liberty
 from upd.check import buffers
 
@@ -255,10 +254,10 @@ def section(design, specs_folder):
     if design.probe is not None:
         instance, cell = design.probe
         spec_path = os.path.join(specs_folder, f"{cell}.yaml")
+        point_transition, point_load = stimulus.comparison_point()
         lines += [f"A to X of {instance} ({cell}) by OpenSTA on the routed design, beside the `when` arc of the "
                   "corner's project Liberty at the comparison point (input transition "
-                  f"{stimulus.TRANSITIONS_NS[stimulus.COMPARISON[0]] * 1000:.1f} ps, load "
-                  f"{stimulus.LOADS_PF[stimulus.COMPARISON[1]] * 1000:.1f} fF). The instance's own input "
+                  f"{point_transition * 1000:.1f} ps, load {point_load * 1000:.1f} fF). The instance's own input "
                   "slew and load differ from that point, as the columns give.", "",
                   "| code | corner | rise (ps) | fall (ps) | Liberty rise (ps) | Liberty fall (ps) | "
                   "input slew (ps) | load (fF) |", "|---|---|---|---|---|---|---|---|"]
@@ -297,13 +296,8 @@ def section(design, specs_folder):
 
 
 def revision(root):
-    try:
-        head = subprocess.run(["git", "-C", root, "rev-parse", "--short", "HEAD"], check=True,
-                              capture_output=True, text=True).stdout.strip()
-        dirty = subprocess.run(["git", "-C", root, "status", "--porcelain", "--untracked-files=no"], check=True,
-                               capture_output=True, text=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "an unknown commit"
+    head = git(root, BlockError, "rev-parse", "--short", "HEAD").strip()
+    dirty = git(root, BlockError, "status", "--porcelain", "--untracked-files=no").strip()
     return f"commit {head}" + (" with uncommitted changes" if dirty else "")
 
 

@@ -1,11 +1,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 
 from upd import circuit, spec as specs, stimulus
-from upd.files import ROOT, read_text, shown, write_atomic
+from upd.files import ROOT, git, read_text, shown, write_atomic
 from upd.model import characterise, corner as corners
 from upd.model.mn2_report import CELL, CORNERS, DEVICE, EDGES, GENERATOR, HEADER, REPORT, VARIANTS, StudyError
 
@@ -119,18 +118,8 @@ def study(spec_path, netlist, folder, limits=corners.LIMITS, progress=sys.stdout
 
 def revision(root=ROOT):
     """The commit checked out, and the files under SOURCES that differ from it."""
-    def git(*arguments):
-        try:
-            done = subprocess.run(["git", *arguments], cwd=root, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise StudyError("git is not on PATH; the report names the commit it ran at") from None
-        if done.returncode != 0:
-            raise StudyError(f"{root}: git {arguments[0]} failed ({done.stderr.strip()}); the report names the "
-                             f"commit it ran at")
-        return done.stdout
-
-    commit = git("rev-parse", "HEAD").strip()
-    status = git("status", "--porcelain", "--untracked-files=all", "--", *SOURCES)
+    commit = git(root, StudyError, "rev-parse", "HEAD").strip()
+    status = git(root, StudyError, "status", "--porcelain", "--untracked-files=all", "--", *SOURCES)
     changed = sorted(line[3:].split(" -> ")[-1] for line in status.splitlines() if line.strip())
     return commit, changed
 
