@@ -1,4 +1,4 @@
-* select code steps of upd_pdly4_1 at the comparison point, read by python3 -m upd.check.steps
+* select code steps and output transitions of upd_pdly4_1 at the comparison point, read by python3 -m upd.check.steps
 vdd vdd 0 {vdd}
 vss vss 0 0
 * one rising and one falling edge of 0.0966 ns from 20% to 80%, a straight ramp of 0.161 ns
@@ -24,4 +24,13 @@ c3 x3 0 0.0234p
 .meas tran d2_upd_pdly4_1_fall trig v(a) val={vdd*0.5} fall=1 targ v(x2) val={vdd*0.5} fall=1
 .meas tran d3_upd_pdly4_1_rise trig v(a) val={vdd*0.5} rise=1 targ v(x3) val={vdd*0.5} rise=1
 .meas tran d3_upd_pdly4_1_fall trig v(a) val={vdd*0.5} fall=1 targ v(x3) val={vdd*0.5} fall=1
+* s<code>_upd_pdly4_1_<input edge>: the 20% to 80% transition of X on that edge
+.meas tran s0_upd_pdly4_1_rise trig v(x0) val={vdd*0.2} rise=1 targ v(x0) val={vdd*0.8} rise=1
+.meas tran s0_upd_pdly4_1_fall trig v(x0) val={vdd*0.8} fall=1 targ v(x0) val={vdd*0.2} fall=1
+.meas tran s1_upd_pdly4_1_rise trig v(x1) val={vdd*0.2} rise=1 targ v(x1) val={vdd*0.8} rise=1
+.meas tran s1_upd_pdly4_1_fall trig v(x1) val={vdd*0.8} fall=1 targ v(x1) val={vdd*0.2} fall=1
+.meas tran s2_upd_pdly4_1_rise trig v(x2) val={vdd*0.2} rise=1 targ v(x2) val={vdd*0.8} rise=1
+.meas tran s2_upd_pdly4_1_fall trig v(x2) val={vdd*0.8} fall=1 targ v(x2) val={vdd*0.2} fall=1
+.meas tran s3_upd_pdly4_1_rise trig v(x3) val={vdd*0.2} rise=1 targ v(x3) val={vdd*0.8} rise=1
+.meas tran s3_upd_pdly4_1_fall trig v(x3) val={vdd*0.8} fall=1 targ v(x3) val={vdd*0.2} fall=1
 .end

@@ -1,6 +1,6 @@
-# At code 3 the four programmable delays take about 7.1 ns at the slow corner, so the 10 ns clock leaves room for
-# upd_dly4_1 ahead of them, the input delay and setup at every code.
-set clk_period 10.0
+# At code 3 the four programmable delays take about 10.8 ns at the slow corner, so the 14 ns clock leaves room
+# for upd_dly4_1 ahead of them, the input delay and setup at every code.
+set clk_period 14.0
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 

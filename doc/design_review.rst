@@ -69,7 +69,7 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
      - A fault copy with no build misses the patch, and one with a full build repeats characterisation and the block.
      - medium
      - A fault's build remakes only the patched cell's views (``make cell-views``).
-     - signoff faults in ``signoff run`` catches pdly4_select_swap, domor4_delay_cut_odd, domor4_delay_cut_even and domor4_no_mn3, each built this way.
+     - signoff faults in ``signoff run`` catches pdly4_select_swap, pdly4_no_drive, domor4_delay_cut_odd, domor4_delay_cut_even and domor4_no_mn3, each built this way.
    * - R10
      - Low keeper ratios on kit-size evaluation devices give keepers or fingers that the spec rejects or the PCell draws without contacts.
      - high
@@ -158,13 +158,13 @@ A figure in a failing case comes from *Design review*, and a figure in the last 
    * - M4
      - A generator change that drops the drive pair of upd_pdly4_1 passes LVS and pdly4_code while the output transition grows from 107 ps to about 1 ns.
      - medium
-     - The pdly4 bench prints the output transition over sg13g2_mux4_1's, and a row bounds the ratio at 1.2.
-     - None yet (plan:review:M4).
+     - The pdly4 bench prints the greatest output transition over its codes and edges over sg13g2_mux4_1's A0 to X rise_transition at the comparison point in the kit's Liberty of the corner, and the project's own row pdly4_slew_ratio bounds the ratio at 1.2.
+     - Row pdly4_slew_ratio (0.947 at tt and 0.952 at ss in ``signoff run``). The planted fault pdly4_no_drive fails it (8.64 at tt and 10.22 at ss). tests/test_steps.py holds the reference against the kit's Liberty entries and the bench's transition against the committed Liberty's.
    * - M5
      - The last step of upd_pdly4_1 is far below the others, because the last tap drives no next element.
      - medium
-     - Every tap carries the same load, and the least step is at least 0.8 of the greatest.
-     - None yet (plan:review:M5).
+     - Every tap carries the same load: the last tap also drives the first stage of one more element, whose output drives nothing. The least step is at least 0.8 of the greatest over both edges.
+     - Row pdly4_step_ratio (0.842 at tt and 0.831 at ss in ``signoff run``), with row pdly4_code (307.8 ps at tt, 508.5 ps at ss). tests/test_steps.py holds the ratio against a hand calculation from the four code delays of the bench.
    * - M6
      - Sizing S1 of the domino gate leaves a transient GMN2 margin of only 27 mV at ff 150 C.
      - high

@@ -10,6 +10,8 @@ from upd.model import liberty
 from upd.check import block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# delay_line/upd is build/block/delay_line/upd as `make block` wrote it once upd_pdly4_1 had even steps and the
+# block a 14 ns clock; hold_chain/upd is kept from an earlier run
 CASES = os.path.join(ROOT, "tests", "cases", "block")
 BUFFERS = os.path.join(ROOT, "tests", "cases", "buffers", "delay_line.txt")
 SLOW_LIBERTY = os.path.join(ROOT, "liberty", "upd_ss_1p08V_125C.lib")
@@ -68,12 +70,12 @@ class CommittedTest(unittest.TestCase):
     def test_both_designs(self):
         status, out, text = run(os.path.join(CASES, "delay_line"), os.path.join(CASES, "hold_chain"))
         self.assertEqual(status, 0, out)
-        self.assertIn("Worst setup slack at the slow corner: 1.016 ns (code 3)", text)
+        self.assertIn("Worst setup slack at the slow corner: 1.769 ns (code 3)", text)
         # the Liberty columns follow the committed Liberty, which FigureTest checks on its own
-        self.assertRegex(text, r"\| 3 \| slow \| 1778 \| 1665 \| [0-9.]+ \| [0-9.]+ \| 77 \| 6\.4 \|")
+        self.assertRegex(text, r"\| 3 \| slow \| 2627 \| 2486 \| [0-9.]+ \| [0-9.]+ \| 93 \| 11\.4 \|")
         self.assertIn("Hold repair inserted 14 sg13g2_dlygate4sd3_1, 228.6 um2 in all.", text)
         self.assertIn("It names sg13g2_dlygate4sd3_1 as the buffer that hold repair takes.", text)
-        self.assertIn("| global placement (remove_buffers, buffer_ports) | port buffer | sg13g2_buf_1 | 6 |", text)
+        self.assertIn("| global placement (remove_buffers, buffer_ports) | port buffer | sg13g2_buf_1 | 7 |", text)
 
 
 class SlackTest(unittest.TestCase):
@@ -138,9 +140,9 @@ class InsertionTest(unittest.TestCase):
         self.assertIn("1 upd_dly4_1 inserted as repair", out)
 
     def test_delay_cell_as_hold_cell(self):
-        status, out, text = self.inserted("stage 4_1_cts hold9 upd_hold1_1 CORE 12.7008")
+        status, out, text = self.inserted("stage 4_1_cts hold9 upd_hold1_1 CORE 14.5152")
         self.assertEqual(status, 0, out)
-        self.assertIn("Hold repair inserted 1 upd_hold1_1, 12.7 um2 in all.", text)
+        self.assertIn("Hold repair inserted 1 upd_hold1_1, 14.5 um2 in all.", text)
 
 
 class HoldOnlyTest(unittest.TestCase):
@@ -271,12 +273,12 @@ class GarbledTest(unittest.TestCase):
 
 class FigureTest(unittest.TestCase):
     def test_arc_delay_by_hand(self):
-        # u_pdly1/A at 3.615 ns and u_pdly1/X at 5.393 ns in the committed path
+        # u_pdly1/A at 4.488 ns and u_pdly1/X at 7.115 ns in the committed path
         delay, slew, load = block.arc_delay(os.path.join(CASES, "delay_line", "upd", "arc_3_slow_rise.json"),
                                             "u_pdly1")
-        self.assertAlmostEqual(delay, 5.393 - 3.615, places=9)
-        self.assertAlmostEqual(slew, 0.07747, places=9)
-        self.assertAlmostEqual(load, 6.368, places=9)
+        self.assertAlmostEqual(delay, 7.115 - 4.488, places=9)
+        self.assertAlmostEqual(slew, 0.09307, places=9)
+        self.assertAlmostEqual(load, 11.36, places=9)
 
     def test_arc_delay_against_the_table(self):
         # OpenSTA's delay of code 3, beside a bilinear reading of the same `when` table at the instance's own input

@@ -21,7 +21,7 @@ class ProgrammableTest(unittest.TestCase):
 
     def test_two_taps_count(self):
         devices = circuit.devices(self.two)
-        self.assertEqual(len(devices), 18)
+        self.assertEqual(len(devices), 20)
         groups = {"chain": 0, "transmission gate": 0, "select inverter": 0, "drive": 0}
         for device in devices:
             if device.name.startswith(("MPT", "MNT")):
@@ -32,7 +32,7 @@ class ProgrammableTest(unittest.TestCase):
                 groups["drive"] += 1
             else:
                 groups["chain"] += 1
-        self.assertEqual(groups, {"chain": 8, "transmission gate": 4, "select inverter": 2, "drive": 4})
+        self.assertEqual(groups, {"chain": 10, "transmission gate": 4, "select inverter": 2, "drive": 4})
 
     def test_every_gate_driven(self):
         for loaded in (self.two, self.eight):
@@ -62,9 +62,32 @@ class ProgrammableTest(unittest.TestCase):
 
     def test_order(self):
         names = [device.name for device in circuit.devices(self.two)]
-        self.assertEqual(names, ["MP0", "MN0", "MP1", "MN1", "MP2", "MN2", "MP3", "MN3",
+        self.assertEqual(names, ["MP0", "MN0", "MP1", "MN1", "MP2", "MN2", "MP3", "MN3", "MP4", "MN4",
                                  "MPT0_0_1", "MNT0_0_1", "MPT0_0_0", "MNT0_0_0",
                                  "MPS0", "MNS0", "MPD0", "MND0", "MPD1", "MND1"])
+
+    def test_last_tap_loaded_as_the_others(self):
+        # the first stage of one more element hangs on the last tap, so that every tap drives the same stage input
+        for loaded in (self.two, self.eight, load("specs/upd_pdly4_1.yaml")):
+            devices = circuit.devices(loaded)
+            last = f"t{loaded['taps'] - 1}"
+            with self.subTest(cell=loaded["cell"]):
+                for tap in range(loaded["taps"]):
+                    stages = [device for device in devices if device.gate == f"t{tap}"
+                              and not device.name.startswith(("MPT", "MNT"))]
+                    self.assertEqual(sorted((d.kind, d.w, d.l) for d in stages),
+                                     [("nmos", loaded["element"][0]["wn"], loaded["element"][0]["l"]),
+                                      ("pmos", loaded["element"][0]["wp"], loaded["element"][0]["l"])])
+                dummy = [device for device in devices if device.gate == last and device.drain == f"h{loaded['taps']}"]
+                self.assertEqual(len(dummy), 2)
+                self.assertFalse(any(device.gate == f"h{loaded['taps']}" for device in devices),
+                                 "the dummy stage's output drives nothing")
+
+    def test_first_level_from_the_last_taps(self):
+        # the multiplexer of the last taps sits next to the chain, so it comes first in circuit order
+        names = [device.name for device in circuit.devices(load("specs/upd_pdly4_1.yaml"))
+                 if device.name.startswith("MPT0_")]
+        self.assertEqual(names, ["MPT0_1_1", "MPT0_1_0", "MPT0_0_1", "MPT0_0_0"])
 
     def test_chain_nets(self):
         devices = by_name(circuit.devices(self.two))
@@ -76,7 +99,7 @@ class ProgrammableTest(unittest.TestCase):
 
     def test_eight_taps(self):
         devices = circuit.devices(self.eight)
-        self.assertEqual(len(devices), 70)
+        self.assertEqual(len(devices), 72)
         named = by_name(devices)
         self.assertEqual(named["MPD0"].gate, "m2_0")
         self.assertEqual(named["MND0"].gate, "m2_0")

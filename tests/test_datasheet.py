@@ -234,10 +234,39 @@ class KitChainTest(unittest.TestCase):
             both = {corner: figure for corner in ("tt", "ss")}
             with self.subTest(delays=delays):
                 found = datasheet.code_rows(spec, both, both)
-                self.assertEqual(found[-1][0], "Least step")
-                self.assertEqual(found[-1][3], least)
-                self.assertEqual(found[-1][4], f"{2 * float(least):.1f}")
+                self.assertEqual(found[-2][0], "Least step")
+                self.assertEqual(found[-2][3], least)
+                self.assertEqual(found[-2][4], f"{2 * float(least):.1f}")
                 self.assertEqual(found[2][:3], ["2", "1", "0"])
+                self.assertEqual([row[0] for row in found[4:7]], ["Step 0 to 1", "Step 1 to 2", "Step 2 to 3"])
+
+    def test_step_ratio_wherever_the_least_and_greatest_lie(self):
+        # steps of 80, 150 and 170 ps in three orders: the least over the greatest is 80 / 170 = 0.471
+        spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
+        for delays in ((0.1, 0.18, 0.33, 0.5), (0.1, 0.27, 0.42, 0.5), (0.1, 0.25, 0.42, 0.5)):
+            figure = {"codes": [{"cell_rise": delay, "cell_fall": delay} for delay in delays]}
+            both = {corner: figure for corner in ("tt", "ss")}
+            with self.subTest(delays=delays):
+                found = datasheet.code_rows(spec, both, both)
+                self.assertEqual(found[-1][0], "Least over greatest step")
+                self.assertEqual(found[-1][3:], ["0.471"] * 8)
+                self.assertAlmostEqual(datasheet.step_ratio(figure, 4), 0.08 / 0.17)
+
+    def test_step_ratio_over_both_edges(self):
+        # the rise steps are even and the fall steps 100, 100 and 120 ps: over both edges 100 / 120 = 0.833, and the
+        # least and greatest may lie on either edge
+        for rise, fall in (((0.1, 0.2, 0.3, 0.4), (0.1, 0.2, 0.3, 0.42)), ((0.1, 0.2, 0.3, 0.42), (0.1, 0.2, 0.3, 0.4))):
+            figure = {"codes": [{"cell_rise": r, "cell_fall": f} for r, f in zip(rise, fall)]}
+            with self.subTest(rise=rise):
+                self.assertAlmostEqual(datasheet.step_ratio(figure, 4), 0.1 / 0.12)
+
+    def test_no_step_above_zero_has_no_ratio(self):
+        spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
+        figure = {"codes": [{"cell_rise": delay, "cell_fall": delay} for delay in (0.5, 0.4, 0.3, 0.3)]}
+        both = {corner: figure for corner in ("tt", "ss")}
+        self.assertIsNone(datasheet.step_ratio(figure, 4))
+        self.assertEqual(datasheet.code_rows(spec, both, both)[-1][3], "none above 0")
+        self.assertIn("no step above 0", datasheet.ratio_text(spec, both, both))
 
     def test_kit_cell_missing(self):
         spec = specs.load(os.path.join(ROOT, "specs", f"{PROGRAMMABLE}.yaml"))
@@ -283,6 +312,16 @@ class ProgrammableTest(unittest.TestCase):
         steps = [min(columns[corner][code][edge] - columns[corner][code - 1][edge] for code in range(1, 4))
                  for corner in ("tt", "ss") for edge in (0, 1)]
         self.assertEqual(found["Least step"][3:7], [f"{step * 1000:.1f}" for step in steps])
+        for code in range(1, 4):
+            with self.subTest(step=code):
+                self.assertEqual(found[f"Step {code - 1} to {code}"][3:7],
+                                 [f"{(columns[corner][code][edge] - columns[corner][code - 1][edge]) * 1000:.1f}"
+                                  for corner in ("tt", "ss") for edge in (0, 1)])
+        for corner in ("tt", "ss"):
+            every = [columns[corner][code][edge] - columns[corner][code - 1][edge] for code in range(1, 4)
+                     for edge in (0, 1)]
+            with self.subTest(corner=corner):
+                self.assertIn(f"{min(every) / max(every):.3f} at {corner}", self.page)
 
     def test_kit_chain_columns(self):
         found = rows(section(self.page, "Select codes"))

@@ -79,11 +79,13 @@ def _transmission_gate(name, output, source, n_gate, p_gate, size):
 def _programmable(spec):
     out = []
 
-    # delay chain
+    # delay chain, with the first stage of one more element on the last tap, whose output drives nothing, so that
+    # every tap carries the same stage input and the last step is as long as the others
     taps = tap_nets(spec)
     for index, output in enumerate(taps):
         gate = "A" if index == 0 else taps[index - 1]
         out += _inverter(index, gate, output, spec["element"][index % 2])
+    out += _inverter(len(taps), taps[-1], f"h{spec['taps']}", spec["element"][0])
 
     # multiplexer tree, each level followed by its select inverter
     # Muxes run from the last to the first and input 1 comes before input 0, so that the mux placed next to the

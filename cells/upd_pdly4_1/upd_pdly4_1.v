@@ -9,11 +9,11 @@ module upd_pdly4_1 (X, A, S0, S1);
 
   // delays at the comparison point of the tt Liberty
   specify
-    if (!S1 && !S0) (A => X) = (0.531, 0.494);
-    if (!S1 && S0) (A => X) = (0.723, 0.685);
-    if (S1 && !S0) (A => X) = (0.955, 0.919);
-    if (S1 && S0) (A => X) = (1.078, 1.056);
-    ifnone (A => X) = (1.078, 1.056);
+    if (!S1 && !S0) (A => X) = (0.576, 0.578);
+    if (!S1 && S0) (A => X) = (0.884, 0.897);
+    if (S1 && !S0) (A => X) = (1.234, 1.262);
+    if (S1 && S0) (A => X) = (1.548, 1.586);
+    ifnone (A => X) = (1.548, 1.586);
   endspecify
 endmodule
 `endcelldefine

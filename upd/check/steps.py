@@ -7,12 +7,21 @@ import sys
 # signoff runs this module as a bench's post under the machine's python3, so it imports the standard library only
 
 EDGES = ("rise", "fall")
-MEASURE_NAME = re.compile(r"^d(\d+)_(\w+)_(rise|fall)$")
+# d<group>_<member>_<edge> is a delay from the input to the output, s<group>_<member>_<edge> the output's 20% to 80%
+# transition on that input edge
+DELAY, TRANSITION = "d", "s"
+MEASURE_NAME = re.compile(r"^([ds])(\d+)_(\w+)_(rise|fall)$")
 MEASURE_LINE = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\S+)\s", re.I)
 VALUE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)(.*)$")
 PLACE = re.compile(r"^(?:\s+targ=\s*\S+\s+trig=\s*\S+)?\s*$")
 FAILED_LINE = re.compile(r"^\s*(?:\.?meas(?:ure)?\s+\w+\s+(\w+)\b.*failed!|error:\s*measure\s+(\w+))", re.I)
 INPUT = "the input"
+# the transition that the slew ratio divides by: sg13g2_mux4_1's A0 to X rise_transition at the comparison point (an
+# input transition of 0.0966 ns and a load of 0.0234 pF), the arc that code 0 takes through the kit chain, in the
+# kit's sg13g2_stdcell_typ_1p20V_25C.lib for tt and sg13g2_stdcell_slow_1p08V_125C.lib for ss; tests/test_steps.py
+# reads both entries from the kit's files again
+REFERENCE_CELL = "sg13g2_mux4_1"
+REFERENCE_TRANSITION_PS = {"tt": 112.279, "ss": 173.716}
 
 
 class StepsError(Exception):
@@ -26,9 +35,10 @@ def _text(path, what):
         return handle.read()
 
 
-def measures(deck, where):
-    """The delay measures of a deck as {name: (group, member, input edge)}. Every measure of the deck must
-    be named d<group>_<member>_<rise|fall>, where the group is a whole number that orders the groups."""
+def every_measure(deck, where):
+    """The measures of a deck as {name: (kind, group, member, input edge)}. Every measure of the deck must be named
+    d<group>_<member>_<rise|fall> (a delay) or s<group>_<member>_<rise|fall> (an output transition), where the
+    group is a whole number that orders the groups, and the deck must have delays."""
     found = {}
     for number, line in enumerate(deck.splitlines(), 1):
         match = MEASURE_LINE.match(line)
@@ -38,13 +48,19 @@ def measures(deck, where):
         parts = MEASURE_NAME.match(name)
         if not parts:
             raise StepsError(f"{where}: line {number}: the measure {name!r} is not named "
-                             f"d<group>_<member>_<rise|fall>")
+                             f"d<group>_<member>_<rise|fall> or s<group>_<member>_<rise|fall>")
         if name in found:
             raise StepsError(f"{where}: line {number}: the measure {name!r} is defined twice")
-        found[name] = (int(parts.group(1)), parts.group(2), parts.group(3))
-    if not found:
+        found[name] = (parts.group(1), int(parts.group(2)), parts.group(3), parts.group(4))
+    if not any(kind == DELAY for kind, _, _, _ in found.values()):
         raise StepsError(f"{where}: the deck has no delay measures")
     return found
+
+
+def measures(deck, where, kind=DELAY):
+    """The measures of one kind (DELAY or TRANSITION) as {name: (group, member, input edge)}."""
+    return {name: (group, member, edge) for name, (found, group, member, edge) in every_measure(deck, where).items()
+            if found == kind}
 
 
 def readings(log, names, where):
@@ -91,21 +107,62 @@ def groups(names, values, where):
     return {edge: sorted(table[edge].items()) for edge in EDGES}
 
 
-def least_margin(ordered):
-    """The least margin from the slowest member of each group to the fastest of the next, as
+def margins(ordered):
+    """The margin from the slowest member of each group to the fastest of the next, as a list of
     (margin, (group, slowest member), (group, fastest member)). ordered is [(group, {member: delay}), ...]."""
     if len(ordered) < 2:
         raise StepsError(f"{len(ordered)} group{'s' * (len(ordered) != 1)}: a margin needs two groups or more")
-    least = None
+    out = []
     for (early, before), (late, after) in zip(ordered, ordered[1:]):
         if not before or not after:
             raise StepsError(f"group {early if not before else late} is empty")
         slowest = max(before, key=before.get)
         fastest = min(after, key=after.get)
-        margin = after[fastest] - before[slowest]
-        if least is None or margin < least[0]:
-            least = (margin, (early, slowest), (late, fastest))
-    return least
+        out.append((after[fastest] - before[slowest], (early, slowest), (late, fastest)))
+    return out
+
+
+def least_margin(ordered):
+    """The least of margins(ordered), the first of equal ones."""
+    return min(margins(ordered), key=lambda item: item[0])
+
+
+def step_ratio(names, values, where):
+    """The least margin over the greatest, over both input edges, as (ratio, least, greatest), each margin given as
+    (margin, input edge, (group, member), (group, member)). With one member a group, as the codes of a programmable
+    cell are, a margin is the step from one code to the next."""
+    every = []
+    for edge, ordered in groups(names, values, where).items():
+        try:
+            found = margins(ordered)
+        except StepsError as error:
+            raise StepsError(f"{where}: input {edge}: {error}") from None
+        every += [(margin, edge, early, late) for margin, early, late in found]
+    least = min(every, key=lambda item: item[0])
+    greatest = max(every, key=lambda item: item[0])
+    if greatest[0] <= 0:
+        raise StepsError(f"{where}: no margin is above 0 (the greatest is {greatest[0]:.3f} ps), so they have no ratio")
+    return least[0] / greatest[0], least, greatest
+
+
+def greatest_transition(names, values, where):
+    """The greatest output transition in ps, as (transition, (group, member, input edge))."""
+    if not names:
+        raise StepsError(f"{where}: the deck has no transition measures")
+    name = max(names, key=lambda key: values[key])
+    if values[name] <= 0:
+        raise StepsError(f"{where}: the transition {name} is {values[name] * 1e12:.3f} ps, not above 0")
+    return values[name] * 1e12, names[name]
+
+
+def reference_transition(corner):
+    """REFERENCE_TRANSITION_PS of a corner, which must be one of the sign-off corners."""
+    if not corner:
+        raise StepsError("no --corner and no SIGNOFF_CORNER, so the reference transition is unknown")
+    if corner not in REFERENCE_TRANSITION_PS:
+        raise StepsError(f"corner {corner!r} has no reference transition of {REFERENCE_CELL} "
+                         f"(known: {', '.join(REFERENCE_TRANSITION_PS)})")
+    return REFERENCE_TRANSITION_PS[corner]
 
 
 def figures(names, values, from_input, where):
@@ -136,16 +193,40 @@ def report(result, prefix):
     return "\n".join(lines) + "\n"
 
 
+def ratio_report(ratio, least, greatest, prefix):
+    lines = [f"{prefix}_ratio = {ratio:.6f}"]
+    for what, (margin, edge, early, late) in (("least", least), ("greatest", greatest)):
+        lines.append(f"{what} margin {margin:.3f} ps, input {edge}, from {_label(early)} to {_label(late)}")
+    return "\n".join(lines) + "\n"
+
+
+def transition_report(transition, place, corner, reference):
+    group, member, edge = place
+    return (f"slew_ps = {transition:.6f}\n"
+            f"slew_ratio = {transition / reference:.6f}\n"
+            f"greatest transition {transition:.3f} ps, {member} (group {group}) on input {edge}, over "
+            f"{REFERENCE_CELL}'s {reference:.3f} ps at {corner}\n")
+
+
 def main(argv):
     parser = argparse.ArgumentParser(
         prog="python3 -m upd.check.steps",
         description="Prints the least delay margin from each group of a bench's delay measures to the next, "
-                    "for both input edges, as PREFIX_ps.")
-    parser.add_argument("deck", help="the bench deck, whose measures are named d<group>_<member>_<rise|fall>")
+                    "for both input edges, as PREFIX_ps, and on request the least margin over the greatest and "
+                    "the greatest output transition over the kit's reference.")
+    parser.add_argument("deck", help="the bench deck, whose measures are named d<group>_<member>_<rise|fall> "
+                                     "(delays) and s<group>_<member>_<rise|fall> (output transitions)")
     parser.add_argument("--log", help="the ngspice output (default: run.log in $SIGNOFF_DIR)")
     parser.add_argument("--prefix", default="step", help="the figure's name before _ps (default: step)")
     parser.add_argument("--from-input", action="store_true",
                         help="lead the groups with the input itself at a delay of 0")
+    parser.add_argument("--ratio", action="store_true",
+                        help="also print PREFIX_ratio, the least margin over the greatest over both edges, "
+                             "without the input's lead")
+    parser.add_argument("--slew-ratio", action="store_true",
+                        help=f"also print slew_ps, the greatest output transition, and slew_ratio, that over "
+                             f"{REFERENCE_CELL}'s at the corner; the deck must measure transitions")
+    parser.add_argument("--corner", help="the corner of the run (default: $SIGNOFF_CORNER)")
     args = parser.parse_args(argv)
 
     try:
@@ -155,13 +236,25 @@ def main(argv):
             if not folder:
                 raise StepsError("no --log and no SIGNOFF_DIR, so there is no ngspice output to read")
             log_path = os.path.join(folder, "run.log")
-        names = measures(_text(args.deck, "deck"), args.deck)
-        values = readings(_text(log_path, "ngspice output"), names, log_path)
+        deck = _text(args.deck, "deck")
+        names = measures(deck, args.deck)
+        transitions = measures(deck, args.deck, TRANSITION)
+        if transitions and not args.slew_ratio:
+            raise StepsError(f"{args.deck}: the deck measures output transitions, which only --slew-ratio reads")
+        if args.slew_ratio:
+            corner = args.corner or os.environ.get("SIGNOFF_CORNER")
+            reference = reference_transition(corner)
+        values = readings(_text(log_path, "ngspice output"), {**names, **transitions}, log_path)
         result = figures(names, values, args.from_input, log_path)
+        text = report(result, args.prefix)
+        if args.ratio:
+            text += ratio_report(*step_ratio(names, values, log_path), args.prefix)
+        if args.slew_ratio:
+            text += transition_report(*greatest_transition(transitions, values, args.deck), corner, reference)
     except StepsError as error:
         print(f"upd.check.steps: {error}", file=sys.stderr)
         return 1
-    sys.stdout.write(report(result, args.prefix))
+    sys.stdout.write(text)
     return 0
 
 

@@ -303,19 +303,48 @@ def figure_rows(spec, cell, kit_cell, area):
     return rows
 
 
+def code_steps(figure, key, taps):
+    """The increase of delay from each code to the next, in ns."""
+    return [figure["codes"][code][key] - figure["codes"][code - 1][key] for code in range(1, taps)]
+
+
+def step_ratio(figure, taps):
+    """The least step over the greatest, over both edges, as the pdly rows of signoff/upd.toml take it; None where
+    no step is above 0."""
+    every = [step for key in CURVES for step in code_steps(figure, key, taps)]
+    return min(every) / max(every) if max(every) > 0 else None
+
+
 def code_rows(spec, cell, kit_cell):
-    """Each code's delay at the comparison point, and the least step from one code to the next."""
+    """Each code's delay at the comparison point, each step from one code to the next, the least step, and the
+    least step over the greatest."""
     sources = [cell[corner] for corner in CORNERS] + [kit_cell[corner] for corner in CORNERS]
     columns = [(figure, key) for figure in sources for key in CURVES]
+    blank = [""] * len(characterise.select_pins(spec))
     rows = []
     for code in range(spec["taps"]):
         levels = characterise.code_levels(spec, code)
         rows.append([str(code)] + [str(levels[pin]) for pin in characterise.select_pins(spec)]
                     + [ps(figure["codes"][code][key]) for figure, key in columns])
-    steps = [min(figure["codes"][code][key] - figure["codes"][code - 1][key] for code in range(1, spec["taps"]))
-             for figure, key in columns]
-    rows.append(["Least step"] + [""] * len(characterise.select_pins(spec)) + [ps(step) for step in steps])
+    steps = [code_steps(figure, key, spec["taps"]) for figure, key in columns]
+    for code in range(1, spec["taps"]):
+        rows.append([f"Step {code - 1} to {code}"] + blank + [ps(found[code - 1]) for found in steps])
+    rows.append(["Least step"] + blank + [ps(min(found)) for found in steps])
+    rows.append(["Least over greatest step"] + blank
+                + [fixed(min(found) / max(found), 3) if max(found) > 0 else "none above 0" for found in steps])
     return rows
+
+
+def ratio_text(spec, cell, kit_cell):
+    """The least step over the greatest of each corner over both edges, for the cell and for the kit chain."""
+    def shown(figure):
+        ratio = step_ratio(figure, spec["taps"])
+        return "no step above 0" if ratio is None else fixed(ratio, 3)
+
+    parts = [f"{shown(cell[corner])} at {corner} (the kit chain {shown(kit_cell[corner])})" for corner in CORNERS]
+    return (f"Over both edges the least step of {spec['cell']} is {and_list(parts)} of its greatest. A row of "
+            f"signoff/upd.toml holds the same ratio at 0.8 or more, measured on the transients of the cell's own "
+            f"bench.")
 
 
 def differences(cell, kit_cell):
@@ -350,10 +379,12 @@ def code_section(spec, cell, kit_cell):
         "## Select codes",
         "",
         f"Each code's delay is taken at the comparison point, an input transition of {ps(transition)} ps and a "
-        f"load of {trimmed(load * 1000)} fF, from the arc of the Liberty whose `when` names the code. The least "
-        f"step is the smallest increase of delay from one code to the next.",
+        f"load of {trimmed(load * 1000)} fF, from the arc of the Liberty whose `when` names the code. A step is "
+        f"the increase of delay from one code to the next, and the least step is the smallest of them.",
         "",
         *table(header, code_rows(spec, cell, kit_cell)),
+        "",
+        ratio_text(spec, cell, kit_cell),
         "",
         kit_chain_text(spec),
         "",

@@ -17,12 +17,12 @@ Every view means the schematic, netlist, layout, LEF, Liberty at tt and ss, Veri
 |---|---|---|---|---|---|---|---|
 | upd_dly4_1 | 9 | 16.33 | 590.4/561.3 | 971.1/898.4 | 1.61 | DLY4 | sg13g2_dlygate4sd3_1, 16.33 um2, 463.6/480.2 ps tt |
 | upd_hold1_1 | 8 | 14.52 | 460.3/434.4 | 751.9/704.5 | 1.41 | DLYHOLD4 | sg13g2_dlygate4sd1_1, 14.52 um2, 216.1/229.3 ps tt, 1.49 fF |
-| upd_pdly4_1 | 40 | 72.58 | 531.1/493.6 (code 0) to 1078.2/1056.2 (code 3) | 884.1/798.9 to 1835.4/1725.2 | 3.28 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
+| upd_pdly4_1 | 47 | 85.28 | 575.8/577.7 (code 0) to 1547.5/1585.7 (code 3) | 1000.2/931.1 to 2686.2/2545.1 | 6.68 | PROG4 | four sg13g2_dlygate4sd1_1 and sg13g2_mux4_1, 96.16 um2, 466.4/500.7 to 1119.2/1200.1 ps tt |
 | upd_domor4_1 | 42 | 76.20 | CLK to X 610.8/221.8, slowest input to X 187.3 rising | CLK to X 1012.2/342.4, input to X 279.5 rising | CLK 4.49, A to D 1.15 to 1.29 | DOMOR4 | sg13g2_or4_1, 14.52 um2, 180.1/299.5 ps tt from an input |
 
 upd_hold1_1 is the library's hold-fix cell, and OpenROAD's hold repair takes it over the kit's dlygates. Among the usable buffers whose cell_footprint contains DLY, DEL or dlygate, hold repair takes the one whose lesser delay of the two edges, driving its own input capacitance at the resizer's target slew and least over the corners, is highest over its area, and a smaller cell within 5% of that best one takes its place (RepairHold::findHoldBuffer in OpenROAD's public source). On this machine's OpenROAD a sizing whose measure at 96.6 ps was 0.97 of sg13g2_dlygate4sd3_1's was not taken, so the 5% margin may not apply to the installed version, or its target slew sets the two cells apart more than 96.6 ps does, and `make block` therefore relies on what report_buffers names. The footprint DLYHOLD4 contains DLY. Its stages are 0.15/0.15/0.13, 0.15/0.20/0.40, 0.15/0.30/0.35 and 0.74/1.12/0.13 (wn/wp/L in um), a minimum first stage for a low input capacitance, two long-L stages and the kit's drive-1 output stage, in 8 sites (14.52 um2, below the 16.33 um2 of sg13g2_dlygate4sd3_1). At the comparison point's input transition of 96.6 ps, where `python3 -m upd.check.buffers` prints the measure that upd.model.liberty.hold_measure computes (report_buffers does not print the resizer's own target slew), it is 24.38 ps/um2 at tt and 39.57 ps/um2 at ss, against 23.72 and 35.91 for sg13g2_dlygate4sd3_1, 14.12 and 20.86 for sg13g2_dlygate4sd2_1 and 10.39 and 15.45 for sg13g2_dlygate4sd1_1. Its output transition at the comparison point is 118.2/109.9 ps (rise/fall) at tt and 188.5/177.7 ps at ss, 1.14 and 1.17 times sg13g2_buf_1's rise but 1.37 and 1.35 times its fall (80.3 ps and 131.2 ps), so the falling edge misses the bound of 1.2 (aim:hold1_fall_slew in signoff/pending): within 8 sites, a third stage strong enough for that edge left the measure below sg13g2_dlygate4sd3_1's in every sizing tried on scratch copies (about 40, at schematic level and extracted, not kept). `make sizing` prints its schematic-level delay beside sg13g2_dlygate4sd1_1's. Its early tables come from the tt Liberty and its late tables from the ss Liberty. `python3 -m upd.check.holdfix --early liberty/upd_tt_1p20V_27C.lib --late liberty/upd_ss_1p08V_125C.lib`, which `make unit` runs, fails unless every entry of its cell_rise, cell_fall, rise_transition and fall_transition tables in the tt file is strictly below the entry at the same index in the ss file, and names the cell, table and index of each entry that is not. tests/test_holdfix.py also times a hold path in OpenSTA of two sg13g2_dfrbpq_1 with upd_hold1_1 between them, with the kit's typical Liberty and upd_tt read as -min and the kit's slow Liberty and upd_ss as -max. The worst hold slack is 0.513 ns in that order and 0.740 ns with the project's two files swapped (the test's two OpenSTA runs on the committed Liberty files), and the test holds the difference (227 ps) to within 10 ps of the 218 ps by which the cell's ss falling delay exceeds its tt one at the first table point.
 
-upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.40/0.40 and 0.15/0.30/0.13), a tree of transmission-gate 2:1 multiplexers picks the tap, and two drive stages follow. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). The least step from one code to the next is 123.5 ps at tt (code 2 to 3, rising X, from benches/pdly4.sp), well below the other two steps of about 190 ps and 230 ps (the Liberty at the comparison point), because the last tap drives only its transmission gate while the others also drive the next element. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.check.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
+upd_pdly4_1 delays A by one to four delay elements. Each element is a pair of inverter stages (0.15/0.60/0.80 and 0.40/0.80/0.13, wn/wp/L in um), a tree of transmission-gate 2:1 multiplexers (0.15/0.15/0.13) picks the tap, and two drive stages follow. The last tap also drives the first stage of one more element, whose output drives nothing, so that every tap drives the same stage input. The code is the binary value of S1 S0 with S0 as the least significant bit, and code 0 selects the first tap. The code may change only while A is settled, because a change made while an edge travels along the chain can put a false pulse on X. The waits that make a change safe are not characterised yet (row plan:review:S5). At tt the steps from one code to the next are 307.8, 350.5 and 313.3 ps for a rising A and 319.1, 365.4 and 323.4 ps for a falling one, so the least step is 0.842 of the greatest over both edges, and 0.831 at ss (benches/pdly4.sp in `signoff run signoff/upd.toml`; rows pdly4_code and pdly4_step_ratio). The step from code 1 to code 2 is the longest at both corners. A probe of the tap nodes of an earlier sizing found two causes: with S1 at 1 and S0 at 0 the first-level multiplexer of taps 0 and 1 still joins t0 to its output, which loads t0 (about 16 ps at tt), and codes 2 and 3 reach the second level through the multiplexer next to the chain, whose output net runs across the other (about 15 ps). With the multiplexer of taps 0 and 1 placed next to the chain instead, a sizing with a first stage of 0.15/0.625/0.60 gave 0.944 at tt and 0.912 at ss in the same bench on its extracted netlist, but the layout writer then could not draw the cell of the planted fault pdly4_select_swap (t3 found no Metal2 height beside the other six Metal2 nets), so the cell keeps the placement of the tree, and a first stage of L = 0.8 um makes each step long beside those two loads. Before these changes the last step was 123.5 ps at tt against about 190 ps and 230 ps for the others, because the last tap drove only its transmission gate. The Liberty has an A to X arc under `when` for each code and an arc without `when` whose every entry is the greatest over the codes, and S0 and S1 have a capacitance and no arc. The footprint PROG4 keeps the cell out of hold repair, which takes only footprints that contain DLY, DEL or dlygate. A block holds the code with set_case_analysis, and OpenSTA then times the arc of that code. `python3 -m upd.check.codes`, which `make unit` runs on both committed Liberty files, fails unless the `when` delays grow strictly with the code at every index point, and names the code pair, table and index where they do not.
 
 upd_domor4_1 is the domino OR4 of proposed circuit-1 of the delayed-footer domino paper (section II). MP1 precharges DYN while CLK is low, the footer MN1 is driven by FOOT (CLK through four inverter stages, the last three at L = 0.4 um), and while FOOT is still low an input that rises with CLK can pull DYN down only through the early path of MP3 and MN2. MN3 resets GMN2 once X is high, and the keeper MP2 (ratio 0.3, 0.15/0.13) holds DYN high. The sizes are sizing C4 of the architecture's study, with the output inverter's PMOS at 2.24 um in two fingers. Its datasheet gives the device table, the sizing and the input rule: the inputs are low while CLK is low, except in the footer window after CLK falls (542.3 ps at tt and 870.6 ps at ss at the comparison transition, the Liberty attribute upd_footer_window), they rise at most once while CLK is high, and an input that has risen stays high until CLK falls. signoff/upd.toml states the rule to signoff as `precharge = "!CLK"` and `legal = "CLK | !(A | B | C | D)"`. The Liberty has X = CLK&(A|B|C|D), one CLK to X arc for both edges, characterised with one input rising and falling together with CLK and taken as the slowest over the four inputs, and a rising arc from each input with CLK already high. Both Liberty files mark the cell dont_use, and its footprint DOMOR4 keeps it out of hold repair. signoff's arcs check notes the CLK arc and the internal power of X as not simulated, because no legal input sequence it builds shows them, so tests/test_domino_char.py simulates CLK and A rising and falling together at the comparison point on the extracted netlist with a deck of its own, and holds the CLK to X delays within 2%, the slews within 3%, the footer window within 2% and the internal energy within 5% of the committed tt Liberty (610.4/221.7 ps against 610.8/221.8 ps, 65.5 fJ against 65.5 fJ). The constraint arcs, the falling input arcs under `!CLK`, the pulse widths and the Verilog model's timing checks are not written yet (rows plan:review:S2 to S4 and R14 to R18).
 
@@ -99,8 +99,8 @@ The pins are placed after the Metal1 routes and before the Metal2 routes, which 
 |---|---|---|---|
 | upd_dly4_1 | 9 | 8 | none |
 | upd_hold1_1 | 8 | 8 | none |
-| upd_pdly4_1 | 40 | 36 | t0, t1, t2, m0_0, m0_1, m1_0 |
-| upd_ptap2_1 | 19 | 18 | t0, m0_0 |
+| upd_pdly4_1 | 47 | 38 | t0, t1, t2, t3, m0_0, m0_1, m1_0 (t3 also drives the dummy stage input beside the chain's end, whose column it crosses) |
+| upd_ptap2_1 | 21 | 20 | t0, t1, m0_0 |
 | upd_dom2_1 | 29 | 18 | f2, CLK, DYN, NFOOT (the Metal2 routes go first) |
 | upd_dom8_1 | 50 | 24 | f2, CLK, DYN, NFOOT (the Metal2 routes go first, after the gaps beside the evaluation devices and MP3 are widened by 0.25 um to 0.7 um) |
 | upd_fingers2_2 | 6 | 4 | none; A finds no two landing points while its first stage shares its supply end with the second, because the first stage's output strap then walls in its gate, so after 24 widenings the first column is kept from sharing |
@@ -154,7 +154,7 @@ The resizer removes or resizes a delay cell as if it were a buffer, even at posi
 
 | design | contents | clock |
 |---|---|---|
-| delay_line (`block/delay_line.v`) | upd_dly4_1, then four upd_pdly4_1 in series under the selects sel[1:0], each tap captured by a sg13g2_dfrbpq_1, and a shift chain of four sg13g2_dfrbpq_1 with upd_hold1_1 on each flip-flop to flip-flop path. upd_domor4_1 takes the OR of the four captured taps: low-transparent latches (sg13g2_dllrq_1) hold them while clk is high and an sg13g2_and2_1 with clk keeps each input low while clk is low, as the input rule needs, and a sg13g2_dfrbpq_1 on the inverted clock takes X through an upd_hold1_1, because X falls about 0.2 ns after the falling edge at which it is taken | 10 ns, so that code 3 meets setup at the slow corner |
+| delay_line (`block/delay_line.v`) | upd_dly4_1, then four upd_pdly4_1 in series under the selects sel[1:0], each tap captured by a sg13g2_dfrbpq_1, and a shift chain of four sg13g2_dfrbpq_1 with upd_hold1_1 on each flip-flop to flip-flop path. upd_domor4_1 takes the OR of the four captured taps: low-transparent latches (sg13g2_dllrq_1) hold them while clk is high and an sg13g2_and2_1 with clk keeps each input low while clk is low, as the input rule needs, and a sg13g2_dfrbpq_1 on the inverted clock takes X through an upd_hold1_1, because X falls about 0.2 ns after the falling edge at which it is taken | 14 ns, so that code 3 meets setup at the slow corner |
 | hold_chain (`block/hold_chain.v`) | eight sg13g2_dfrbpq_1 with direct Q to D paths and no hold cell, with a hold uncertainty of 0.6 ns that makes hold repair insert cells. Its configuration, `block/hold_chain.mk`, is written from the settings table alone, with its own design files, die and clock, so that CI runs the recipe as a user does. Hold repair inserted 14 upd_hold1_1 (203.2 um2) | 10 ns |
 | hold_chain_kit (`block/hold_chain_kit.mk`) | the same chain with upd_hold1_1 dont_use as well, so that hold repair has only the kit's dlygates. It inserted 14 sg13g2_dlygate4sd3_1 (228.6 um2) | 10 ns |
 
@@ -170,12 +170,14 @@ After each flow, `block/report.tcl` lists the instances of every stage's databas
 
 signoff's abutment check places every pair of the project's cells in every flip beside each other and beside sg13g2_nand2_1, sg13g2_dfrbpq_1, the fill cells sg13g2_fill_1 and sg13g2_fill_2 and the decap cells sg13g2_decap_4 and sg13g2_decap_8 (`abuts` in signoff/upd.toml, which replaces signoff's own three neighbours, so those are named again). `signoff run signoff/upd.toml --only abutment -v` at commit a9c4a6e found no violation on 132 side-by-side junctions in 15 rows. Its routed check on delay_line, which the flow filled with 671 sg13g2_decap_8, 10 sg13g2_decap_4, 20 sg13g2_fill_1 and 11 sg13g2_fill_2 (the final stage of build/block/delay_line/upd/instances.txt), matched 2036 devices in LVS and found no violation in the kit's DRC (`signoff run signoff/upd.toml --only routed -v`).
 
-The rows are measured by the project's benches in `benches/`, which signoff runs at tt and ss on the extracted cells. `python3 -m upd.check.steps` runs after each as signoff's `post`, reads the delays that the deck measured, and prints the least step (it exits non-zero and prints no figure where a measure failed or is missing).
+The rows are measured by the project's benches in `benches/`, which signoff runs at tt and ss on the extracted cells. `python3 -m upd.check.steps` runs after each as signoff's `post`, reads the delays that the deck measured, and prints the least step (it exits non-zero and prints no figure where a measure failed or is missing). For the pdly4 bench it also prints the least step over the greatest (`--ratio`) and the greatest output transition over the kit reference of the corner that signoff names in SIGNOFF_CORNER (`--slew-ratio`). The reference is written in upd/check/steps.py, because the post runs on the machine's python3 with the standard library alone, and tests/test_steps.py reads both entries from the kit's Liberty files again.
 
 | row | bench | what it measures | tt | ss |
 |---|---|---|---|---|
 | stage_order | benches/order.sp | each delay and hold cell at the comparison point for both input edges, grouped by stage count; the least margin from the slowest cell of a group to the fastest of the next, with the input itself as a group of zero stages at zero delay | 434.3 ps | 704.5 ps |
-| pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 123.5 ps | 218.7 ps |
+| pdly4_code | benches/pdly4.sp | upd_pdly4_1 at codes 0 to 3, both edges; the least increase of delay from one code to the next | 307.8 ps | 508.5 ps |
+| pdly4_step_ratio (the project's own row, at least 0.8) | benches/pdly4.sp | the least of those steps over the greatest, over both edges | 0.842 | 0.831 |
+| pdly4_slew_ratio (the project's own row, at most 1.2) | benches/pdly4.sp | the greatest 20% to 80% transition of X over the codes and edges, over sg13g2_mux4_1's A0 to X rise_transition at the comparison point in the kit's Liberty of the corner (112.279 ps at tt, 173.716 ps at ss) | 0.947 | 0.952 |
 | domor4_gmn2 | benches/domor4_precharge.sp | the threshold of MN2 less the higher V(GMN2) of the operating point with CLK and every input low and of the precharge after an evaluation with A high, at -40, 27 and 125 C | 331.1 mV at 27 C, 234.8 mV at 125 C (least) | 314.3 mV at 125 C |
 | domor4_reset | benches/domor4_eval.sp | V(GMN2) at the end of an evaluation in which A rises with CLK, as a share of VDD | 0.00003% | 0.0002% |
 | domor4_footer | benches/domor4_eval.sp | V(FOOT) at the end of that evaluation less V(FOOT) 20 ps after CLK crosses 50%, as a share of VDD | 99.2% | 98.9% |
@@ -192,7 +194,8 @@ Planted faults are patches in `tests/faults/` whose first lines say that they ar
 
 | fault | patch | build | must fail |
 |---|---|---|---|
-| pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -401.9 ps at ss) |
+| pdly4_select_swap | the multiplexer tree takes its select bits in reverse order, so S0 and S1 of upd_pdly4_1 change places in both views | make cell-views CELL=upd_pdly4_1 | spec:pdly4_code (caught at -575.9 ps at ss) |
+| pdly4_no_drive | the drive pair of upd_pdly4_1 is left out in both views, so the tree's last transmission gates drive X | make cell-views CELL=upd_pdly4_1 | spec:pdly4_slew_ratio (caught at 8.64 at tt and 10.22 at ss) |
 | domor4_delay_cut_odd | the last stage of the delay element of upd_domor4_1 takes its input from a floating net in both views | make cell-views CELL=upd_domor4_1 | spec:domor4_footer (caught: FOOT never crosses 50%, so the evaluation bench gives no figure) |
 | domor4_delay_cut_even | the same cut one stage earlier, so two stages follow the floating net | make cell-views CELL=upd_domor4_1 | spec:domor4_footer (caught the same way) |
 | domor4_no_mn3 | MN3 is left out of upd_domor4_1 in both views | make cell-views CELL=upd_domor4_1 | spec:domor4_reset (caught at 59.0% of VDD at tt) |

@@ -8,23 +8,29 @@ upd_pdly4_1 is a programmable delay cell of drive strength 1. A chain of four de
 | Pin | Direction | Capacitance tt (fF) | Capacitance ss (fF) |
 | --- | --- | --- | --- |
 | X | output |  |  |
-| A | input | 3.277 | 3.132 |
-| S0 | input | 7.382 | 7.310 |
-| S1 | input | 3.776 | 3.728 |
+| A | input | 6.676 | 6.282 |
+| S0 | input | 6.837 | 6.787 |
+| S1 | input | 3.540 | 3.502 |
 | VDD | supply |  |  |
 | VSS | supply |  |  |
 
 ## Select codes
 
-Each code's delay is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, from the arc of the Liberty whose `when` names the code. The least step is the smallest increase of delay from one code to the next.
+Each code's delay is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, from the arc of the Liberty whose `when` names the code. A step is the increase of delay from one code to the next, and the least step is the smallest of them.
 
 | Code | S1 | S0 | upd_pdly4_1 rise tt (ps) | upd_pdly4_1 fall tt (ps) | upd_pdly4_1 rise ss (ps) | upd_pdly4_1 fall ss (ps) | kit chain rise tt (ps) | kit chain fall tt (ps) | kit chain rise ss (ps) | kit chain fall ss (ps) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 0 | 0 | 0 | 531.1 | 493.6 | 884.1 | 798.9 | 466.4 | 500.7 | 708.2 | 755.2 |
-| 1 | 0 | 1 | 723.1 | 685.1 | 1214.7 | 1113.0 | 680.5 | 730.5 | 1029.9 | 1100.6 |
-| 2 | 1 | 0 | 954.5 | 918.6 | 1616.7 | 1499.6 | 905.5 | 970.7 | 1374.3 | 1463.3 |
-| 3 | 1 | 1 | 1078.2 | 1056.2 | 1835.4 | 1725.2 | 1119.2 | 1200.1 | 1695.7 | 1807.9 |
-| Least step |  |  | 123.7 | 137.5 | 218.7 | 225.6 | 213.6 | 229.4 | 321.4 | 344.6 |
+| 0 | 0 | 0 | 575.8 | 577.7 | 1000.2 | 931.1 | 466.4 | 500.7 | 708.2 | 755.2 |
+| 1 | 0 | 1 | 883.6 | 896.8 | 1532.0 | 1439.6 | 680.5 | 730.5 | 1029.9 | 1100.6 |
+| 2 | 1 | 0 | 1234.2 | 1262.2 | 2143.8 | 2028.9 | 905.5 | 970.7 | 1374.3 | 1463.3 |
+| 3 | 1 | 1 | 1547.5 | 1585.7 | 2686.2 | 2545.1 | 1119.2 | 1200.1 | 1695.7 | 1807.9 |
+| Step 0 to 1 |  |  | 307.8 | 319.2 | 531.8 | 508.5 | 214.0 | 229.7 | 321.7 | 345.4 |
+| Step 1 to 2 |  |  | 350.6 | 365.4 | 611.8 | 589.3 | 225.1 | 240.2 | 344.4 | 362.7 |
+| Step 2 to 3 |  |  | 313.4 | 323.5 | 542.4 | 516.2 | 213.6 | 229.4 | 321.4 | 344.6 |
+| Least step |  |  | 307.8 | 319.2 | 531.8 | 508.5 | 213.6 | 229.4 | 321.4 | 344.6 |
+| Least over greatest step |  |  | 0.878 | 0.873 | 0.869 | 0.863 | 0.949 | 0.955 | 0.933 | 0.950 |
+
+Over both edges the least step of upd_pdly4_1 is 0.842 at tt (the kit chain 0.889) and 0.831 at ss (the kit chain 0.886) of its greatest. A row of signoff/upd.toml holds the same ratio at 0.8 or more, measured on the transients of the cell's own bench.
 
 The kit chain stands for four sg13g2_dlygate4sd1_1 in series with one sg13g2_mux4_1. Its area is the sum of theirs, and the delay of code k is k + 1 times the A to X delay of sg13g2_dlygate4sd1_1 plus the delay of sg13g2_mux4_1 from the input that the code selects to X. The sum takes every kit cell at the comparison point's input transition and load, although inside such a chain each cell drives only the next one.
 
@@ -32,21 +38,21 @@ The code may change only while A is settled. X = A for every code, but a code ch
 
 ## Figures
 
-The cell is 19.2 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output, and the delays are those of the slowest code, the unconditional arc of the Liberty. The kit chain is given beside the cell.
+The cell is 22.56 um wide and 3.78 um high. Every figure below is taken at the comparison point, an input transition of 96.6 ps and a load of 23.4 fF, which are index points of the tables. Rise and fall name the edge of the output, and the delays are those of the slowest code, the unconditional arc of the Liberty. The kit chain is given beside the cell.
 
 | Figure | upd_pdly4_1 tt | upd_pdly4_1 ss | kit chain tt | kit chain ss |
 | --- | --- | --- | --- | --- |
 | Conditions | 1.20 V, 27 C | 1.08 V, 125 C | 1.20 V, 25 C | 1.08 V, 125 C |
-| Area (um2) | 72.576 | 72.576 | 96.1632 | 96.1632 |
-| Rise delay, slowest code (ps) | 1078.2 | 1835.4 | 1119.2 | 1695.7 |
-| Fall delay, slowest code (ps) | 1056.2 | 1725.2 | 1200.1 | 1807.9 |
-| Rise slew (ps) | 106.9 | 166.0 |  |  |
-| Fall slew (ps) | 87.1 | 142.4 |  |  |
-| Switching energy (fJ) | 74.50 | 60.08 |  |  |
-| Mean leakage (pW) | 347.2 | 1642.4 |  |  |
-| Leakage by state (pW) | !A&!S1&!S0 398.5, !A&!S1&S0 395.2, !A&S1&!S0 401.7, !A&S1&S0 398.4, A&!S1&!S0 286.2, A&!S1&S0 295.9, A&S1&!S0 295.9, A&S1&S0 305.6 | !A&!S1&!S0 2284.2, !A&!S1&S0 2362.2, !A&S1&!S0 2363.4, !A&S1&S0 2441.4, A&!S1&!S0 841.7, A&!S1&S0 922.1, A&S1&!S0 922.1, A&S1&S0 1002.4 |  |  |
-| Delay per area (ps/um2) | 14.70 | 24.53 | 12.06 | 18.22 |
-| Delay per area over the kit chain | 1.219 | 1.347 |  |  |
+| Area (um2) | 85.2768 | 85.2768 | 96.1632 | 96.1632 |
+| Rise delay, slowest code (ps) | 1547.5 | 2686.2 | 1119.2 | 1695.7 |
+| Fall delay, slowest code (ps) | 1585.7 | 2545.1 | 1200.1 | 1807.9 |
+| Rise slew (ps) | 106.6 | 165.6 |  |  |
+| Fall slew (ps) | 87.0 | 142.5 |  |  |
+| Switching energy (fJ) | 119.11 | 94.69 |  |  |
+| Mean leakage (pW) | 768.0 | 2596.6 |  |  |
+| Leakage by state (pW) | !A&!S1&!S0 838.9, !A&!S1&S0 846.0, !A&S1&!S0 847.3, !A&S1&S0 854.4, A&!S1&!S0 679.7, A&!S1&S0 689.4, A&S1&!S0 689.4, A&S1&S0 699.1 | !A&!S1&!S0 3795.2, !A&!S1&S0 3875.0, !A&S1&!S0 3875.3, !A&S1&S0 3955.0, A&!S1&!S0 1237.7, A&!S1&S0 1318.1, A&S1&!S0 1318.1, A&S1&S0 1398.4 |  |  |
+| Delay per area (ps/um2) | 18.37 | 30.67 | 12.06 | 18.22 |
+| Delay per area over the kit chain | 1.523 | 1.684 |  |  |
 
 The figures of upd_pdly4_1 are read from liberty/upd_tt_1p20V_27C.lib and liberty/upd_ss_1p08V_125C.lib, which `make liberty` writes from ngspice runs of `python3 -m upd.model.characterise` on the netlist that `signoff extract` writes. Its size is read from cells/upd_pdly4_1/upd_pdly4_1.lef, which `make views` writes with `python3 -m upd.draw.lef`. The figures of the kit chain are read from the kit's sg13g2_stdcell_typ_1p20V_25C.lib and sg13g2_stdcell_slow_1p08V_125C.lib. Note that the kit's tt library is characterised at 25 C, while the project's is at 27 C.
 
