@@ -1,6 +1,6 @@
 # The block delay_line
 
-Written by `python3 -m upd.check.block` after `make block`, at commit 0564e2c. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
+Written by `python3 -m upd.check.block` after `make block`, at commit 8b2b97f. The flow runs OpenROAD-flow-scripts on ihp-sg13g2 with CORNERS = slow typ. The slow corner reads sg13g2_stdcell_slow_1p08V_125C.lib and upd_ss_1p08V_125C.lib, and the typical corner reads sg13g2_stdcell_typ_1p20V_25C.lib and upd_tt_1p20V_27C.lib. Slacks and delays are from OpenSTA on each routed design with its extracted parasitics, one select code at a time under set_case_analysis.
 
 ## Buffers
 
@@ -18,13 +18,13 @@ It names upd_hold1_1 as the buffer that hold repair takes.
 
 ## delay_line
 
-46 cells of 1235.6 um2 (fill cells not counted; 712 fill cells). The flow took 49 s.
+46 cells of 1279.2 um2 (fill cells not counted; 705 fill cells). The flow took 63 s.
 
 | cell | count |
 |---|---|
 | sg13g2_and2_1 | 4 |
-| sg13g2_buf_1 | 9 |
-| sg13g2_buf_4 | 8 |
+| sg13g2_buf_1 | 10 |
+| sg13g2_buf_4 | 7 |
 | sg13g2_dfrbpq_1 | 9 |
 | sg13g2_dllrq_1 | 4 |
 | sg13g2_inv_1 | 1 |
@@ -35,25 +35,25 @@ It names upd_hold1_1 as the buffer that hold repair takes.
 
 | code | setup slack, slow (ns) | hold slack, typical (ns) | setup slack, typical (ns) | hold slack, slow (ns) |
 |---|---|---|---|---|
-| 0 | 3.145 | 0.143 | 3.421 | 0.286 |
-| 1 | 3.145 | 0.143 | 3.421 | 0.286 |
-| 2 | 2.135 | 0.143 | 3.421 | 0.286 |
-| 3 | 1.258 | 0.143 | 3.421 | 0.286 |
+| 0 | 5.141 | 0.144 | 5.420 | 0.288 |
+| 1 | 5.141 | 0.144 | 5.420 | 0.288 |
+| 2 | 3.938 | 0.144 | 5.420 | 0.288 |
+| 3 | 1.769 | 0.144 | 5.420 | 0.288 |
 
-Worst setup slack at the slow corner: 1.258 ns (code 3). Worst hold slack at the typical corner: 0.143 ns (code 0).
+Worst setup slack at the slow corner: 1.769 ns (code 3). Worst hold slack at the typical corner: 0.144 ns (code 0).
 
 A to X of u_pdly1 (upd_pdly4_1) by OpenSTA on the routed design, beside the `when` arc of the corner's project Liberty at the comparison point (input transition 96.6 ps, load 23.4 fF). The instance's own input slew and load differ from that point, as the columns give.
 
 | code | corner | rise (ps) | fall (ps) | Liberty rise (ps) | Liberty fall (ps) | input slew (ps) | load (fF) |
 |---|---|---|---|---|---|---|---|
-| 0 | slow | 808 | 724 | 884.1 | 798.9 | 74 | 9.3 |
-| 1 | slow | 1139 | 1039 | 1214.7 | 1113.0 | 74 | 9.3 |
-| 2 | slow | 1541 | 1425 | 1616.7 | 1499.6 | 74 | 9.3 |
-| 3 | slow | 1760 | 1651 | 1835.4 | 1725.2 | 74 | 9.3 |
-| 0 | typ | 473 | 434 | 531.1 | 493.6 | 48 | 9.3 |
-| 1 | typ | 664 | 626 | 723.1 | 685.1 | 48 | 9.3 |
-| 2 | typ | 896 | 860 | 954.5 | 918.6 | 48 | 9.3 |
-| 3 | typ | 1020 | 997 | 1078.2 | 1056.2 | 48 | 9.3 |
+| 0 | slow | 941 | 872 | 1000.2 | 931.1 | 93 | 11.4 |
+| 1 | slow | 1473 | 1381 | 1532.0 | 1439.6 | 93 | 11.4 |
+| 2 | slow | 2085 | 1970 | 2143.8 | 2028.9 | 93 | 11.4 |
+| 3 | slow | 2627 | 2486 | 2686.2 | 2545.1 | 93 | 11.4 |
+| 0 | typ | 534 | 531 | 575.8 | 577.7 | 60 | 11.4 |
+| 1 | typ | 841 | 850 | 883.6 | 896.8 | 60 | 11.4 |
+| 2 | typ | 1192 | 1216 | 1234.2 | 1262.2 | 60 | 11.4 |
+| 3 | typ | 1506 | 1539 | 1547.5 | 1585.7 | 60 | 11.4 |
 
 Cells that each step inserted, classed by the names that OpenROAD gives them:
 
@@ -61,8 +61,8 @@ Cells that each step inserted, classed by the names that OpenROAD gives them:
 |---|---|---|---|
 | global placement (remove_buffers, buffer_ports) | port buffer | sg13g2_buf_1 | 7 |
 | global placement (remove_buffers, buffer_ports) | repair | sg13g2_buf_1 | 1 |
-| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_1 | 1 |
-| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_4 | 8 |
+| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_1 | 2 |
+| clock tree (clock_tree_synthesis, repair_timing) | clock tree | sg13g2_buf_4 | 7 |
 | clock tree (clock_tree_synthesis, repair_timing) | repair | sg13g2_inv_1 | 1 |
 
 Removed: 1 sg13g2_inv_1 (clock tree (clock_tree_synthesis, repair_timing)).
@@ -70,7 +70,7 @@ Hold repair inserted nothing.
 
 ## hold_chain
 
-28 cells of 660.4 um2 (fill cells not counted; 750 fill cells). The flow took 43 s.
+28 cells of 660.4 um2 (fill cells not counted; 750 fill cells). The flow took 49 s.
 
 | cell | count |
 |---|---|
@@ -98,7 +98,7 @@ Hold repair inserted 14 upd_hold1_1, 203.2 um2 in all.
 
 ## hold_chain_kit
 
-28 cells of 685.8 um2 (fill cells not counted; 745 fill cells). The flow took 42 s.
+28 cells of 685.8 um2 (fill cells not counted; 745 fill cells). The flow took 52 s.
 
 | cell | count |
 |---|---|
