@@ -11,7 +11,8 @@ from upd.check import block
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # delay_line/upd is build/block/delay_line/upd as `make block` wrote it once upd_pdly4_1 had even steps and the
-# block a 14 ns clock; hold_chain/upd is kept from an earlier run
+# block a 14 ns clock, with the library paths of its corner lines cut to the kit file's name and the project file's
+# path in the repository, so that the report reads this checkout's Liberty; hold_chain/upd is kept from an earlier run
 CASES = os.path.join(ROOT, "tests", "cases", "block")
 BUFFERS = os.path.join(ROOT, "tests", "cases", "buffers", "delay_line.txt")
 SLOW_LIBERTY = os.path.join(ROOT, "liberty", "upd_ss_1p08V_125C.lib")

@@ -392,8 +392,9 @@ class SelectPinTest(unittest.TestCase):
     def test_metal2_only_on_nets_that_need_it(self):
         builder = built(PTAP2)
         metal2 = {route.net for route in builder.router.routes if route.layer == "m2"}
-        # the last tap, t1, also drives the dummy stage input beside the chain's end, whose column it crosses
-        self.assertTrue(metal2 <= {"t0", "t1", "m0_0"}, metal2)
+        # the last tap, t1, also drives the dummy stage input beside the chain's end, whose column it crosses, so
+        # it needs Metal2 since that stage came in; no other net may take it
+        self.assertEqual(metal2, {"t0", "t1", "m0_0"})
         self.assertEqual(built(SPEC).layers, {net: "m1" for net in built(SPEC).layers})
 
 

@@ -122,27 +122,41 @@ def margins(ordered):
     return out
 
 
+def least(found):
+    """The least of a list of margins, the first of equal ones."""
+    return min(found, key=lambda item: item[0])
+
+
 def least_margin(ordered):
-    """The least of margins(ordered), the first of equal ones."""
-    return min(margins(ordered), key=lambda item: item[0])
+    """The least of margins(ordered)."""
+    return least(margins(ordered))
+
+
+def edge_margins(names, values, from_input, where):
+    """{edge: margins} for both input edges. With from_input the input itself leads the groups, at a delay of 0,
+    so that one group alone still has a margin (its fastest delay)."""
+    result = {}
+    for edge, ordered in groups(names, values, where).items():
+        if from_input:
+            ordered = [(-1, {INPUT: 0.0})] + ordered
+        try:
+            result[edge] = margins(ordered)
+        except StepsError as error:
+            raise StepsError(f"{where}: input {edge}: {error}") from None
+    return result
 
 
 def step_ratio(names, values, where):
-    """The least margin over the greatest, over both input edges, as (ratio, least, greatest), each margin given as
-    (margin, input edge, (group, member), (group, member)). With one member a group, as the codes of a programmable
-    cell are, a margin is the step from one code to the next."""
-    every = []
-    for edge, ordered in groups(names, values, where).items():
-        try:
-            found = margins(ordered)
-        except StepsError as error:
-            raise StepsError(f"{where}: input {edge}: {error}") from None
-        every += [(margin, edge, early, late) for margin, early, late in found]
-    least = min(every, key=lambda item: item[0])
+    """The least margin over the greatest, over both input edges and without the input's lead, as
+    (ratio, least, greatest), each margin given as (margin, input edge, (group, member), (group, member)). With one
+    member a group, as the codes of a programmable cell are, a margin is the step from one code to the next."""
+    every = [(margin, edge, early, late) for edge, found in edge_margins(names, values, False, where).items()
+             for margin, early, late in found]
+    smallest = least(every)
     greatest = max(every, key=lambda item: item[0])
     if greatest[0] <= 0:
         raise StepsError(f"{where}: no margin is above 0 (the greatest is {greatest[0]:.3f} ps), so they have no ratio")
-    return least[0] / greatest[0], least, greatest
+    return smallest[0] / greatest[0], smallest, greatest
 
 
 def greatest_transition(names, values, where):
@@ -166,17 +180,8 @@ def reference_transition(corner):
 
 
 def figures(names, values, from_input, where):
-    """{edge: least margin} for both input edges. With from_input the input itself leads the groups, at a
-    delay of 0, so that one group alone still has a margin (its fastest delay)."""
-    result = {}
-    for edge, ordered in groups(names, values, where).items():
-        if from_input:
-            ordered = [(-1, {INPUT: 0.0})] + ordered
-        try:
-            result[edge] = least_margin(ordered)
-        except StepsError as error:
-            raise StepsError(f"{where}: input {edge}: {error}") from None
-    return result
+    """{edge: least margin} for both input edges, with the input's lead as edge_margins takes it."""
+    return {edge: least(found) for edge, found in edge_margins(names, values, from_input, where).items()}
 
 
 def _label(place):

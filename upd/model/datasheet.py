@@ -308,11 +308,14 @@ def code_steps(figure, key, taps):
     return [figure["codes"][code][key] - figure["codes"][code - 1][key] for code in range(1, taps)]
 
 
+def least_over_greatest(steps):
+    """The least step over the greatest; None where no step is above 0."""
+    return min(steps) / max(steps) if max(steps) > 0 else None
+
+
 def step_ratio(figure, taps):
-    """The least step over the greatest, over both edges, as the pdly rows of signoff/upd.toml take it; None where
-    no step is above 0."""
-    every = [step for key in CURVES for step in code_steps(figure, key, taps)]
-    return min(every) / max(every) if max(every) > 0 else None
+    """The least step over the greatest, over both edges, as the pdly rows of signoff/upd.toml take it."""
+    return least_over_greatest([step for key in CURVES for step in code_steps(figure, key, taps)])
 
 
 def code_rows(spec, cell, kit_cell):
@@ -331,7 +334,8 @@ def code_rows(spec, cell, kit_cell):
         rows.append([f"Step {code - 1} to {code}"] + blank + [ps(found[code - 1]) for found in steps])
     rows.append(["Least step"] + blank + [ps(min(found)) for found in steps])
     rows.append(["Least over greatest step"] + blank
-                + [fixed(min(found) / max(found), 3) if max(found) > 0 else "none above 0" for found in steps])
+                + ["none above 0" if least_over_greatest(found) is None else fixed(least_over_greatest(found), 3)
+                   for found in steps])
     return rows
 
 
